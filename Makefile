@@ -1,0 +1,38 @@
+# AGAS build and checks
+SHELL := /bin/bash
+PYTHON ?= python3
+CONFIG := signoff/agas.toml
+CHANNEL_BENCHES := function sfdr rejection noise wakeup powerdown
+BLOCK_BENCHES := kick tap_gain bootstrap
+SEQUENCER := build/sequencer/agas_sequencer.spice
+
+.PHONY: all sequencer tables test pytest signoff blocks
+
+all: sequencer
+	@for bench in $(CHANNEL_BENCHES); do \
+	    signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
+	done
+
+sequencer: $(SEQUENCER)
+
+$(SEQUENCER): rtl/agas_sequencer.sv scripts/map_sequencer.py
+	$(PYTHON) scripts/map_sequencer.py
+
+tables:
+	$(PYTHON) scripts/sizing.py
+
+# block benches of the design review, at the corners it names
+blocks: sequencer
+	@for bench in $(BLOCK_BENCHES); do for corner in tt ss_cold ff_cold; do \
+	    signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
+	done; done
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: sequencer
+	@status=0; signoff run $(CONFIG) || status=$$?; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+test: pytest signoff

@@ -1,0 +1,37 @@
+* AGAS sfdr bench: 3.90625 MHz, 1 Vpp differential, 64 coherent outputs, and the mean vdd current
+.include cells/agas_channel.spice
+.include benches/fixture.spice
+
+* supplies
+vdd vdd 0 {vdd}
+vbench vbench 0 {vdd}
+
+* input: 1 Vpp differential at 3.90625 MHz (5 cycles in 64 outputs), 50 ohm a side
+vinp srcp 0 sin(0.35 0.25 3.90625meg 0 0 7)
+vinn srcn 0 sin(0.35 -0.25 3.90625meg 0 0 7)
+rinp srcp vinp 50
+rinn srcn vinn 50
+
+* power-down released at 20 ns
+vpd pd_source 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
+rpd pd_source pd 50
+
+* channel and fixture
+xdut vinp vinn voutp voutn vcm ibias clk pd sar_sample ready vdd 0 agas_channel
+xfix clk vcm ibias voutp voutn capp capn sar_sample vbench 0 agas_fixture
+
+.control
+set num_threads=1
+save v(clk) v(srcp) v(srcn) v(sar_sample) v(capp) v(capn) v(voutp) v(voutn) v(ready) v(xdut.phi_in) i(vdd)
+tran 100p 1560n
+
+* mean vdd current over 200 clock periods while running
+meas tran supply avg i(vdd) from=500n to=1500n
+let active_current_ma = -supply * 1e3
+echo "active_current_ma = $&active_current_ma"
+
+* waveforms for scripts/post.py
+wrdata wave.txt v(clk) v(srcp)-v(srcn) v(sar_sample) v(capp)-v(capn) v(voutp)-v(voutn) v(ready) v(xdut.phi_in)
+rusage all
+.endc
+.end

@@ -1,0 +1,168 @@
+"""Figures of the AGAS channel benches from the waveforms that each deck writes.
+
+Usage: python3 scripts/post.py BENCH [RUN_DIR]   (RUN_DIR defaults to $SIGNOFF_DIR)
+"""
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from scripts import measure  # noqa: E402
+from scripts.measure import MeasureError  # noqa: E402
+
+# Columns written by every channel deck, in order:
+#   wrdata wave.txt v(clk) v(srcp)-v(srcn) v(sar_sample) v(capp)-v(capn) v(voutp)-v(voutn) v(ready) v(xdut.phi_in)
+COLUMNS = ["clk", "source", "sar_sample", "held", "output", "ready", "phi_in"]
+
+# The SAR model holds its capacitor from the sar_sample fall until its reset switch closes.
+READ_DELAY_S = 0.3e-9
+
+# Outputs with ready high that are dropped before the function measure, while the bias settles.
+SETTLE_OUTPUTS = 2
+
+FIT_POINTS = 400
+
+
+class Record:
+    """One channel run: its waveforms and the events that the figures need."""
+
+    def __init__(self, path, vdd):
+        self.time, self.waves = measure.read_wrdata(path, COLUMNS)
+        half = vdd / 2
+        self.clock_rises = measure.crossings(self.time, self.waves["clk"], half, +1)
+        self.phi_in_falls = measure.crossings(self.time, self.waves["phi_in"], half, -1)
+        self.sar_rises = measure.crossings(self.time, self.waves["sar_sample"], half, +1)
+        self.sar_falls = measure.crossings(self.time, self.waves["sar_sample"], half, -1)
+        self.sar_falls = self.sar_falls[self.sar_falls + READ_DELAY_S < self.time[-1]]
+        ready = measure.sample(self.time, self.waves["ready"], self.sar_falls)
+        self.ready_falls = self.sar_falls[ready > half]
+
+    def held(self, instants):
+        return measure.sample(self.time, self.waves["held"], np.asarray(instants) + READ_DELAY_S)
+
+    def sampling_instants(self, sar_falls):
+        """Instants at which the input switch opened for each output's four taps."""
+        frames = measure.frame_instants(sar_falls, self.clock_rises)
+        index = np.searchsorted(self.phi_in_falls, frames)
+        if np.any(index >= self.phi_in_falls.size):
+            raise MeasureError("a sampling clock edge has no input-switch opening after it")
+        opened = self.phi_in_falls[index]
+        if np.any(opened - frames > 2.5e-9):
+            raise MeasureError("the input switch opened more than half a period after its clock edge")
+        return opened
+
+    def ideal(self, sar_falls):
+        """The mean of the four source samples behind each output."""
+        samples = measure.sample(self.time, self.waves["source"], self.sampling_instants(sar_falls))
+        return samples.mean(axis=1)
+
+    def outputs(self, count, skip=0):
+        falls = self.ready_falls[skip:]
+        if falls.size < count:
+            raise MeasureError(f"only {falls.size} outputs with ready high after {skip} skipped, need {count}")
+        return falls[:count]
+
+    def source_amplitude(self, frequency, start, stop):
+        grid = np.linspace(start, stop, FIT_POINTS)
+        return measure.sine_fit(grid, measure.sample(self.time, self.waves["source"], grid), frequency)[0]
+
+
+def analysis_seconds(run_dir):
+    """ngspice's own analysis time from the deck's log (printed by 'rusage all')."""
+    log = Path(run_dir) / "run.log"
+    if not log.is_file():
+        return None
+    found = re.findall(r"Total analysis time \(seconds\) =\s*([0-9.eE+-]+)", log.read_text(errors="replace"))
+    return sum(float(value) for value in found) if found else None
+
+
+def function(run_dir, vdd):
+    record = Record(Path(run_dir) / "wave.txt", vdd)
+    falls = record.ready_falls[SETTLE_OUTPUTS:]
+    if falls.size < 8:
+        raise MeasureError(f"only {falls.size} settled outputs, need 8")
+    error, gain, _ = measure.fit_error_pct(record.ideal(falls), record.held(falls))
+    output = measure.sample(record.time, record.waves["output"], falls)
+    hold_error = np.max(np.abs(record.held(falls) - output)) / measure.LSB_V
+    widths = [fall - rise for rise, fall in zip(record.sar_rises, record.sar_falls) if fall > rise]
+    return {
+        "fir_error_pct": error,
+        "fitted_gain": gain,
+        "outputs": falls.size,
+        "sar_hold_error_lsb": hold_error,
+        "sar_width_min_ns": min(widths) * 1e9,
+    }
+
+
+def sfdr(run_dir, vdd, count=64):
+    record = Record(Path(run_dir) / "wave.txt", vdd)
+    falls = record.outputs(count, SETTLE_OUTPUTS)
+    return {"sfdr_db": measure.sfdr_db(record.held(falls)), "outputs": falls.size}
+
+
+def rejection(run_dir, vdd, low=0.78125e6, high=47.65625e6, count=32):
+    gains = {}
+    for name, frequency in (("low", low), ("high", high)):
+        record = Record(Path(run_dir) / f"wave_{name}.txt", vdd)
+        falls = record.outputs(count, SETTLE_OUTPUTS)
+        instants = record.sampling_instants(falls).mean(axis=1)
+        held = measure.sine_fit(instants, record.held(falls), frequency)[0]
+        source = record.source_amplitude(frequency, instants[0], instants[-1])
+        gains[name] = held / source
+    return {
+        "rejection_db": measure.db(gains["low"] / gains["high"]),
+        "gain_db": measure.db(gains["low"]),
+    }
+
+
+def wakeup(run_dir, vdd, tolerance=1e-3, final_outputs=3):
+    record = Record(Path(run_dir) / "wave.txt", vdd)
+    _, pd = measure.read_wrdata(Path(run_dir) / "pd.txt", ["pd"])
+    release = measure.crossings(record.time, pd["pd"], vdd / 2, -1)
+    if release.size != 1:
+        raise MeasureError(f"expected one power-down release, found {release.size}")
+    falls = record.sar_falls[record.sar_falls > release[0]]
+    if record.ready_falls.size < final_outputs + 1:
+        raise MeasureError("too few outputs with ready high to find the final value")
+    values = record.held(falls)
+    final = values[-final_outputs:].mean()
+    settled = measure.settle_time(falls, values, final, tolerance)
+    first_ready = record.ready_falls[0]
+    return {
+        "wakeup_ns": (max(settled, first_ready) - release[0]) * 1e9,
+        "ready_ns": (first_ready - release[0]) * 1e9,
+        "first_ready_error_mv": abs(record.held([first_ready])[0] - final) * 1e3,
+    }
+
+
+def powerdown(run_dir, vdd):
+    """The deck measures its own current, so only the analysis time is added."""
+    return {}
+
+
+BENCHES = {"function": function, "sfdr": sfdr, "rejection": rejection, "wakeup": wakeup, "powerdown": powerdown}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        raise SystemExit(f"usage: post.py {{{','.join(BENCHES)}}} [RUN_DIR]")
+    run_dir = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR")
+    vdd = os.environ.get("SIGNOFF_VDD")
+    if not run_dir or not vdd:
+        raise SystemExit("post.py: SIGNOFF_DIR and SIGNOFF_VDD must be set")
+    try:
+        figures = BENCHES[argv[1]](run_dir, float(vdd))
+    except MeasureError as error:
+        raise SystemExit(f"post.py {argv[1]}: {error}") from error
+    seconds = analysis_seconds(run_dir)
+    if seconds is not None:
+        figures["analysis_s"] = seconds
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -1,0 +1,168 @@
+# Sampler: bootstrapped switches and tap banks
+
+The sampling core (`agas_core`) holds one bootstrapped switch per side and four tap banks. The
+bootstrapped switch fixes every sampling instant, so the four taps of a bank share one edge. Behind
+it, samp_p (samp_n) fans out to eight units, four in bank A and four in bank B. A steering switch
+connects one unit at a time to samp, the four units of the holding bank are shorted onto gp (gn),
+and the reset switches return the units and the g node to vcm before the bank samples again.
+
+## Bootstrapped switch
+
+In hold (phi_in low) the boost capacitor is charged to vdd between boost_top and boost_bottom,
+and the main gate is held at vss through a protection device. In track the top switch connects
+boost_top to the gate, and the input device connects boost_bottom to vin, so the gate sits near
+vin + 0.9 vdd and the main switch sees an almost constant gate-source voltage.
+
+The order of the internal edges is what keeps every device within vdd, so it is worth walking
+through once. The switch makes its own three phases from phi_in: hold (one inverter), track_late
+(two) and hold_late (three more, with a slow falling edge).
+
+| Edge | Sequence |
+|---|---|
+| Track start | phi_in rises and pulls top_mid to boost_bottom. hold falls and the gate discharge opens. track_late rises, top_gate follows top_mid down and the top switch charges the gate from boost_top while xbottom still holds boost_bottom at vss. About 0.3 ns later hold_late falls, and the input device lifts boost_bottom (and with it the gate) by vin. |
+| Sampling edge | phi_in falls, top_gate is pulled to vdd and the top switch opens. hold rises and discharges the gate, which opens the main switch and the input device. As the gate falls, xcharge (gated by the gate node) pulls boost_top back to vdd, and the floating bottom plate follows it down to near vss. hold_late then grounds boost_bottom, and the capacitor recharges for the rest of hold. |
+
+xbottom must not be released before the gate is up, or the gate-charging current drags the floating
+bottom plate (and top_gate with it) below vss. It must not be closed before the gate is down either,
+because the input device would then short vin to vss at the sampling instant.
+
+In power-down phi_in is clamped low, so the switch sits in hold. The leakage from vdd is 3.0 nA a
+switch at ff_hot (scratch transient with phi_in held low, 0.6 V input), against a share of 0.3 uA
+for both.
+
+### Internal nodes
+
+| Node | Meaning |
+|---|---|
+| gate | main switch gate, boosted in track |
+| boost_top, boost_bottom | top and bottom plates of the boost capacitor (top plate is the MIM c1 terminal) |
+| top_gate | gate of the top switch (boost_top to gate) |
+| top_mid | middle of the top_gate pull-down stack |
+| discharge_mid | between the protection device and the gate discharge |
+| hold, track_late, hold_late | local phases |
+| delay_a, delay_b | delay chain for hold_late |
+
+From the channel top they are probed as, for example, `v(xcore.xbootp.gate)` or
+`v(xcore.xbootn.boost_top)`.
+
+## Tap bank and core
+
+Each bank has four 0.50 pF cap_mim_m3_1 units (15.7 by 15.7 um) with the bottom plate on vss. The
+units are four separate instances, `xunit_0` to `xunit_3`, with top plates `unit_0` to `unit_3`
+(probe `v(xcore.xbank_ap.unit_2)`). The core names its banks xbank_ap, xbank_bp, xbank_an and
+xbank_bn, and its internal nets samp_p, samp_n.
+
+The steering switches are nfet_01v8_lvt. A plain nfet_01v8 of 200 ohm at mid-scale has 720 ohm at
+ss_cold with a 0.6 V input and does not settle in the track window (see the failures below). The lvt
+device has the same channel charge per width, so the same injection, at half the resistance there.
+The sharing switches are lvt for the same reason. The reset switches only see vcm and stay
+nfet_01v8.
+
+## Device sizes
+
+Widths per um come from the tables that scripts/sizing.py sweeps, each on one 5 um finger. All
+lengths are 0.15 um unless given.
+
+| Device | Size (um) | Reason |
+|---|---|---|
+| xmain | nfet_01v8, 16 | switch_ron.csv, ss, gate at vs + vdd: 850 ohm um, so 60 ohm with the real boost at ss_cold, against 100 |
+| xboost | MIM 14 x 14 (0.40 pF) | eight times the gate node, boost about 0.9 vdd |
+| xinput | nfet_01v8, 2 | small, so the gate rises behind samp and the main gate-to-samp voltage stays under vdd |
+| xcharge | pfet_01v8_hvt, 6 | recharge with xbottom, 3 mV short of vdd at the end of hold at ss_cold |
+| xbottom | nfet_01v8, 8 | holds boost_bottom within 0.03 V of vss while the gate charges |
+| xtop | pfet_01v8_hvt, 6 | gmid_pfet_01v8_hvt.csv, ss: 56 uA/um at 1.6 V, gate up in 0.3 ns at ss_cold |
+| xtop_up, xtop_keep | pfet_01v8_hvt, 0.42 | minimum, since their channel charge lands on floating nodes |
+| xtop_down_a, xtop_down_b | nfet_01v8, 2 | pull top_gate to boost_bottom in 50 ps |
+| xprotect, xdischarge | nfet_01v8, 3 and 3 | gate falls in 0.15 ns at the sampling edge |
+| xinv3_n, xdelay_cap | nfet_01v8, 0.42 (L 0.35) and 2 (L 1) | 0.3 to 0.5 ns delay on the release of boost_bottom only |
+| xsteer | nfet_01v8_lvt, 5 | switch_ron.csv, lvt: 182 ohm at 0.35 V tt, 384 ohm at 0.6 V ss_cold |
+| xshare | nfet_01v8_lvt, 2 | 960 ohm at ss_cold, 0.5 ns equalising against 7.5 ns, small drain on C_g |
+| xreset (units) | nfet_01v8, 4 | 320 ohm at ss_cold, settled within 2 ns |
+| xreset_pa .. nb (g) | nfet_01v8, 1 | 0.1 ns into C_g, small drain on C_g |
+
+Wire loads are estimates until the core is drawn: 15 fF on each of samp_p, samp_n, gp and gn,
+3 fF on each unit top plate, 4 fF on the gate node, 10 fF for the n-well on boost_top and 8 fF for
+the boost capacitor's bottom plate.
+
+## Results
+
+All figures come from the schematic, with the kit header of each corner, in plain ngspice runs of
+the two decks in benches/ (a copy with the kit header prepended). The follower cell did not exist
+when these were run, so tap_gain.sp loads gp and gn with a 15 fF estimate of the follower input.
+
+benches/bootstrap.sp:
+
+| Figure | tt | ss_cold | ff_cold | ff_hot | ss_hot |
+|---|---|---|---|---|---|
+| ron_max_ohm | 57.3 | 60.0 | 29.7 | 66.9 | 92.1 |
+| ron_spread_ohm | 5.3 | 7.7 | 1.9 | 4.7 | 10.8 |
+| vterm_max_v | 1.930 | 1.774 | 2.126 | 2.133 | 1.760 |
+| vterm_phase_max_v | 1.800 | 1.621 | 1.980 | 1.980 | 1.621 |
+| supply_current_ua | 41.9 | 35.0 | 44.8 | 48.1 | 39.3 |
+
+vterm_max_v is taken at every time point and vterm_phase_max_v 0.2 ns before each clock edge. The
+settled figure is the corner's vdd within 1 mV. The gap of 0.13 to 0.15 V is edge overshoot of the
+logic nodes (track_late, hold, and the bench's own phi_in from a kit inv_4 at 0.09 V above vdd),
+which ordinary kit inverters show as well. The devices on boosted nodes stay within 0.16 V of vdd on
+edges and within vdd once settled. In the full core (tap_gain.sp) the main switch's gate-to-samp
+voltage peaks at 1.77 V at ff_cold and 1.50 V at ss_cold.
+
+benches/tap_gain.sp:
+
+| Figure | tt | ss_cold | ff_cold | ff_hot | ss_hot |
+|---|---|---|---|---|---|
+| tap_gain_0 | 1.0127 | 1.0218 | 1.0109 | 1.0078 | 1.0119 |
+| tap_gain_3 | 1.0128 | 1.0218 | 1.0110 | 1.0077 | 1.0119 |
+| tap_gain_spread_pct | 0.008 | 0.001 | 0.001 | 0.006 | 0.002 |
+| share_gain | 0.9755 | 0.9778 | 0.9730 | 0.9728 | 0.9777 |
+| core_gain_db | -0.106 | -0.007 | -0.144 | -0.173 | -0.094 |
+
+Taps 1 and 2 equal tap 0 to four digits. The tap gain above one is the steering injection
+(+0.11 dB at tt, +0.19 dB at ss_cold). share_gain of 0.975 puts C_g near 50 fF with the 15 fF
+follower estimate. With the follower's -0.3 dB the channel lands near -0.4 dB at tt and -0.3 dB at
+ss_cold, so the -0.2 dB ceiling has about 0.1 dB of margin at ss_cold. The tap weights are equal
+in the schematic by construction; their spread after layout depends on matched wiring on the units.
+
+## Design failures
+
+### Bottom plate pulled below vss at track start
+With xbottom on hold, the bottom plate floated from the moment hold fell until the input device
+conducted. The gate-charging current through the boost capacitor pulled it to -0.3 V, and top_gate
+followed it through the pull-down, which put 2.1 V across xtop_up at tt. xbottom now switches on
+hold_late, released only after the gate is up, and is 8 um wide so that the charging current moves
+boost_bottom by less than 0.03 V.
+
+### Long-channel inverter as a delay kicked its own output
+A delay stage made of L = 1 um devices drove xbottom directly. Its large gate-drain capacitance
+coupled the fast input edge onto the lightly loaded output, which swung 0.2 V above vdd and 0.5 V
+below vss. The delay is now a weak 0.35 um pull-down into a 2 um by 1 um MOS capacitor with a
+strong pull-up, followed by two ordinary inverters, so only the release edge is slow and every
+output is driven hard.
+
+### Floating node in the top_gate pull-down stack
+The middle of the two-device stack floated in hold and was coupled to -0.27 V, putting vdd plus
+0.27 V across the upper device for the whole hold phase at ff_cold. The stack was reordered
+(track_late device at top_gate, phi_in device at boost_bottom) and a minimum PMOS keeper on phi_in
+now holds top_mid at vdd in hold.
+
+### Top_gate kicked by the channel charge of its pull-up
+When phi_in rises, xtop_up opens and its channel charge lands on top_gate, which floats until
+track_late pulls it down. A 1 um pull-up raised top_gate 0.1 V above vdd. The pull-up is at the
+minimum width now, and xtop's own gate (6 um) holds the node.
+
+### Slow gate rise at ss_cold
+With a 2 um top switch the gate took 0.6 ns to reach 1.5 V at ss_cold, hold_late released the
+bottom plate while the gate was at 0.7 V, and the unit had only 1.75 ns left to track. A 6 um top
+switch brings the gate up in 0.3 ns.
+
+### Steering switch did not settle at ss_cold
+An nfet_01v8 steering switch of 5 um (205 ohm at mid-scale, tt) has 720 ohm at ss_cold with a 0.6 V
+input. The unit was 1.5 to 4 mV short of the input at the sampling instant, and the shortfall was
+concentrated at the top of the range. A wider nfet_01v8 would have raised the injection gain. The
+lvt device of the same width settles to 0.1 mV there with the same injection.
+
+### Edge overshoot in the terminal-voltage figure
+The worst instantaneous terminal voltage never came below vdd plus about 0.1 V, even when every
+boosted path was clean, because logic nodes overshoot the rail on edges. The bench therefore prints
+the settled figure (vterm_phase_max_v) beside the instantaneous one, so that the two effects can
+be told apart.
