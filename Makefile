@@ -32,6 +32,7 @@ pytest:
 
 signoff: sequencer
 	@status=0; signoff run $(CONFIG) || status=$$?; \
+	echo "== ngspice cost"; $(PYTHON) scripts/ci_cost.py build/signoff/agas || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 

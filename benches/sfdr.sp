@@ -23,6 +23,7 @@ xfix clk vcm ibias voutp voutn capp capn sar_sample vbench 0 agas_fixture
 .control
 set num_threads=1
 save v(clk) v(srcp) v(srcn) v(sar_sample) v(capp) v(capn) v(voutp) v(voutn) v(ready) v(xdut.phi_in) i(vdd)
+save v(xdut.gp) v(xdut.gn)
 tran 100p 1560n
 
 * mean vdd current over 200 clock periods while running
@@ -32,6 +33,7 @@ echo "active_current_ma = $&active_current_ma"
 
 * waveforms for scripts/post.py
 wrdata wave.txt v(clk) v(srcp)-v(srcn) v(sar_sample) v(capp)-v(capn) v(voutp)-v(voutn) v(ready) v(xdut.phi_in)
+wrdata stages.txt v(xdut.gp)-v(xdut.gn)
 rusage all
 .endc
 .end

@@ -25,6 +25,16 @@ SETTLE_OUTPUTS = 2
 
 FIT_POINTS = 400
 
+# The sfdr deck also writes the differential g node:
+#   wrdata stages.txt v(xdut.gp)-v(xdut.gn)
+STAGE_COLUMNS = ["g"]
+
+# g and the output are read this long before the SAR switch closes, clear of its kick.
+OPEN_LEAD_S = 0.1e-9
+
+# A SAR window is 7.5 ns long, so a rise further back belongs to another output.
+LONGEST_WINDOW_S = 10e-9
+
 
 class Record:
     """One channel run: its waveforms and the events that the figures need."""
@@ -39,6 +49,16 @@ class Record:
         self.sar_falls = self.sar_falls[self.sar_falls + READ_DELAY_S < self.time[-1]]
         ready = measure.sample(self.time, self.waves["ready"], self.sar_falls)
         self.ready_falls = self.sar_falls[ready > half]
+
+    def window_opens(self, sar_falls):
+        """The sar_sample rise that opened the window of each SAR instant."""
+        index = np.searchsorted(self.sar_rises, sar_falls) - 1
+        if np.any(index < 0):
+            raise MeasureError("a SAR instant has no window opening before it")
+        opens = self.sar_rises[index]
+        if np.any(sar_falls - opens > LONGEST_WINDOW_S):
+            raise MeasureError("a SAR window is longer than 10 ns")
+        return opens
 
     def held(self, instants):
         return measure.sample(self.time, self.waves["held"], np.asarray(instants) + READ_DELAY_S)
@@ -100,7 +120,15 @@ def function(run_dir, vdd):
 def sfdr(run_dir, vdd, count=64):
     record = Record(Path(run_dir) / "wave.txt", vdd)
     falls = record.outputs(count, SETTLE_OUTPUTS)
-    return {"sfdr_db": measure.sfdr_db(record.held(falls)), "outputs": falls.size}
+    stage_time, stages = measure.read_wrdata(Path(run_dir) / "stages.txt", STAGE_COLUMNS)
+    before = record.window_opens(falls) - OPEN_LEAD_S
+    return {
+        "sfdr_db": measure.sfdr_db(record.held(falls)),
+        "sfdr_output_sar_db": measure.sfdr_db(measure.sample(record.time, record.waves["output"], falls)),
+        "sfdr_output_open_db": measure.sfdr_db(measure.sample(record.time, record.waves["output"], before)),
+        "sfdr_g_open_db": measure.sfdr_db(measure.sample(stage_time, stages["g"], before)),
+        "outputs": falls.size,
+    }
 
 
 def rejection(run_dir, vdd, low=0.78125e6, high=47.65625e6, count=32):

@@ -9,6 +9,7 @@ from scripts.measure import MeasureError
 VDD = 1.8
 PERIOD = 5e-9
 DRIVER = 0.2e-9
+HOLD_LEAD = 7.5e-9  # the bank is shared onto g this long before the SAR window opens
 
 
 def _square(time, high_from, high_to):
@@ -37,7 +38,7 @@ def _channel(source, stop=700e-9, ready_at=150e-9, latency_slots=6, step=20e-12,
             value += held_error(value)
         start = read * PERIOD + DRIVER - 7.5e-9
         held[time >= start] = value
-        output[time >= start] = value
+        output[time >= start - HOLD_LEAD] = value
     ready = _square(time, ready_at, stop)
     return time, {"clk": clk, "source": source(time), "sar_sample": sar, "held": held,
                   "output": output, "ready": ready, "phi_in": phi_in}
@@ -95,9 +96,50 @@ def test_sfdr_of_a_channel_with_a_known_third_harmonic(tmp_path):
     # c * A**3 / 4 at A = 0.5 V: a third harmonic 70 dB below the fundamental
     time, waves = _channel(_sine(0.5, 3.90625e6), stop=1.6e-6, held_error=cubic)
     _write(tmp_path / "wave.txt", time, waves)
+    _write(tmp_path / "stages.txt", time, {"g": waves["output"]}, names=post.STAGE_COLUMNS)
     figures = post.sfdr(tmp_path, VDD)
     assert figures["outputs"] == 64
     assert figures["sfdr_db"] == pytest.approx(70.0, abs=0.2)
+
+
+def _stage_record(tmp_path, g_third_db=None, kick_third_db=None):
+    """A channel whose g node, or whose output once the SAR switch has closed, has a third harmonic."""
+    time, waves = _channel(_sine(0.5, 3.90625e6), stop=1.6e-6)
+    g = waves["output"].copy()
+    if g_third_db is not None:
+        g += 4 * 10 ** (-g_third_db / 20) / 0.5 ** 2 * g ** 3
+    if kick_third_db is not None:
+        # the kick's error stays on the output from the window opening until the next phase
+        rises = post.measure.crossings(time, waves["sar_sample"], VDD / 2, +1)
+        window = np.zeros(time.size, dtype=bool)
+        for rise in rises:
+            window |= (time >= rise) & (time < rise + 9e-9)
+        cubic = 4 * 10 ** (-kick_third_db / 20) / 0.5 ** 2 * waves["output"] ** 3
+        waves["output"] = np.where(window, waves["output"] + cubic, waves["output"])
+    _write(tmp_path / "wave.txt", time, waves)
+    _write(tmp_path / "stages.txt", time, {"g": g}, names=post.STAGE_COLUMNS)
+    return post.sfdr(tmp_path, VDD)
+
+
+def test_sfdr_stages_put_a_g_node_harmonic_on_g_alone(tmp_path):
+    figures = _stage_record(tmp_path, g_third_db=65)
+    assert figures["sfdr_g_open_db"] == pytest.approx(65.0, abs=0.2)
+    assert figures["sfdr_output_open_db"] > 100
+    assert figures["sfdr_output_sar_db"] > 100
+
+
+def test_sfdr_stages_put_a_kick_on_the_output_at_the_sar_instant_alone(tmp_path):
+    figures = _stage_record(tmp_path, kick_third_db=62)
+    assert figures["sfdr_output_sar_db"] == pytest.approx(62.0, abs=0.2)
+    assert figures["sfdr_output_open_db"] > 100
+    assert figures["sfdr_g_open_db"] > 100
+
+
+def test_sfdr_refuses_a_run_without_the_g_node(tmp_path):
+    time, waves = _channel(_sine(0.5, 3.90625e6), stop=1.6e-6)
+    _write(tmp_path / "wave.txt", time, waves)
+    with pytest.raises(MeasureError):
+        post.sfdr(tmp_path, VDD)
 
 
 # rejection and gain: the ideal four-tap boxcar
