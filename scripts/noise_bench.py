@@ -31,6 +31,10 @@ xbank_a sa g vcm 0 0 0 0 0 0 0 agas_tap_bank
 xbank_b sb g vcm 0 0 0 0 0 0 0 agas_tap_bank
 vsa sa 0 0.35
 vsb sb 0 0.35
+* the core's own parts on g: two reset switches, open, and the wiring estimate
+xreset_ga vcm 0 g 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xreset_gb vcm 0 g 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cg_wire g 0 15f
 xbias ibias 0 0 vdd vdd_sw pbias clk_g rst_n 0 agas_bias
 iibias vdd ibias 10u
 xfollower g out pbias vdd 0 agas_source_follower
@@ -51,6 +55,8 @@ NOISE_DECK = """* AGAS noise bench: held output with its bank, follower, bias an
 .include {header}
 .include {netlist}
 .include {root}/benches/sar_load.spice
+* KLU from the header aborts .noise
+.option sparse
 vdd vdd 0 {{vdd}}
 vbench vbench 0 {{vdd}}
 vvcm vcm 0 0.35
@@ -58,14 +64,21 @@ von on 0 {{vdd}}
 vmid mid 0 {{vdd/2}}
 iibias vbench ibias 10u
 xbias ibias 0 0 vdd vdd_sw pbias clk_g rst_n 0 agas_bias
-* each side: bank A shared onto g, bank B idle; g gets its DC through a noiseless resistor
-vin in 0 dc 0.35
+* Each side has bank A shared onto g and bank B's units at vcm through their reset switches,
+* since they never float while the channel runs. g gets its DC through a noiseless resistor.
+vin in 0 dc 0.35 ac 1
 rgp in gp 1g noisy=0
 rgn in gn 1g noisy=0
+xreset_gpa vcm 0 gp 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xreset_gpb vcm 0 gp 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xreset_gna vcm 0 gn 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xreset_gnb vcm 0 gn 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cgp_wire gp 0 15f
+cgn_wire gn 0 15f
 xbank_ap sap gp vcm 0 0 0 0 on 0 0 agas_tap_bank
-xbank_bp sbp gp vcm 0 0 0 0 0 0 0 agas_tap_bank
+xbank_bp sbp gp vcm 0 0 0 0 0 on 0 agas_tap_bank
 xbank_an san gn vcm 0 0 0 0 on 0 0 agas_tap_bank
-xbank_bn sbn gn vcm 0 0 0 0 0 0 0 agas_tap_bank
+xbank_bn sbn gn vcm 0 0 0 0 0 on 0 agas_tap_bank
 rsap sap vcm 1g noisy=0
 rsbp sbp vcm 1g noisy=0
 rsan san vcm 1g noisy=0
@@ -77,6 +90,8 @@ xsarp outp capp on mid vbench 0 sar_load
 xsarn outn capn on mid vbench 0 sar_load
 .control
 set num_threads=1
+* totals in V^2, not in V
+set sqrnoise
 noise v(capp,capn) vin dec 20 1k 100g
 setplot noise2
 let follower = sqrt(onoise_total)
@@ -139,6 +154,8 @@ def main():
     print(f"greset_uv = {reset * 1e6:.4g}")
     print(f"follower_uv = {follower * 1e6:.4g}")
     print(f"noise_uv = {total * 1e6:.4g}")
+    print("noise_uv is an estimate of the rms differential output noise: kT/C and the g-node reset "
+          "by formula from the simulated capacitances, the follower from .noise, summed in power")
 
 
 if __name__ == "__main__":

@@ -34,3 +34,10 @@ def test_value_reads_one_positive_number():
 def test_value_refuses_missing_repeated_and_bad_numbers(log):
     with pytest.raises(SystemExit):
         noise_bench.value(log, "c_g")
+
+
+def test_noise_deck_keeps_the_sparse_solver_an_ac_input_and_squared_totals():
+    deck = noise_bench.NOISE_DECK
+    assert ".option sparse" in deck
+    assert "set sqrnoise" in deck
+    assert any(line.startswith("vin ") and " ac 1" in line for line in deck.splitlines())
