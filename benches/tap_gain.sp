@@ -1,6 +1,9 @@
 AGAS core: tap gains and charge-sharing gain
 .include cells/agas_core.spice
 
+* tight tolerance, because the default reltol leaves errors of a few tenths of a mV in the injected charge
+.option reltol=1e-5
+
 * supplies
 vdd vdd 0 {vdd}
 vdrive vdrive 0 {vdd}
