@@ -13,17 +13,20 @@ From `signoff sim signoff/agas.toml noise --corner C`, schematic, every corner a
 
 | Corner | c_sample (fF) | c_g (fF) | ktc (uV) | greset (uV) | follower (uV) | noise_uv |
 |---|---|---|---|---|---|---|
-| tt | 533.8 | 46.4 | 71.8 | 10.4 | 105.4 | 127.9 |
-| ss_cold | 600.3 | 45.7 | 67.7 | 9.2 | 96.0 | 117.8 |
-| ss_hot | 600.3 | 45.7 | 67.7 | 9.2 | 96.0 | 117.8 |
-| ff_cold | 471.0 | 47.5 | 76.4 | 11.8 | 116.3 | 139.7 |
-| ff_hot | 471.0 | 47.5 | 76.4 | 11.8 | 116.3 | 139.7 |
+| tt | 549.5 | 58.1 | 70.7 | 11.2 | 107.1 | 128.8 |
+| ss_cold | 617.1 | 58.4 | 66.7 | 10.0 | 96.3 | 117.6 |
+| ss_hot | 617.1 | 58.4 | 66.7 | 10.0 | 96.3 | 117.6 |
+| ff_cold | 485.5 | 58.1 | 75.2 | 12.6 | 116.9 | 139.6 |
+| ff_hot | 485.5 | 58.1 | 75.2 | 12.6 | 116.9 | 139.6 |
+
+These are with 8 um steering and 4 um sharing switches. With the earlier 5 um and 2 um the total was
+127.9 uV at tt and 139.7 uV at ff, and c_g was 46 fF.
 
 The hot and cold corners of one process give the same figure because the row is taken at 125 C at
 each of them. The follower term is above the 100 uV of the budget at tt and the fast corners, and
 the total keeps 10 uV of margin at ff. At tt the two current sources give 42 % of the follower
 term's power, the two follower devices 33 % and the SAR switches and sharing switches most of the
-rest (per-device totals of `.noise`, scratch run of the same deck).
+rest (per-device totals of `.noise`, scratch run of the same deck with 2 um sharing switches).
 
 ## Failures met
 

@@ -75,8 +75,8 @@ lengths are 0.15 um unless given.
 | xtop_down_a, xtop_down_b | nfet_01v8, 2 | pull top_gate to boost_bottom in 50 ps |
 | xprotect, xdischarge | nfet_01v8, 3 and 3 | gate falls in 0.15 ns at the sampling edge |
 | xinv3_n, xdelay_cap | nfet_01v8, 0.42 (L 0.35) and 2 (L 1) | 0.3 to 0.5 ns delay on the release of boost_bottom only |
-| xsteer | nfet_01v8_lvt, 5 | switch_ron.csv, lvt: 182 ohm at 0.35 V tt, 384 ohm at 0.6 V ss_cold |
-| xshare | nfet_01v8_lvt, 2 | 960 ohm at ss_cold, 0.5 ns equalising against 7.5 ns, small drain on C_g |
+| xsteer | nfet_01v8_lvt, 8 | balance of settling at ss_hot against signal-dependent injection at ff_hot (core_dc bench, see Static linearity) |
+| xshare | nfet_01v8_lvt, 4 | 480 ohm at ss_cold, 0.25 ns equalising against 7.5 ns, sized by the gain ceiling (C_g 58 fF) |
 | xreset (units) | nfet_01v8, 4 | 320 ohm at ss_cold, settled within 2 ns |
 | xreset_pa .. nb (g) | nfet_01v8, 1 | 0.1 ns into C_g, small drain on C_g |
 
@@ -106,22 +106,71 @@ logic nodes (track_late, hold, and the bench's own phi_in from a kit inv_4 at 0.
 which ordinary kit inverters show as well. The devices on boosted nodes stay within 0.16 V of vdd on
 edges and within vdd once settled. In the full core (tap_gain.sp) the main switch's gate-to-samp
 voltage peaks at 1.77 V at ff_cold and 1.50 V at ss_cold.
+A rerun of the bootstrap bench at ff_cold through `signoff sim` gives vterm_max_v = 2.122 V and
+vterm_phase_max_v = 1.980 V, so the settled figure is still the corner's vdd.
 
-benches/tap_gain.sp:
+benches/tap_gain.sp, rerun with 8 um steering and 4 um sharing switches (`signoff sim`, schematic):
 
-| Figure | tt | ss_cold | ff_cold | ff_hot | ss_hot |
+| Figure | tt | ss_cold | ff_cold |
+|---|---|---|---|
+| tap_gain_0 | 1.0162 | 1.0277 | 1.0152 |
+| tap_gain_3 | 1.0161 | 1.0278 | 1.0152 |
+| tap_gain_spread_pct | 0.004 | 0.006 | 0.001 |
+| share_gain | 0.9664 | 0.9695 | 0.9634 |
+| core_gain_db | -0.157 | -0.032 | -0.193 |
+
+The bench now runs with reltol 1e-5 (see Static linearity), and ss_hot and ff_hot were not rerun.
+Taps 1 and 2 equal tap 0 to four digits. The tap gain above one is the steering injection, +0.14 dB
+at tt and +0.24 dB at ss_cold with the wider switch. The 4 um sharing switches raise C_g from 46 to
+58 fF (noise bench, tt at 125 C), which costs 0.08 dB of share_gain. With the follower's -0.3 dB the
+channel lands near -0.46 dB at tt and -0.33 dB at ss_cold, so the -0.2 dB ceiling keeps 0.13 dB of
+margin. The tap weights are equal in the schematic by construction. Their spread after layout
+depends on matched wiring on the units.
+
+## Static linearity
+
+benches/core_dc.sp holds nine DC levels, x = 0.5 cos(pi j / 8) V differential, each for two frames,
+and reads bank A at three points: unit 0 just after the input switch opens, the mean of the four
+units after the last steering switch opens, and g at the end of the hold (bank B's g too). Because
+the levels are a sampled cosine, bin 3 over bin 1 of their cosine sums is the HD3 of a full-scale
+sine through the static transfer. g carries a 15 fF estimate of the follower input, as in tap_gain,
+so the figure is the core's own. The phases are pulse sources with 100 ps edges through kit
+inverters, in the order that the phase driver enforces, with a 2.27 ns track window.
+
+Plain ngspice runs with the kit header of each corner (scripts/kit.py), schematic, 8 um steering and
+4 um sharing switches:
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| tap_gain_0 | 1.0127 | 1.0218 | 1.0109 | 1.0078 | 1.0119 |
-| tap_gain_3 | 1.0128 | 1.0218 | 1.0110 | 1.0077 | 1.0119 |
-| tap_gain_spread_pct | 0.008 | 0.001 | 0.001 | 0.006 | 0.002 |
-| share_gain | 0.9755 | 0.9778 | 0.9730 | 0.9728 | 0.9777 |
-| core_gain_db | -0.106 | -0.007 | -0.144 | -0.173 | -0.094 |
+| settle_error_mv | 0.010 | 0.052 | 0.225 | 0.033 | 0.028 |
+| sample_hd3_dbc | -87.2 | -78.4 | -91.6 | -88.0 | -89.6 |
+| steering_hd3_dbc | -79.4 | -77.5 | -77.8 | -79.5 | -78.0 |
+| unit_hd3_dbc | -83.8 | -96.6 | -76.2 | -83.6 | -76.0 |
+| sharing_hd3_dbc | -110.8 | -110.1 | -106.3 | -105.1 | -112.3 |
+| core_hd3_dbc | -83.0 | -94.9 | -76.5 | -82.9 | -76.0 |
+| core_residual_mv | 0.037 | 0.016 | 0.072 | 0.047 | 0.075 |
 
-Taps 1 and 2 equal tap 0 to four digits. The tap gain above one is the steering injection
-(+0.11 dB at tt, +0.19 dB at ss_cold). share_gain of 0.975 puts C_g near 50 fF with the 15 fF
-follower estimate. With the follower's -0.3 dB the channel lands near -0.4 dB at tt and -0.3 dB at
-ss_cold, so the -0.2 dB ceiling has about 0.1 dB of margin at ss_cold. The tap weights are equal
-in the schematic by construction; their spread after layout depends on matched wiring on the units.
+settle_error_mv is half the differential shortfall of unit 0 as phi_in starts to fall. The stage
+figures are each increment's third harmonic against the fundamental, so stages of opposite sign
+can sum to less than either (ss_cold). The worst corner is ff_hot at -76.0 dBc, against -75 dBc for
+the core's share of the SFDR budget.
+
+Two errors pull the steering width in opposite ways. The unit is reset to vcm every frame, so even
+a DC input is a step, and it settles through the steering switch, whose resistance rises with the
+input. At ss_hot a 5 um switch leaves the unit 1.05 mV short at full scale and the core at
+-65 dBc. A wider switch settles (10 um: 0.10 mV) but dumps more channel charge on the unit as it
+opens, and the part of it that depends on the signal sets ff_hot (10 um: -73 dBc). 8 um is the
+balance. The sharing switches contribute -104 dBc or less at 2 and 4 um, because their channel
+charge is drawn at the shared voltage.
+
+A longer track window would free the steering width. With phi_in rising 0.93 ns earlier (a 3.2 ns
+window), 6.5 um steering and 2 um sharing switches, ss_hot reads -85.7 dBc and ff_hot -77.0 dBc, with a settling
+error of 0.053 mV at ss_hot (scratch runs of the same deck, schematic).
+
+With the real followers, their bias and 2 pF on the outputs in place of the 15 fF estimate (8 um
+steering and 2 um sharing switches), g reads -64.2 dBc at tt and -66.4 dBc at ss_hot, while the
+units stay at -83.6 and -76.6 dBc. The increment from units to g, -65 and -70 dBc, is charge that
+the follower's gate takes from g, so it belongs to the follower's share rather than the core's.
 
 ## Design failures
 
@@ -154,6 +203,22 @@ minimum width now, and xtop's own gate (6 um) holds the node.
 With a 2 um top switch the gate took 0.6 ns to reach 1.5 V at ss_cold, hold_late released the
 bottom plate while the gate was at 0.7 V, and the unit had only 1.75 ns left to track. A 6 um top
 switch brings the gate up in 0.3 ns.
+
+### Steering switch did not settle at ss_hot
+The 5 um lvt steering switch settled at ss_cold but not at ss_hot, where the unit was 1.05 mV short
+of a full-scale input at the end of the track window (core_dc). A DC test does not rule settling out,
+because the unit starts every frame from vcm. The switch is 8 um now (0.22 mV at ss_hot), see Static
+linearity.
+
+### Default tolerance read as distortion
+The first core_dc runs gave -68 dBc at tt with the default reltol of 1e-3. With 1e-5 and 1e-6 the
+same deck gives -94 and -95 dBc. The injected charge is a 0.1 mV effect, which the loose tolerance
+integrates with errors of the same size. core_dc and tap_gain now set reltol to 1e-5.
+
+### Level steps reached samp through the open input switch
+In the first core_dc timing each level changed 0.5 ns into slot 0, while bank B's last steering
+switch was still on. The step coupled through the open 16 um input switch onto samp and the unit,
+and offset bank B by 1.9 mV at mid-scale. The change now falls 1.5 ns into the slot.
 
 ### Steering switch did not settle at ss_cold
 An nfet_01v8 steering switch of 5 um (205 ohm at mid-scale, tt) has 720 ohm at ss_cold with a 0.6 V
