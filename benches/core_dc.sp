@@ -95,11 +95,11 @@ save v(vinp) v(vinn) v(phi_in) v(vdd) v(phi_t0) v(gp) v(gn) v(xcore.xbank_ap.uni
 + v(xcore.xbank_an.unit_1) v(xcore.xbank_an.unit_2) v(xcore.xbank_an.unit_3)
 tran 10p 778n 0 50p
 
-* Each level is read at four points of bank A in frame 2j + 2: unit 0 against the input as phi_in
-* starts to fall (settling, half the differential error, since the falling edge kicks both sides
-* alike), unit 0 once the input switch is open but while its steering switch is
-* still fully on, the mean of the four units once the last steering switch is open, and g at the
-* end of the hold. Bank B's g is read at the end of its hold in the next frame.
+* Each level is read at four points of bank A in frame 2j + 2. Unit 0 is compared with the input
+* as phi_in starts to fall (half the differential error, since the edge kicks both sides alike) and
+* read again once the input switch is open but its steering switch still fully on. The mean of the
+* four units is read once the last steering switch is open, and g at the end of the hold. Bank B's
+* g is read at the end of its hold in the next frame.
 let g = v(gp) - v(gn)
 let short = (v(vinp) - v(vinn) - v(xcore.xbank_ap.unit_0) + v(xcore.xbank_an.unit_0)) / 2
 let sample = v(xcore.xbank_ap.unit_0) - v(xcore.xbank_an.unit_0)
