@@ -153,7 +153,9 @@ Plain ngspice runs with the kit header of each corner (scripts/kit.py), schemati
 settle_error_mv is half the differential shortfall of unit 0 as phi_in starts to fall. The stage
 figures are each increment's third harmonic against the fundamental, so stages of opposite sign
 can sum to less than either (ss_cold). The worst corner is ff_hot at -76.0 dBc, against -75 dBc for
-the core's share of the SFDR budget.
+the core's share of the SFDR budget. With reltol 1e-6 the same deck gives -75.7 dBc at ff_hot and
+-76.5 dBc at ss_hot, so the margin is under 1 dB. The settling error meets 0.1 mV at ss_cold but
+is 0.22 mV at ss_hot, the price of the narrower switch.
 
 Two errors pull the steering width in opposite ways. The unit is reset to vcm every frame, so even
 a DC input is a step, and it settles through the steering switch, whose resistance rises with the
