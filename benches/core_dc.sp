@@ -178,6 +178,8 @@ if missing = 0
   echo "unit_hd3_dbc = $&unit_hd3"
   echo "sharing_hd3_dbc = $&sharing_hd3"
   echo "core_hd3_dbc = $&core_hd3"
+  let core_linearity = -core_hd3
+  echo "core_linearity_db = $&core_linearity"
   echo "core_residual_mv = $&core_residual"
   echo "tap_gain = $&tap_gain"
   echo "share_gain = $&share_gain"

@@ -20,6 +20,10 @@ rpd pd_source pd 50
 xdut vinp vinn voutp voutn vcm ibias clk pd sar_sample ready vdd 0 agas_channel
 xfix clk vcm ibias voutp voutn capp capn sar_sample vbench 0 agas_fixture
 
+* The harmonics are 0.1 mV on 0.5 V. At the default reltol of 1e-3 the held outputs carry
+* integration error that read 50.6 dB at tt where 1e-4 reads 77.3 dB, so this deck is tighter.
+.option reltol=1e-4
+
 .control
 set num_threads=1
 save v(clk) v(srcp) v(srcn) v(sar_sample) v(capp) v(capn) v(voutp) v(voutn) v(ready) v(xdut.phi_in) i(vdd)
