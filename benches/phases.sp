@@ -4,7 +4,7 @@ AGAS phase bench: sequencer and phase driver on transistors
 .include cells/agas_phase_driver.spice
 
 * t_frame is the first rising clk edge of a frame in steady operation, t_first that of the first frame
-.param tclk=5n t_release=11.5n t_first=106.05n t_frame=146.05n
+.param tclk=5n t_release=11.5n t_first=101.05n t_frame=141.05n
 
 * supplies, one for each block's current
 vgate vdd 0 {vdd}
@@ -16,17 +16,19 @@ vpd pd 0 0
 vclk clk_source 0 pulse(0 {vdd} 1n 100p 100p 2.4n {tclk})
 rclk clk_source clk 50
 
-* The kit NOR2 stands in for the clock gate of the bias block. It drives the sequencer's 20 flops
+* The kit NOR2 stands in for the clock gate of the bias block. It drives the sequencer's 8 flops
 * and the driver's 15 latches, so it is taken at the kit's largest size.
 xgate clk pd 0 0 vdd vdd clk_g sky130_fd_sc_hd__nor2_8
 
-* reset released between clock edges
+* reset and its inverse, released between clock edges
 vrst rst_source 0 pwl(0 0 {t_release} 0 {t_release+100p} {vdd})
 rrst rst_source rst_n 50
+vclear clear_source 0 pwl(0 {vdd} {t_release} {vdd} {t_release+100p} 0)
+rclear clear_source clear 50
 
 xseq clk_g rst_n slot0 slot1 slot2 slot3 slot4 slot5 slot6 slot7 hold_a hold_b sar_win ready_seq
 + vdd_sw_seq 0 agas_sequencer
-xdrv clk_g slot0 slot1 slot2 slot3 slot4 slot5 slot6 slot7 hold_a hold_b sar_win pd ready_seq
+xdrv clk_g slot0 slot1 slot2 slot3 slot4 slot5 slot6 slot7 hold_a hold_b sar_win clear ready_seq
 + phi_in phi_t0 phi_t1 phi_t2 phi_t3 phi_t4 phi_t5 phi_t6 phi_t7 phi_ha phi_hb phi_ra phi_rb sar_sample ready
 + vdd_sw_drv 0 agas_phase_driver
 

@@ -24,7 +24,24 @@ xfix clk vcm ibias voutp voutn capp capn sar_sample vbench 0 agas_fixture
 .control
 set num_threads=1
 save v(clk) v(srcp) v(srcn) v(sar_sample) v(capp) v(capn) v(voutp) v(voutn) v(ready) v(xdut.phi_in) v(pd)
+save v(vbench) v(xdut.phi_t0)
 tran 100p 650n
+
+* Glitches after the release. The first frame starts with phi_t0. ready may rise only after bank A's
+* first SAR instant (t_7), and sar_sample only at t_5 + 2.5 ns of that frame, so each peak is taken
+* up to half a clock before its first legal edge.
+meas tran supply_v find v(vbench) at=1n
+let half = supply_v / 2
+meas tran release_s when v(pd)=$&half fall=1
+meas tran first_frame_s when v(xdut.phi_t0)=$&half rise=1 td=$&release_s
+let ready_end = first_frame_s + 32.5e-9
+let sar_end = first_frame_s + 25e-9
+meas tran ready_peak max v(ready) from=$&release_s to=$&ready_end
+meas tran sar_peak max v(sar_sample) from=$&release_s to=$&sar_end
+let first_frame_ns = (first_frame_s - release_s) * 1e9
+echo "release_to_first_frame_ns = $&first_frame_ns"
+echo "ready_glitch_v = $&ready_peak"
+echo "sar_glitch_v = $&sar_peak"
 
 * waveforms for scripts/post.py
 wrdata wave.txt v(clk) v(srcp)-v(srcn) v(sar_sample) v(capp)-v(capn) v(voutp)-v(voutn) v(ready) v(xdut.phi_in)
