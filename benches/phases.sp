@@ -20,17 +20,15 @@ rclk clk_source clk 50
 * and the driver's 15 latches, so it is taken at the kit's largest size.
 xgate clk pd 0 0 vdd vdd clk_g sky130_fd_sc_hd__nor2_8
 
-* reset and its inverse, released between clock edges
+* reset released between clock edges
 vrst rst_source 0 pwl(0 0 {t_release} 0 {t_release+100p} {vdd})
 rrst rst_source rst_n 50
-vclear clear_source 0 pwl(0 {vdd} {t_release} {vdd} {t_release+100p} 0)
-rclear clear_source clear 50
 
 xseq clk_g rst_n slot0 slot1 slot2 slot3 slot4 slot5 slot6 slot7 hold_a hold_b sar_win ready_seq
 + vdd_sw_seq 0 agas_sequencer
-xdrv clk_g slot0 slot1 slot2 slot3 slot4 slot5 slot6 slot7 hold_a hold_b sar_win clear ready_seq
+xdrv clk_g slot0 slot1 slot2 slot3 slot4 slot5 slot6 slot7 hold_a hold_b sar_win rst_n ready_seq
 + phi_in phi_t0 phi_t1 phi_t2 phi_t3 phi_t4 phi_t5 phi_t6 phi_t7 phi_ha phi_hb phi_ra phi_rb sar_sample ready
-+ vdd_sw_drv 0 agas_phase_driver
++ vdd vdd_sw_drv 0 agas_phase_driver
 
 * Loads are estimates of the core's switch gates plus wiring. phi_in drives the input stages of two
 * bootstrapped switches, each phi_t two steering gates of up to 10 um, phi_h and phi_r eight to ten

@@ -1,6 +1,6 @@
 * AGAS bias, power-down header, clock gate and rail-good reset
 
-.subckt agas_bias ibias pd clk vdd vdd_sw pbias clk_g rst_n clear vss
+.subckt agas_bias ibias pd clk vdd vdd_sw pbias clk_g rst_n vss
 
 * pd inverse on the always-on supply
 xpd_n pd_n pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -47,11 +47,5 @@ xreset_p0 reset_mid pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.5
 xreset_p1 rst_n rail_low reset_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xreset_n0 rst_n rail_low vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreset_n1 rst_n pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* Inverse reset for the phase driver's clamps and latches, on the always-on supply so that it holds
-* while vdd_sw is still rising
-xclear_n clear rst_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xclear_p clear rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cclear_wire clear vss 20f $ to the driver's clamps, estimate
 
 .ends agas_bias
