@@ -4,14 +4,14 @@
 
 * pd inverse on the always-on supply
 xpd_n pd_n pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpd_p pd_n pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpd_p pd_n pd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ hvt, off in power-down
 
 * ibias reference, connected in power-down too: 5 uA/um at L 1 keeps the pin near 0.6 V
 xreference ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * mirror leg, 10 uA, opened by a series switch in power-down
 xleg leg_mid ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xleg_switch pbias pd_n leg_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xleg_switch pbias pd_n leg_mid vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long, it holds off the full vdd in power-down
 
 * PMOS diode, one 35th of each follower's current source (same L, W 4 against 140)
 xdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -27,15 +27,19 @@ xdecap_0 vdd_sw vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xdecap_1 vdd_sw vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * Clock gate: NOR of clk and pd with the pd device at the rail end, so that the running clock
-* charges no internal node in power-down. Two inverters drive the clock spine.
-xnor_pd nor_mid pd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* charges no internal node in power-down. The pd device is hvt, 1.5 times wider for the same pull-up,
+* because in power-down it holds off vdd whenever clk is low.
+xnor_pd nor_mid pd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xnor_clk clk_n clk nor_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnor_n0 clk_n clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnor_n1 clk_n pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Two inverters drive the clock spine. They sit behind the header, because on vdd their 12 um
+* PMOS and 2 um NMOS, off in power-down, leaked 2.3 uA at ff_hot.
 xbuffer1_n clk_b clk_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbuffer1_p clk_b clk_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbuffer1_p clk_b clk_n vdd_sw vdd_sw sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbuffer2_n clk_g clk_b vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xbuffer2_p clk_g clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xbuffer2_p clk_g clk_b vdd_sw vdd_sw sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * Rail-good detector: a skewed inverter trips near 80% of vdd, its pull-down opened in power-down
 xdetect_p rail_low vdd_sw vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
