@@ -15,7 +15,7 @@ xpd_p pd_n pd vdd_bias vdd_bias sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 a
 * reference and mirror leg
 xreference ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xleg leg_mid ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xleg_switch pbias pd_n leg_mid vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xleg_switch pbias pd_n leg_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode pbias pbias vdd_bias vdd_bias sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpull_up pbias pd_n vdd_bias vdd_bias sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cpbias_wire pbias vss 40f
@@ -26,15 +26,15 @@ xdischarge vdd_sw pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 xdecap_0 vdd_sw vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xdecap_1 vdd_sw vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
-* clock gate, its buffers behind the header
+* clock gate
 xnor_pd nor_mid pd vdd_clock vdd_clock sky130_fd_pr__pfet_01v8_hvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xnor_clk clk_n clk nor_mid vdd_clock sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnor_n0 clk_n clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnor_n1 clk_n pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbuffer1_n clk_b clk_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbuffer1_p clk_b clk_n vdd_sw vdd_sw sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbuffer1_p clk_b clk_n vdd_clock vdd_clock sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbuffer2_n clk_g clk_b vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xbuffer2_p clk_g clk_b vdd_sw vdd_sw sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xbuffer2_p clk_g clk_b vdd_clock vdd_clock sky130_fd_pr__pfet_01v8_hvt w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
 * rail-good detector and reset
 xdetect_p rail_low vdd_sw vdd_reset vdd_reset sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

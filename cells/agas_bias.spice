@@ -11,7 +11,7 @@ xreference ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 p
 
 * mirror leg, 10 uA, opened by a series switch in power-down
 xleg leg_mid ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xleg_switch pbias pd_n leg_mid vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long, it holds off the full vdd in power-down
+xleg_switch pbias pd_n leg_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PMOS diode, one 35th of each follower's current source (same L, W 4 against 140)
 xdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -34,12 +34,13 @@ xnor_clk clk_n clk nor_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.1
 xnor_n0 clk_n clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnor_n1 clk_n pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Two inverters drive the clock spine. They sit behind the header, because on vdd their 12 um
-* PMOS and 2 um NMOS, off in power-down, leaked 2.3 uA at ff_hot.
+* Two inverters drive the clock spine. The second one's PMOS is off in power-down and is hvt,
+* 1.5 times wider, because at 12 um of pfet_01v8 it leaked most of 2.3 uA at ff_hot. The buffers
+* stay on vdd: behind the header they disturbed single frames at ss_cold.
 xbuffer1_n clk_b clk_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbuffer1_p clk_b clk_n vdd_sw vdd_sw sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbuffer1_p clk_b clk_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbuffer2_n clk_g clk_b vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xbuffer2_p clk_g clk_b vdd_sw vdd_sw sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xbuffer2_p clk_g clk_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
 * Rail-good detector: a skewed inverter trips near 80% of vdd, its pull-down opened in power-down
 xdetect_p rail_low vdd_sw vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
