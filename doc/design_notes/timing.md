@@ -2,30 +2,41 @@
 
 The channel's timing comes from two blocks on vdd_sw. The sequencer (rtl/agas_sequencer.sv, mapped to sky130_fd_sc_hd cells) decides which slot of the frame comes next. The phase driver (cells/agas_phase_driver.spice) turns that into the thirteen switch phases, sar_sample and ready, with every edge on a clock edge and every order of the timing table held by an interlock rather than by a delay.
 
-Both blocks run on clk_g, the inverted clock from the clock gate in the bias block. The sequencer's flops load on the rising edge of clk_g, which is the falling edge of clk, so each slot signal is stable half a period before the rising clk edge at which it is used. The phase driver latches it on that rising edge, and the latch output starts the phase. No decode lies between a clock edge and a phase.
+Both blocks run on clk_g, the inverted clock from the clock gate in the bias block. The sequencer's flops load on the rising edge of clk_g, which is the falling edge of clk, and its outputs are small decodes of those flops, so each signal has settled well before the next rising clk edge, half a period later. The phase driver's latches are open while clk is high. They take each signal at that rising edge and start the phase from it, so no decode lies between a clock edge and a phase.
 
 ## Sequencer
 
-A 4-bit Johnson counter walks the eight states of a frame. Bit 2 takes the majority of bits 0 to 2 instead of bit 1, which leaves the legal cycle unchanged and brings any illegal state back onto it within four clocks. The counter runs one state ahead of the slot register, so that the registered decode loads slot k at the falling clk edge inside slot k-1.
+A 4-bit Johnson counter is the slot itself. Bit 2 takes the majority of bits 0 to 2 instead of bit 1, which leaves the legal cycle unchanged and brings any illegal state back onto it within four clocks. Each slot is the AND of two adjacent counter bits (slot 0 is both end bits low, slot 4 both high), gated by the lap counter.
 
-After reset the counter runs two idle laps (16 clocks) while the follower bias settles, then the first frame, then normal frames. In the first frame bank B has never been sampled, so its hold and its SAR window stay off, while its reset at the end of slot 3 still runs and clears g before bank A's first hold. ready is set together with slot 7 of the first frame.
-
-| Flop | Count | Content |
+| State | Johnson bits 3..0 | Decode |
 |---|---|---|
-| sync | 2 | reset synchroniser, cleared by rst_n, its output clears every other flop |
-| johnson | 4 | self-correcting Johnson counter |
-| laps | 2 | 0 and 1 idle laps, 2 first frame, 3 running |
-| slot | 8 | one-hot slot, loaded half a period ahead |
-| hold_a, hold_b | 2 | bank hold windows (slots 4 to 7 and 0 to 3), hold_b off in the first frame |
-| sar_win | 1 | slots 1, 2, 5 and 6, slots 1 and 2 off in the first frame |
-| ready | 1 | set with slot 7 of the first frame, cleared only by reset |
+| slot 0 | 0000 | not bit 3 and not bit 0 |
+| slot 1 | 0001 | bit 0 and not bit 1 |
+| slot 2 | 0011 | bit 1 and not bit 2 |
+| slot 3 | 0111 | bit 2 and not bit 3 |
+| slot 4 | 1111 | bit 3 and bit 0 |
+| slot 5 | 1110 | bit 1 and not bit 0 |
+| slot 6 | 1100 | bit 2 and not bit 1 |
+| slot 7 | 1000 | bit 3 and not bit 2 |
 
-Yosys maps it to 20 dfrtp_1 flops and 24 gates (tt Liberty, lpflow and probe cells excluded).
+A 2-bit lap counter counts the frames since reset: 0 and 1 are idle laps (16 clocks) while the follower bias settles, 2 is the first frame, 3 is normal running. It steps as the counter leaves slot 7 and stops at 3. Every output is gated by it.
+
+| Output | Decode |
+|---|---|
+| slot0 .. slot7 | the slot, from the first frame on |
+| hold_a | Johnson bit 3 (slots 4 to 7), from the first frame on |
+| hold_b | not bit 3 (slots 0 to 3), from the second frame on |
+| sar_win | slots 5 and 6 from the first frame on, slots 1 and 2 from the second |
+| ready | slot 7 of the first frame and every slot after it |
+
+In the first frame bank B has never been sampled, so its hold and its SAR window stay off, while its reset at the end of slot 3 still runs and clears g before bank A's first hold. ready goes to the driver during slot 7 of the first frame, and the driver raises it after bank A's first SAR instant.
+
+Yosys maps it to 8 dfrtp_1 flops (two for the reset synchroniser, four for the counter, two for the laps) and 24 gates, 375 transistors (tt Liberty, lpflow and probe cells excluded). The registered one-hot decode that it replaces had 20 flops and 24 gates, 711 transistors. The outputs now change up to two gates after the flops, which the driver does not see, because its latches are closed while clk is low. Every phase bench ordering stays positive at all five corners (see Results).
 
 | Port | Direction | Description |
 |---|---|---|
 | clk_g | in | inverted clock, flops load on its rising edge |
-| rst_n | in | asynchronous reset, active low, on vdd_sw levels |
+| rst_n | in | asynchronous reset, active low, on vdd levels, released through a two-flop synchroniser |
 | slot0 .. slot7 | out | one-hot slot, half a period ahead of use |
 | hold_a, hold_b | out | bank hold windows, half a period ahead of use |
 | sar_win | out | SAR window slots, half a period ahead of use |
@@ -38,9 +49,11 @@ The SPICE netlist is built from source by
 
 which writes build/sequencer/agas_sequencer.spice (one .subckt of kit cells, pins in the kit's own .subckt order, VPWR and VPB on vdd_sw, VGND and VNB on vss), the mapped Verilog and the Yosys log. It stops with a message and a non-zero exit on any cell or pin that it can't map. A deck that uses it also includes the kit's sky130_fd_sc_hd.spice.
 
+The RTL was checked in Icarus with a self-checking testbench outside the project (the project's logic bench comes later). It compares every output with the expected frame for four frames after release, checks that no output is unknown once rst_n has fallen, finds the first slot 18 clk_g cycles after release (two for the synchroniser, sixteen idle), and forces each of the sixteen Johnson states. All checks passed, and every illegal state was back on the legal cycle within four clocks. The frame checks also passed on the mapped Verilog with the kit's cell models.
+
 ## Phase driver
 
-Twelve sequencer outputs are retimed by dlxbn_1 and dlxtn_1 latches that are open while clk is high. Three dlxbp_1 latches, open while clk is low, make half-period copies of slot 3, slot 7 and sar_win. Everything else is our own transistors with pfet_01v8, because the kit cells' hvt PMOS is 1.5 times weaker at ss and the rising edges set the interlock delays.
+Twelve sequencer outputs are retimed by latches that are open while clk is high, and three latches that are open while clk is low make half-period copies of slot 3, slot 7 and sar_win. The latches are our own transmission-gate latches on nfet_01v8 and pfet_01v8 with junction areas, not kit cells (see the design failure notes). One local inverter makes clk_gb for all of them. Everything else is our own transistors with pfet_01v8, because the kit cells' hvt PMOS is 1.5 times weaker at ss and the rising edges set the interlock delays.
 
 | Phase | Built from | Interlock |
 |---|---|---|
@@ -51,15 +64,21 @@ Twelve sequencer outputs are retimed by dlxbn_1 and dlxtn_1 latches that are ope
 | sar_sample | latched sar_win and clk_g | |
 | ready | latched ready | rises only after sar_sample has fallen, then holds itself |
 
-Bank B is the same with slot 3, phi_t7 and phi_ra. Because phi_t[k] can only set once phi_t[k-1] is low, "the incoming phi_t is high" also means "the outgoing one is low", so phi_in needs only the first condition. The falling-edge events (end of hold, start of reset, start of the SAR window) take clk_g directly, and the half-period copies keep the hold off and the SAR window open across the next rising clk edge, while the slot latches change.
+Bank B is the same with slot 3, phi_t7 and phi_ra. Because phi_t[k] can only set once phi_t[k-1] is low, "the incoming phi_t is high" also means "the outgoing one is low", so phi_in needs only the first condition.
 
-Every output has an NMOS clamp to vss driven by pd. With vdd_sw left floating and pd high, no output rose above 0.4 mV (scratch run at tt, schematic).
+### Phases with an edge on each clock edge
+
+phi_h, phi_r and sar_sample each have one edge on a rising clk and one on a falling clk. None of the falling-edge events is launched by the sequencer on that edge. Each is the AND of a signal latched at the previous rising edge (so it has been stable for half a period) and clk_g itself, and a half-period copy keeps the phase on across the next rising edge while the slot latches change. For example sar_sample rises as clk_g rises in slot 5, behind sar_win latched at t_5, and falls at t_7 when the latched sar_win goes low, with sar_late bridging t_6. The sequencer's delay after the falling edge therefore never reaches a phase, and a signal launched a period early never passes a transparent latch. The table below shows the timing table holding at all five corners (sar_sample width 7.43 to 7.58 ns against 7.5 ns, its rise 0.28 to 0.64 ns after t_5 + 2.5 ns, phi_r width 2.10 to 2.37 ns against 2.5 ns). The shortfall of phi_r at ss_cold is clk_g's slow rise (the stand-in gate's hvt PMOS) plus one more gate on its rising edge than on its falling edge, not a late signal.
+
+### Reset and power-up
+
+The driver takes rst_n from the bias block and makes its inverse, clear, with an inverter on the always-on vdd. clear empties every latch and drives the output clamps (NMOS to vss on every output, sar_sample and ready included). Because both sit on vdd and follow the rail-good reset, they hold while the header is still bringing vdd_sw up and let go only when vdd_sw is above 80 % of vdd. With every latch empty no phi_t is latched, so "steering done" is low, phi_in stays low and every steering keeper lets go. ready's own hold needs ready_q, so it cannot hold either. No other node holds state. The sequencer's flops stay reset two clk_g cycles longer, so the latches are refilled with zeros before the first slot.
 
 | Port | Direction | Description |
 |---|---|---|
 | clk_g | in | inverted clock from the clock gate |
 | slot0 .. slot7, hold_a, hold_b, sar_win | in | the sequencer's outputs, by the same names |
-| pd | in | power-down on vdd levels, drives the output clamps only |
+| rst_n | in | rail-good reset from the bias block, active low, on vdd levels |
 | ready_in | in | the sequencer's ready |
 | phi_in | out | input switch phase, high while tracking |
 | phi_t0 .. phi_t7 | out | steering phases |
@@ -67,41 +86,65 @@ Every output has an NMOS clamp to vss driven by pd. With vdd_sw left floating an
 | phi_ra, phi_rb | out | bank and g-node reset |
 | sar_sample | out | SAR window, its falling edge is the SAR instant |
 | ready | out | high from the first valid SAR instant on |
+| vdd | supply | always-on, for the clear inverter only |
 | vdd_sw, vss | supply | |
 
-clk_g carries about 88 fF from both blocks together (charge per rising edge at tt, schematic). The clock gate in the bias block must drive that. The phase bench uses the kit's nor2_8 in its place, and with it clk_g rises 0.45 ns after clk falls at ss_cold, which is the largest share of d on the falling-edge events.
+clk_g carries the sequencer's 8 flops and the driver's latches, clock inverter and gates. The stand-in clock gate of the phase bench draws 0.034 mA at tt, about 94 fF at 200 MHz including its own capacitance. The clock gate in the bias block must drive that. With the kit's nor2_8 in its place clk_g is slow to rise at ss_cold, which is the largest share of d on the falling-edge events.
 
 ## Results
 
-From benches/phases.sp on the schematic (mapped sequencer and phase driver as transistors), clock through 50 ohm with 100 ps edges, loads as labelled estimates of the core's switch gates. Orderings are signed margins, positive when met, and each row gives the worst event of its kind in one steady frame. d is measured from the clk edge at the clock gate's input to the 50% point of the phase.
+From benches/phases.sp on the schematic (mapped sequencer and phase driver as transistors), run with `signoff sim` at each corner, clock through 50 ohm with 100 ps edges, loads as labelled estimates of the core's switch gates. Orderings are signed margins, positive when met, and each row gives the worst event of its kind in one steady frame. d is measured from the clk edge at the clock gate's input to the 50 % point of the phase.
 
 | Figure | tt | ss_cold | ff_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| phi_t[k] falls after phi_in falls (ns) | 0.39 | 0.63 | 0.29 | 0.60 | 0.32 |
-| outgoing phi_t low before phi_in rises (ns) | 2.33 | 2.35 | 2.39 | 2.19 | 2.33 |
-| incoming phi_t high before phi_in rises (ns) | 2.08 | 1.98 | 2.21 | 1.86 | 2.14 |
+| phi_t[k] falls after phi_in falls (ns) | 0.33 | 0.49 | 0.24 | 0.47 | 0.25 |
+| outgoing phi_t low before phi_in rises (ns) | 2.36 | 2.43 | 2.41 | 2.29 | 2.37 |
+| incoming phi_t high before phi_in rises (ns) | 2.06 | 1.97 | 2.18 | 1.88 | 2.14 |
 | phi_t[k] rises after phi_t[k-1] falls (ns) | 0.23 | 0.36 | 0.17 | 0.31 | 0.17 |
-| phi_t0, phi_t4 rise after their bank's phi_r falls (ns) | 0.31 | 0.49 | 0.22 | 0.43 | 0.23 |
-| phi_h rises after the bank's last phi_t falls (ns) | 0.26 | 0.38 | 0.19 | 0.36 | 0.20 |
-| phi_h rises after the other bank's phi_r falls (ns) | 0.31 | 0.49 | 0.22 | 0.46 | 0.24 |
-| phi_r rises after its phi_h falls (ns) | 0.25 | 0.38 | 0.18 | 0.36 | 0.20 |
-| sar_sample falls before phi_h falls (ns) | 2.65 | 2.79 | 2.63 | 2.66 | 2.62 |
+| phi_t0, phi_t4 rise after their bank's phi_r falls (ns) | 0.28 | 0.43 | 0.20 | 0.38 | 0.20 |
+| phi_h rises after the bank's last phi_t falls (ns) | 0.30 | 0.44 | 0.23 | 0.41 | 0.24 |
+| phi_h rises after the other bank's phi_r falls (ns) | 0.27 | 0.41 | 0.20 | 0.38 | 0.21 |
+| phi_r rises after its phi_h falls (ns) | 0.25 | 0.38 | 0.18 | 0.35 | 0.20 |
+| sar_sample falls before phi_h falls (ns) | 2.62 | 2.76 | 2.61 | 2.65 | 2.60 |
 | ord_min_ns | 0.23 | 0.36 | 0.17 | 0.31 | 0.17 |
-| d_max_ns | 0.89 | 1.31 | 0.65 | 1.31 | 0.74 |
-| d of the sampling edge, phi_in fall (ns) | 0.24 | 0.29 | 0.18 | 0.34 | 0.22 |
-| sar_sample width (ns) | 7.51 | 7.42 | 7.49 | 7.58 | 7.53 |
-| phi_h rise to sar_sample rise (ns) | 7.01 | 6.88 | 7.16 | 6.74 | 7.07 |
-| phi_r width (ns) | 2.26 | 2.04 | 2.31 | 2.21 | 2.33 |
-| phi_in track width (ns) | 2.27 | 2.01 | 2.32 | 2.20 | 2.34 |
-| ready rise after the first sar_sample fall (ns) | 0.19 | 0.29 | 0.15 | 0.27 | 0.15 |
-| rst_n release to the first phi_t0 (ns) | 95.2 | 95.6 | 95.0 | 95.5 | 95.0 |
-| first phi_t0 to ready (ns) | 35.0 | 34.9 | 35.0 | 35.0 | 35.0 |
-| sequencer vdd_sw current (mA) | 0.053 | 0.044 | 0.061 | 0.047 | 0.071 |
-| phase driver vdd_sw current (mA) | 0.179 | 0.155 | 0.197 | 0.163 | 0.237 |
+| d_max_ns | 0.87 | 1.26 | 0.65 | 1.22 | 0.70 |
+| d of the sampling edge, phi_in fall (ns) | 0.23 | 0.29 | 0.17 | 0.33 | 0.21 |
+| sar_sample width, bank A (ns) | 7.53 | 7.43 | 7.51 | 7.57 | 7.54 |
+| sar_sample width, bank B (ns) | 7.54 | 7.45 | 7.52 | 7.58 | 7.55 |
+| sar_sample rise after t_5 + 2.5 ns (ns) | 0.37 | 0.64 | 0.29 | 0.51 | 0.28 |
+| sar_sample fall after t_7 (ns) | 0.40 | 0.57 | 0.30 | 0.58 | 0.33 |
+| phi_ha rise after t_4 (ns) | 0.86 | 1.23 | 0.64 | 1.22 | 0.70 |
+| phi_ha fall after t_7 + 2.5 ns (ns) | 0.53 | 0.85 | 0.41 | 0.75 | 0.43 |
+| phi_ra rise after t_7 + 2.5 ns (ns) | 0.79 | 1.22 | 0.59 | 1.10 | 0.63 |
+| phi_ra fall after t_8 (ns) | 0.59 | 0.83 | 0.44 | 0.84 | 0.50 |
+| phi_h rise to sar_sample rise (ns) | 7.01 | 6.91 | 7.14 | 6.80 | 7.08 |
+| phi_r width (ns) | 2.31 | 2.10 | 2.35 | 2.24 | 2.37 |
+| phi_in track width (ns) | 2.30 | 2.06 | 2.35 | 2.23 | 2.37 |
+| ready rise after the first sar_sample fall (ns) | 0.19 | 0.29 | 0.14 | 0.27 | 0.15 |
+| rst_n release to the first phi_t0 (ns) | 90.1 | 90.4 | 89.9 | 90.3 | 89.9 |
+| first phi_t0 to ready (ns) | 35.1 | 35.0 | 35.1 | 35.1 | 35.1 |
+| sequencer vdd_sw current (mA) | 0.025 | 0.022 | 0.029 | 0.023 | 0.033 |
+| phase driver vdd_sw current (mA) | 0.165 | 0.143 | 0.181 | 0.151 | 0.219 |
 
-In the first frame phi_hb and sar_sample stay below 2 mV at every corner, so bank B's hold and SAR window are suppressed as intended. The interlock margins are one or two gate delays, which is what an interlock gives. The fixed windows lose a little to the difference between clk_g's slow rise and its fast fall, so the reset window is 2.0 ns rather than 2.5 ns at ss_cold.
+In the first frame phi_hb and sar_sample stay below 2 mV at every corner, so bank B's hold and SAR window are suppressed as intended, and phi_in stays below 1 mV through the idle laps. The interlock margins are one or two gate delays, which is what an interlock gives. Each run took 72 to 94 s of ngspice analysis time, against 146 s at tt and 147 s at ff_cold for the first cut on the same deck.
 
-The sequencer was checked in Icarus with a self-checking testbench outside the project (the project's logic bench comes later). It compares every output against the expected frame for six frames after release, checks that no output is unknown from the moment rst_n falls before any clock edge, forces each of the eight illegal Johnson states, and asserts rst_n in mid-frame. All checks passed, and each illegal state was back on the legal cycle within four clocks. The same testbench, without the forced states, passed on the mapped Verilog with the kit's cell models.
+## Wake-up
+
+On release of pd the header brings vdd_sw up, the rail-good detector releases rst_n, and the driver's latches and clamps let go with it. The sequencer's synchroniser releases its counter two clk_g cycles later, the idle laps take 16 clocks, and ready rises after bank A's first SAR instant, 35 ns after the first frame starts. The wakeup bench (benches/wakeup.sp) releases pd 30 ps after a rising clk edge with a DC input and prints, besides the row's figures, the peaks of ready and sar_sample from the release to half a clock before their first legal edges.
+
+| Figure | tt | ss_cold | ff_cold |
+|---|---|---|---|
+| ready_glitch_v (V) | 0.0065 | 0.0044 | 0.0060 |
+| sar_glitch_v (V) | 0.0078 | 0.0057 | 0.0070 |
+| release to the first frame (ns) | 90.5 | 95.9 | 90.4 |
+| ready_ns | 145.5 | 150.7 | 145.3 |
+| wakeup_ns | 145.5 | 270.7 | 165.3 |
+| first_ready_error_mv | 0.51 | 5.72 | 1.18 |
+| analysis time (s) | 120 | 158 | 194 |
+
+All from `signoff sim signoff/agas.toml wakeup --corner CORNER` on the schematic. The first cut glitched to 1.61 V on ready at ss_cold and read 476 ns there (AGAS design review of the first cut, R13). Run with the new measures by the same command at ff_cold, the first cut gives 0.51 V on ready, 0.12 V on sar_sample, 150.3 ns, 0.94 mV and 514 s of analysis time. WAKEUP_HOT
+
+The wakeup figure is taken on the bench's SAR capacitor. At ss_cold the pins settle by about 250 ns, but the capacitor sits 15 mV above the pins and still creeps for another 100 ns, which is the SAR model's acquisition at that corner rather than the channel. ready still rises before the output is within 1 mV at ss_cold and ff_cold, because the follower bias is still settling. pbias slews about 1.25 V on the followers' 1.3 pF of gate with the 10 uA leg, which takes about 100 ns at ss_cold. A trial with a four times larger leg and diode (same current density, 30 uA more active current) settled the pins within 1 mV by 251 ns, but the SAR capacitor then sat 30 mV above the pins instead of 15 mV and crept for longer (wakeup 310.7 ns at ss_cold). We did not find why and did not keep it.
 
 ## Reusing the measures
 
@@ -111,15 +154,15 @@ The measure block of benches/phases.sp can go into a whole-channel deck as it is
 
 ### Every batch run was simulated twice
 
-The first full phase bench took 20 minutes and printed every measure twice, the second time with "insertnumber: fails" and failed param measures. ngspice 45 in batch mode ran the analysis once for the `tran` (or `run`) command in the .control block and again at the end of the deck. We now put `.tran` in the netlist and keep only `set num_threads=1` in the .control block, and the bench runs once in about 3 minutes. A .control block that runs an analysis must end with `quit` to avoid the second run.
+The first full phase bench took 20 minutes and printed every measure twice, the second time with "insertnumber: fails" and failed param measures. ngspice 45 in batch mode ran the analysis once for the `tran` (or `run`) command in the .control block and again at the end of the deck. We now put `.tran` in the netlist and keep only `set num_threads=1` in the .control block, and the bench runs once. A .control block that runs an analysis must end with `quit` to avoid the second run.
 
 ### Slot signals went through the retiming latches a slot early
 
-In a driver-only scratch bench the slot sources were timed from clk, 0.4 ns after its falling edge. clk_g from a kit nor2_2 rose 0.6 ns after that edge, so the latches were still open and passed the next slot at once. The real sequencer runs on clk_g itself and can't race its own clock this way, and the full bench with the mapped sequencer showed no such fault. The stand-in clock gate is now nor2_8, and the clock gate in the bias block must drive about 88 fF.
+In a driver-only scratch bench the slot sources were timed from clk, 0.4 ns after its falling edge. clk_g from a kit nor2_2 rose 0.6 ns after that edge, so the latches were still open and passed the next slot at once. The real sequencer runs on clk_g itself and can't race its own clock this way, and the full bench with the mapped sequencer showed no such fault. The stand-in clock gate is nor2_8.
 
 ### Kit-cell interlocks were too slow at ss_cold
 
-The first driver used kit cells for every gate. At tt its longest edge was 1.5 ns after the clock and the reset window was 1.7 ns of 2.5 ns. The cause was the series hvt PMOS of nor3 and nor4 on every rising edge. A second draft with our own gates still had a half-period latch in the path of each falling-edge event, and at ss_cold it reached 2.0 ns with a 1.46 ns reset window. The gates are now our own with pfet_01v8, the hold gate is NAND-based so that its critical edges go through NMOS stacks, and the falling-edge events take clk_g directly while the half-period copies only bridge the rising clk edge. d is now 1.31 ns and the reset window 2.04 ns at ss_cold.
+The first driver used kit cells for every gate. At tt its longest edge was 1.5 ns after the clock and the reset window was 1.7 ns of 2.5 ns. The cause was the series hvt PMOS of nor3 and nor4 on every rising edge. A second draft with our own gates still had a half-period latch in the path of each falling-edge event, and at ss_cold it reached 2.0 ns with a 1.46 ns reset window. The gates are now our own with pfet_01v8, the hold gate is NAND-based so that its critical edges go through NMOS stacks, and the falling-edge events take clk_g directly while the half-period copies only bridge the rising clk edge. d was then 1.31 ns and the reset window 2.04 ns at ss_cold.
 
 ### ready raced the SAR instant
 
@@ -128,3 +171,20 @@ ready and the end of sar_sample came from latches on the same clk edge, and at f
 ### Reset check reported unknown outputs that were known
 
 In the Icarus testbench a function that returned `!$isunknown(...)` of the outputs gave unknown results while every output was 0. We compare against a continuous assignment of the same expression instead, and a copy of the RTL with one flop left out of reset now fails the check as it should.
+
+### Newton iterations at ff_cold
+
+On a 200 ns cut of the sequencer alone behind the stand-in clock gate (`tran 100p`), ngspice needed 7.25 Newton iterations a time point at ff_cold against 4.16 at tt, with 111 rejected time points against none. The phase bench cut showed the same (8.25 against 4.78 iterations an accepted time point, 88 against 44 s). A chain of our own inverters showed no such difference (3.70 against 3.57), so the corner alone is not the cause. In a scratch copy of the kit cells with the special_nfet_01v8 pass devices (W 0.36 um, in the transmission gates of every kit flop and latch) swapped for nfet_01v8 at 0.42 um, the sequencer cut fell to 4.68 at ff_cold (4.21 at tt). Junction areas by rule on the kit cells brought it only to 5.56, and an ideal clk_g with 100 ps edges to 5.0. The kit's special_nfet_01v8 at ff_cold, switched hard by the fast clk_g edge, is therefore the main cause. Those devices are the kit's and are simulated as they are, so we cut their number instead: the driver's 15 kit latches are now our own, and the sequencer keeps 8 of its 20 flops.
+
+| Phase bench cut, `tran 100p 215n` | tt | ff_cold |
+|---|---|---|
+| first cut, iterations an accepted time point | 4.78 | 8.25 |
+| first cut, analysis time (s) | 43.5 | 88.3 |
+| own latches and 8 flops, iterations an accepted time point | 4.71 | 7.92 |
+| own latches and 8 flops, analysis time (s) | 21.4 | 40.4 |
+
+The wakeup bench, the whole channel over 650 ns at ff_cold with KLU, went from 8.49 to 7.51 iterations an accepted time point and from 514 to 198 s of analysis time. The time falls by more than half, but the ratio between the corners does not close. With no special_nfet_01v8 left at all and an ideal clk_g, the phase bench cut still needs 6.0 iterations an accepted time point at ff_cold against 4.4 at tt. The rest comes from our own driver gates while the phases run (during the idle laps it is 4.4 against 3.9) and has not been traced further. With the 20 ps maximum step of the phase bench there is no ff_cold penalty at all (3.34 against 3.31 on the sequencer cut), so the extra iterations come from large steps across the fast edges of that corner. None of this was done by loosening a tolerance.
+
+### ready and sar_sample glitched at wake-up
+
+At ss_cold, ready and sar_sample went high for about 2 ns soon after pd was released (ready reached 1.61 V), and at ff_cold the first cut's wakeup bench still shows ready at 0.51 V and sar_sample at 0.12 V. The output clamps followed pd, so they let go at once, while the hvt header was still bringing vdd_sw up and the kit latches and the steering keepers powered up in arbitrary states. ready's latch and self-hold could start high. The clamps and every latch are now held by clear, the inverse of the rail-good reset, made on the always-on vdd inside the driver, and nothing else in the driver holds state once the latches are empty. The peaks from the release to the first legal edge are now 4 to 7 mV (wakeup bench).
