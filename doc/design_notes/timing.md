@@ -132,17 +132,17 @@ In the first frame phi_hb and sar_sample stay below 2 mV at every corner, so ban
 
 On release of pd the header brings vdd_sw up, the rail-good detector releases rst_n, and the driver's latches and clamps let go with it. The sequencer's synchroniser releases its counter two clk_g cycles later, the idle laps take 16 clocks, and ready rises after bank A's first SAR instant, 35 ns after the first frame starts. The wakeup bench (benches/wakeup.sp) releases pd 30 ps after a rising clk edge with a DC input and prints, besides the row's figures, the peaks of ready and sar_sample from the release to half a clock before their first legal edges.
 
-| Figure | tt | ss_cold | ff_cold |
-|---|---|---|---|
-| ready_glitch_v (V) | 0.0065 | 0.0044 | 0.0060 |
-| sar_glitch_v (V) | 0.0078 | 0.0057 | 0.0070 |
-| release to the first frame (ns) | 90.5 | 95.9 | 90.4 |
-| ready_ns | 145.5 | 150.7 | 145.3 |
-| wakeup_ns | 145.5 | 270.7 | 165.3 |
-| first_ready_error_mv | 0.51 | 5.72 | 1.18 |
-| analysis time (s) | 120 | 158 | 194 |
+| Figure | tt | ss_cold | ff_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| ready_glitch_v (V) | 0.0065 | 0.0044 | 0.0060 | 0.0098 | 0.0095 |
+| sar_glitch_v (V) | 0.0078 | 0.0057 | 0.0070 | 0.0102 | 0.0128 |
+| release to the first frame (ns) | 90.5 | 95.9 | 90.4 | 95.8 | 90.4 |
+| ready_ns | 145.5 | 150.7 | 145.3 | 150.7 | 145.4 |
+| wakeup_ns | 145.5 | 270.7 | 165.3 | 150.7 | 145.4 |
+| first_ready_error_mv | 0.51 | 5.72 | 1.18 | 0.19 | 0.20 |
+| analysis time (s) | 120 | 158 | 194 | 123 | 136 |
 
-All from `signoff sim signoff/agas.toml wakeup --corner CORNER` on the schematic. The first cut glitched to 1.61 V on ready at ss_cold and read 476 ns there (AGAS design review of the first cut, R13). Run with the new measures by the same command at ff_cold, the first cut gives 0.51 V on ready, 0.12 V on sar_sample, 150.3 ns, 0.94 mV and 514 s of analysis time. WAKEUP_HOT
+All from `signoff sim signoff/agas.toml wakeup --corner CORNER` on the schematic. The first cut glitched to 1.61 V on ready at ss_cold and read 476 ns there (AGAS design review of the first cut, R13). Run with the new measures by the same command at ff_cold, the first cut gives 0.51 V on ready, 0.12 V on sar_sample, 150.3 ns, 0.94 mV and 514 s of analysis time. The glitch peaks stay under 13 mV at every corner, against a tenth of vdd (162 mV at 1.62 V).
 
 The wakeup figure is taken on the bench's SAR capacitor. At ss_cold the pins settle by about 250 ns, but the capacitor sits 15 mV above the pins and still creeps for another 100 ns, which is the SAR model's acquisition at that corner rather than the channel. ready still rises before the output is within 1 mV at ss_cold and ff_cold, because the follower bias is still settling. pbias slews about 1.25 V on the followers' 1.3 pF of gate with the 10 uA leg, which takes about 100 ns at ss_cold. A trial with a four times larger leg and diode (same current density, 30 uA more active current) settled the pins within 1 mV by 251 ns, but the SAR capacitor then sat 30 mV above the pins instead of 15 mV and crept for longer (wakeup 310.7 ns at ss_cold). We did not find why and did not keep it.
 
