@@ -142,7 +142,7 @@ On release of pd the header brings vdd_sw up, the rail-good detector releases rs
 | first_ready_error_mv | 0.51 | 5.72 | 1.18 | 0.19 | 0.20 |
 | analysis time (s) | 120 | 158 | 194 | 123 | 136 |
 
-All from `signoff sim signoff/agas.toml wakeup --corner CORNER` on the schematic. The first cut glitched to 1.61 V on ready at ss_cold and read 476 ns there (AGAS design review of the first cut, R13). Run with the new measures by the same command at ff_cold, the first cut gives 0.51 V on ready, 0.12 V on sar_sample, 150.3 ns, 0.94 mV and 514 s of analysis time. The glitch peaks stay under 13 mV at every corner, against a tenth of vdd (162 mV at 1.62 V).
+All from `signoff sim signoff/agas.toml wakeup --corner CORNER` on the schematic. Run with the new measures by the same command, the first cut gives ready and sar_sample peaks of 1.61 and 1.66 V at ss_cold, 0.48 and 0.12 V at tt, and 0.51 and 0.12 V at ff_cold, and wakeup_ns of 235.7, 150.4 and 150.3 ns (first_ready_error_mv 6.39, 0.21 and 0.94). The 476 ns at ss_cold that the design review of the first cut reports (R13) was not reproduced, so the later wakeup_ns at ss_cold is no gain over the first cut, and the figure there moves by tens of nanoseconds with small changes (see below). The glitch peaks stay under 13 mV at every corner, against a tenth of vdd (162 mV at 1.62 V).
 
 The wakeup figure is taken on the bench's SAR capacitor. At ss_cold the pins settle by about 250 ns, but the capacitor sits 15 mV above the pins and still creeps for another 100 ns, which is the SAR model's acquisition at that corner rather than the channel. ready still rises before the output is within 1 mV at ss_cold and ff_cold, because the follower bias is still settling. pbias slews about 1.25 V on the followers' 1.3 pF of gate with the 10 uA leg, which takes about 100 ns at ss_cold. A trial with a four times larger leg and diode (same current density, 30 uA more active current) settled the pins within 1 mV by 251 ns, but the SAR capacitor then sat 30 mV above the pins instead of 15 mV and crept for longer (wakeup 310.7 ns at ss_cold). We did not find why and did not keep it.
 
@@ -183,7 +183,7 @@ On a 200 ns cut of the sequencer alone behind the stand-in clock gate (`tran 100
 | own latches and 8 flops, iterations an accepted time point | 4.71 | 7.92 |
 | own latches and 8 flops, analysis time (s) | 21.4 | 40.4 |
 
-The wakeup bench, the whole channel over 650 ns at ff_cold with KLU, went from 8.49 to 7.51 iterations an accepted time point and from 514 to 198 s of analysis time. The time falls by more than half, but the ratio between the corners does not close. With no special_nfet_01v8 left at all and an ideal clk_g, the phase bench cut still needs 6.0 iterations an accepted time point at ff_cold against 4.4 at tt. The rest comes from our own driver gates while the phases run (during the idle laps it is 4.4 against 3.9) and has not been traced further. With the 20 ps maximum step of the phase bench there is no ff_cold penalty at all (3.34 against 3.31 on the sequencer cut), so the extra iterations come from large steps across the fast edges of that corner. None of this was done by loosening a tolerance.
+The wakeup bench, the whole channel over 650 ns at ff_cold with KLU, went from 8.49 to 7.73 iterations an accepted time point and from 514 to 194 s of analysis time. At tt it went from 5.03 to 4.72 and from 242 to 120 s, at ss_cold from 5.76 to 5.08 and from 260 to 158 s. The time falls by more than half, but the ratio between the corners does not close. With no special_nfet_01v8 left at all and an ideal clk_g, the phase bench cut still needs 6.0 iterations an accepted time point at ff_cold against 4.4 at tt. The rest comes from our own driver gates while the phases run (during the idle laps it is 4.4 against 3.9) and has not been traced further. With the 20 ps maximum step of the phase bench there is no ff_cold penalty at all (3.34 against 3.31 on the sequencer cut), so the extra iterations come from large steps across the fast edges of that corner. None of this was done by loosening a tolerance.
 
 ### ready and sar_sample glitched at wake-up
 
