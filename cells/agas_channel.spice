@@ -11,9 +11,9 @@ xsequencer clk_g rst_n slot0 slot1 slot2 slot3 slot4 slot5 slot6 slot7 hold_a ho
 + vdd_sw vss agas_sequencer
 
 * phases
-xdriver clk_g slot0 slot1 slot2 slot3 slot4 slot5 slot6 slot7 hold_a hold_b sar_win pd ready_in
+xdriver clk_g slot0 slot1 slot2 slot3 slot4 slot5 slot6 slot7 hold_a hold_b sar_win rst_n ready_in
 + phi_in phi_t0 phi_t1 phi_t2 phi_t3 phi_t4 phi_t5 phi_t6 phi_t7 phi_ha phi_hb phi_ra phi_rb sar_sample ready
-+ vdd_sw vss agas_phase_driver
++ vdd vdd_sw vss agas_phase_driver
 
 * sampling core
 xcore vinp vinn gp gn vcm phi_in phi_t0 phi_t1 phi_t2 phi_t3 phi_t4 phi_t5 phi_t6 phi_t7
