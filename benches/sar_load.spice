@@ -9,8 +9,9 @@ xtrack_n track hold vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 p
 xtrack_p track hold vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * sampling switch
-* 0.15 um at a gate of vs plus 0.9 vdd: about 1.8 kohm um at 1.45 V in and ss_hot, body effect included
-xswitch out gate cap vss sky130_fd_pr__nfet_01v8 w=28 l=0.15 nf=4 ad=4.48 as=5.6 pd=35.5 ps=42.6
+* Gate at vs plus 0.9 vdd gives about 1.8 kohm um at 1.45 V and ss_hot. No wider, because its
+* channel charge sets the SFDR at the low end of the range at ff_cold.
+xswitch out gate cap vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=3.2 as=3.7 pd=23 ps=25.6
 
 * boost capacitor, 0.6 pF against about 60 fF on the gate
 xboost top bottom sky130_fd_pr__cap_mim_m3_1 w=17 l=17
