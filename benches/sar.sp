@@ -50,9 +50,10 @@ xhighn high_n high_cap_n sar_sample mid vbench 0 sar_load
 
 .control
 set num_threads=1
+* Default step, as in the channel benches, so that the held value carries the same integration error.
 save v(vbench) v(mid) v(sar_sample) v(ron_out) v(ron_cap) v(xron.reset)
 + v(low_cap_p) v(low_cap_n) v(mid_cap_p) v(mid_cap_n) v(high_cap_p) v(high_cap_n)
-tran 100p 1365n 0 20p
+tran 100p 1365n
 
 let half = v(vbench)[0] / 2
 let failed = 0

@@ -29,7 +29,7 @@ xtop_down top_gate track bottom vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 a
 xtop_follow top_gate gate bottom vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cwell top vss 15f
 
-* gate discharge, below 0.1 ns from the sar_sample fall
+* gate discharge, open 0.1 to 0.2 ns after the sar_sample fall
 xprotect gate vdd discharge vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.56 as=2.96 pd=19 ps=21.6
 xdischarge discharge hold vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.56 as=2.96 pd=19 ps=21.6
 
