@@ -108,6 +108,21 @@ period of a 1 Vpp differential sine. The input capacitance is that of one follow
 
 The first cut gave -78.0, -75.9, -73.7, -77.8 and -59.6 dBc in the same order.
 
+benches/sfdr.sp, the whole channel with this follower and SAR model, SFDR from 64 outputs read
+with scripts/post.py's own stages. The second pair of columns adds reltol = 1e-4 to the options.
+
+| Figure | tt | ss_cold | tt, 1e-4 | ss_cold, 1e-4 |
+|---|---|---|---|---|
+| SAR capacitor (sfdr_db) | 60.3 | 53.6 | 79.1 | 70.4 |
+| output at the SAR instant | 68.0 | 61.1 | 77.0 | 70.9 |
+| output before the SAR switch closes | 68.1 | 61.1 | 77.0 | 70.8 |
+| active_current_ma | 1.351 | 1.201 | 1.351 | 1.202 |
+| analysis time (s) | 751 | 744 | 1360 | 1612 |
+
+The output at the SAR instant now equals the output before the SAR switch closes to within 0.1 dB,
+so the kick no longer costs SFDR (the first cut lost 6.9 dB at tt and 16.3 dB at ss_cold). The
+ss_cold run at 1e-4 comes within 3 minutes of signoff's 30 minute limit.
+
 ## Open points
 
 Two targets are not met yet. The time constant is 0.87 ns at ss_cold and 1.04 ns at ss_hot against
@@ -130,6 +145,11 @@ default time step and reltol = 1e-3 it gives 78 dB at tt, with a 20 ps step 95 d
 reltol = 1e-4 at the default step 90.6 dB in a third less time. The floating capacitor keeps
 whatever charge error the integration leaves at the switch's turn-off. The sar bench therefore runs
 with the channel benches' default step, and the configuration needs reltol = 1e-4.
+
+The whole-channel sfdr bench at tt with reltol = 1e-4 gives 79.1 dB on the capacitor and 77.0 dB on
+the output at the SAR instant, against 60.3 and 68.0 dB at 1e-3, and the capacitor then follows
+the output within 0.055 mV peak to peak after a straight-line fit. It took 1360 s of analysis time
+against 751 s.
 
 ### SAR switch reset fought the follower
 In the first model the reset switch was released two slow inverters after the sampling switch
