@@ -127,8 +127,9 @@ ss_cold run at 1e-4 comes within 3 minutes of signoff's 30 minute limit.
 
 Two targets are not met yet. The time constant is 0.87 ns at ss_cold and 1.04 ns at ss_hot against
 0.7 ns, although the error that is not linear in the held value stays below 0.12 mV at every
-corner. HD3 of the follower at ff_hot is -67 dBc against -75 dBc. Both want more current in a
-smaller gate area, which the 1.6 mA limit and the ss_cold headroom do not leave.
+corner. HD3 of the follower at ff_hot is -67 dBc against -75 dBc. The time constant wants more
+current or a smaller gate area, and ff_hot wants a longer channel, which needs a larger gate area
+to keep the ss_cold headroom. The 1.6 mA limit (1.35 mA measured) leaves little room for both.
 
 The follower's input capacitance is now 34 to 65 fF, where the tap_gain bench assumes 15 fF, so the
 charge-sharing gain drops by roughly 1 %. The follower's own gain rose from 0.92 to 0.95 at tt,
