@@ -99,6 +99,8 @@ if failed > 0
   echo "follower_dc.sp: $&failed operating points failed, so no figure is printed"
 else
   echo "follower_hd3_dbc = $&hd3"
+  let linearity = -hd3
+  echo "follower_linearity_db = $&linearity"
   echo "follower_hd2_dbc = $&hd2"
   echo "follower_gain_low = $&gain_low"
   echo "follower_gain_high = $&gain_high"

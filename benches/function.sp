@@ -1,4 +1,4 @@
-* AGAS function bench: 3.125 MHz plus 50 MHz input against the ideal mean of four samples
+* AGAS function bench: 3.125 MHz plus 43.75 MHz input against the ideal mean of four samples
 .include cells/agas_channel.spice
 .include benches/fixture.spice
 
@@ -6,11 +6,14 @@
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 
-* input: 0.4 V at 3.125 MHz plus 0.1 V at 50 MHz differential, 0.35 V common mode, 50 ohm a side
+* input: 0.4 V at 3.125 MHz plus 0.1 V at 43.75 MHz differential, 0.35 V common mode, 50 ohm a side
+* The alias-band tone folds to 6.25 MHz at the output, apart from both the low tone and DC. On the
+* 50 MHz null it would fold to DC, and at 46.875 MHz onto the low tone, where the fitted offset and
+* gain take up most of the error of a tap sampled in the wrong slot.
 vinp_low srcp inp_high sin(0.35 0.2 3.125meg 0 0 11)
-vinp_high inp_high 0 sin(0 0.05 50meg 0 0 40)
+vinp_high inp_high 0 sin(0 0.05 43.75meg 0 0 40)
 vinn_low srcn inn_high sin(0.35 -0.2 3.125meg 0 0 11)
-vinn_high inn_high 0 sin(0 -0.05 50meg 0 0 40)
+vinn_high inn_high 0 sin(0 -0.05 43.75meg 0 0 40)
 rinp srcp vinp 50
 rinn srcn vinn 50
 

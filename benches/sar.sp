@@ -48,6 +48,9 @@ chighn high_n 0 50f
 xhighp high_p high_cap_p sar_sample mid vbench 0 sar_load
 xhighn high_n high_cap_n sar_sample mid vbench 0 sar_load
 
+* the sfdr bench's tolerance, so that the model is judged as the channel reads it
+.option reltol=1e-4
+
 .control
 set num_threads=1
 * Default step, as in the channel benches, so that the held value carries the same integration error.

@@ -72,3 +72,81 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - low
      - The budget counts about 60 transients and is checked against the measured CPU time of one sfdr run.
      - analysis_s printed by every channel bench; CPU times in the README.
+
+Review of the first cut on transistors
+--------------------------------------
+
+The first cut was run whole at every corner, and the findings below were measured on it, each with a short deck of its own where the channel run could not separate the causes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - At ss_cold ready and sar_sample rose to 1.6 V for 2 ns just after the pd release, long before any bank was sampled, because the driver's clamps let go with pd before the header had brought vdd_sw up.
+     - high
+     - The driver makes its own reset from rst_n on the always-on vdd, and its clamps and self-holding latches stay reset until vdd_sw is good. Peaks are now 4 to 13 mV.
+     - wakeup bench, rows wake_glitch_ready and wake_glitch_sar at every corner (a tenth of the lowest vdd).
+   * - R14
+     - The bench's kit transmission gate had a dead band at mid-supply at ss_cold, so the SAR capacitor reached 0.695 of the output.
+     - high
+     - The SAR model acquires through a bootstrapped NMOS of 90 ohm or less over 0.35 to 1.45 V, and its capacitor is reset through an lvt transmission gate.
+     - sar bench, rows sar_model_ron and sar_model_sfdr at every corner.
+   * - R15
+     - The output at the SAR instant lost 6.9 dB at tt and 16.3 dB at ss_cold against the output just before the SAR switch closed.
+     - high
+     - The follower runs at about 500 uA a side (W 360 um, L 0.5 um) from a source 60 times the bias diode. The two readings now agree within 0.1 dB. Its time constant is 0.87 ns at ss_cold against 0.7 ns, which stays open.
+     - kick bench, rows kick_nonlinear (every corner) and kick_tau (ss_cold, pending); sfdr bench's sfdr_output_open_db and sfdr_output_sar_db.
+   * - R16
+     - The g node read -62 dBc at ss_hot. Two causes were found. Most of it was the default reltol of 1e-3, which leaves up to 2.6 mV of integration error on a held value, and the rest was the unit not settling through its 5 um steering switch in the track window at ss_hot.
+     - high
+     - The sfdr deck runs at reltol 1e-4 and the core_dc deck at 1e-5. The steering switches are 8 um, and the sharing switches 4 um.
+     - core_dc bench, row core_linearity at every corner; sfdr bench's sfdr_g_open_db.
+   * - R17
+     - The follower pair alone gave -59.6 dBc at ff_hot, because its output conductance changes over the range at L 0.35 um.
+     - medium
+     - L 0.5 um gives -67.0 dBc. A longer follower costs the headroom at ss_cold, so the row stays open.
+     - follower_dc bench, row follower_linearity at every corner (pending at ff_hot).
+   * - R18
+     - pd_current was 2.76 uA at ff_hot, not split by branch.
+     - medium
+     - The branches were split and the clock buffers, 2.35 uA of it, get hvt PMOS where they are off in power-down. 0.013 uA remains.
+     - powerdown bench, which prints each branch, row pd_current.
+   * - R19
+     - The first cut's signoff run took 62 minutes, and ff_cold runs needed 9 Newton iterations a time point.
+     - high
+     - KLU in every run, the kit latches of the driver replaced by own resettable latches (the kit's special_nfet pass devices were the main cause at ff_cold), and a sequencer of 8 flops and 375 transistors against 711.
+     - CI prints its wall time, the sum of ngspice analysis seconds and the slowest run.
+   * - R20
+     - The kick bench had no deck, and the noise deck's input source had no AC value.
+     - low
+     - Both decks are committed and run. The noise deck switches back to the sparse solver and reads its total with sqrnoise.
+     - kick bench at every corner; noise bench at every corner at 125 C.
+   * - R21
+     - The kit cells are simulated without junction areas.
+     - medium
+     - Not fixed yet. The driver's latches are now own cells with junction areas, which leaves the sequencer's 32 kit cells.
+     - listed in signoff/pending (kit_cell_junctions).
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - phi_h, phi_r and sar_sample each move on both clock edges, and a falling-edge signal launched late by the sequencer could shorten the SAR window and phi_r.
+     - none found
+     - Each falling-edge event is a signal latched at the previous rising edge and gated with the clock directly, so the sequencer's delay never reaches a phase. sar_sample is 7.43 to 7.58 ns wide and phi_r 2.10 to 2.37 ns at every corner.
+     - phases bench at every corner, row phase_order.

@@ -1,0 +1,18 @@
+# Channel benches
+
+The channel benches (function, sfdr, rejection, wakeup, powerdown) run the whole macro on transistors with the bench fixture around it. Two of their settings are not what one would pick first, and both came out of failures.
+
+## Solver tolerance of the sfdr bench
+
+The sfdr deck sets reltol to 1e-4, against ngspice's default of 1e-3. A harmonic at -60 dBc of a 0.5 V tone is 0.5 mV, and the default tolerance leaves integration error of that size on the held values. The sfdr bench at tt on the same netlist gave these figures (schematic, `signoff sim signoff/agas.toml sfdr --corner tt`):
+
+| reltol | SAR capacitor (dB) | output at the SAR instant (dB) | g before the SAR window (dB) | analysis time (s) |
+|---|---|---|---|---|
+| 1e-3 | 50.6 | 60.9 | 60.4 | 318 |
+| 1e-4 | 77.3 | 75.2 | 78.8 | 784 |
+
+The other channel benches keep the default. Their limits sit far above this error: 1 % of full scale for function, 22 dB against 25.4 dB of the ideal boxcar for rejection, and a gain window of 2.5 dB.
+
+## Function bench input
+
+The function bench drives 0.4 V at 3.125 MHz plus 0.1 V at 43.75 MHz. The first cut used 50 MHz for the second tone, which sits on the boxcar's null and is coherent with the clock. A unit sampled one slot late then adds a constant to every output, and the fitted offset removes most of it. With one steering switch of every bank driven by the neighbouring slot's phase, the first cut's bench read 1.13 %, barely over the 1 % limit. At 46.875 MHz the alias folds onto the 3.125 MHz tone and the fitted gain takes it up (0.45 %, not caught). At 43.75 MHz the alias folds to 6.25 MHz, and the same fault reads 3.96 % against 0.28 % for the clean channel (tt, schematic, `signoff sim`).
