@@ -3,7 +3,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/agas.toml
 CHANNEL_BENCHES := function sfdr rejection noise wakeup powerdown
-BLOCK_BENCHES := kick tap_gain bootstrap
+BLOCK_BENCHES := kick follower_dc sar tap_gain core_dc bootstrap phases
 SEQUENCER := build/sequencer/agas_sequencer.spice
 
 .PHONY: all sequencer tables test pytest signoff blocks
