@@ -29,6 +29,8 @@ save v(clk) v(srcp) v(srcn) v(sar_sample) v(capp) v(capn) v(voutp) v(voutn) v(re
 * pass band
 tran 100p 900n
 wrdata wave_low.txt v(clk) v(srcp)-v(srcn) v(sar_sample) v(capp)-v(capn) v(voutp)-v(voutn) v(ready) v(xdut.phi_in)
+* reset clears the run statistics, so they are printed for each run
+rusage all
 
 * alias band, the same circuit and mismatch sample
 alterparam frequency=47.65625meg

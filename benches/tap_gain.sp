@@ -102,5 +102,6 @@ let share = (g_high - g_low) / (0.5 * tap_mean)
 echo "share_gain = $&share"
 let core_gain = 20 * log10(tap_mean * share)
 echo "core_gain_db = $&core_gain"
+rusage all
 .endc
 .end

@@ -21,6 +21,10 @@ rpd pd_source pd 50
 xdut vinp vinn voutp voutn vcm ibias clk pd sar_sample ready vdd 0 agas_channel
 xfix clk vcm ibias voutp voutn capp capn sar_sample vbench 0 agas_fixture
 
+* The 1 mV settling band is within the default reltol's error on a held value, which made the two
+* banks' outputs differ by 2.2 mV at tt and the figure read 505 ns. 1e-4 reads 145.5 ns there.
+.option reltol=1e-4
+
 .control
 set num_threads=1
 save v(clk) v(srcp) v(srcn) v(sar_sample) v(capp) v(capn) v(voutp) v(voutn) v(ready) v(xdut.phi_in) v(pd)

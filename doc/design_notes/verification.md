@@ -10,9 +10,16 @@ The sfdr deck sets reltol to 1e-4, against ngspice's default of 1e-3. A harmonic
 |---|---|---|---|---|
 | 1e-3 | 50.6 | 60.9 | 60.4 | 318 |
 | 1e-4 | 77.3 | 75.2 | 78.8 | 784 |
+| 1e-5 | 80.5 | 77.1 | 81.9 | 1697 |
+
+At 1e-4 the figures still read up to 3.2 dB low against 1e-5, so the deck's error errs on the safe side. 1e-5 would cost twice the time of the whole sfdr set, which the CI budget does not allow.
 
 The other channel benches keep the default. Their limits sit far above this error: 1 % of full scale for function, 22 dB against 25.4 dB of the ideal boxcar for rejection, and a gain window of 2.5 dB.
 
 ## Function bench input
 
 The function bench drives 0.4 V at 3.125 MHz plus 0.1 V at 43.75 MHz. The first cut used 50 MHz for the second tone, which sits on the boxcar's null and is coherent with the clock. A unit sampled one slot late then adds a constant to every output, and the fitted offset removes most of it. With one steering switch of every bank driven by the neighbouring slot's phase, the first cut's bench read 1.13 %, barely over the 1 % limit. At 46.875 MHz the alias folds onto the 3.125 MHz tone and the fitted gain takes it up (0.45 %, not caught). At 43.75 MHz the alias folds to 6.25 MHz, and the same fault reads 3.96 % against 0.28 % for the clean channel (tt, schematic, `signoff sim`).
+
+## Solver tolerance of the wakeup bench
+
+The wakeup figure is the time until every held output stays within 1 mV of the final value, and 1 mV on a 0.3 V output is within the default tolerance's error. In the signoff run of a28477d the held outputs at tt alternated between 275.8 and 278.0 mV from bank to bank, so outputs kept leaving the band and wakeup read 505.5 ns. The deck now runs at reltol 1e-4, and the same netlist reads 145.4 to 150.8 ns at every corner (schematic, `signoff sim signoff/agas.toml wakeup`), at 220 to 270 s of analysis a corner against 100 to 190 s.
