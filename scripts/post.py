@@ -63,6 +63,9 @@ class Record:
     def held(self, instants):
         return measure.sample(self.time, self.waves["held"], np.asarray(instants) + READ_DELAY_S)
 
+    def output(self, instants):
+        return measure.sample(self.time, self.waves["output"], instants)
+
     def sampling_instants(self, sar_falls):
         """Instants at which the input switch opened for each output's four taps."""
         frames = measure.frame_instants(sar_falls, self.clock_rises)
@@ -105,7 +108,7 @@ def function(run_dir, vdd):
     if falls.size < 8:
         raise MeasureError(f"only {falls.size} settled outputs, need 8")
     error, gain, _ = measure.fit_error_pct(record.ideal(falls), record.held(falls))
-    output = measure.sample(record.time, record.waves["output"], falls)
+    output = record.output(falls)
     hold_error = np.max(np.abs(record.held(falls) - output)) / measure.LSB_V
     widths = [fall - rise for rise, fall in zip(record.sar_rises, record.sar_falls) if fall > rise]
     return {
@@ -124,8 +127,8 @@ def sfdr(run_dir, vdd, count=64):
     before = record.window_opens(falls) - OPEN_LEAD_S
     return {
         "sfdr_db": measure.sfdr_db(record.held(falls)),
-        "sfdr_output_sar_db": measure.sfdr_db(measure.sample(record.time, record.waves["output"], falls)),
-        "sfdr_output_open_db": measure.sfdr_db(measure.sample(record.time, record.waves["output"], before)),
+        "sfdr_output_sar_db": measure.sfdr_db(record.output(falls)),
+        "sfdr_output_open_db": measure.sfdr_db(record.output(before)),
         "sfdr_g_open_db": measure.sfdr_db(measure.sample(stage_time, stages["g"], before)),
         "outputs": falls.size,
     }

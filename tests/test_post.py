@@ -55,6 +55,11 @@ def _sine(amplitude, frequency, phase=0.3):
     return lambda t: amplitude * np.sin(2 * math.pi * frequency * t + phase)
 
 
+def _cubic_coefficient(third_db, amplitude=0.5):
+    """c of c * v**3, whose third harmonic c * A**3 / 4 lies third_db below a tone of amplitude A."""
+    return 4 * 10 ** (-third_db / 20) / amplitude ** 2
+
+
 def _two_tone(t):
     return 0.4 * np.sin(2 * math.pi * 3.125e6 * t + 0.2) + 0.1 * np.sin(2 * math.pi * 50e6 * t + 0.7)
 
@@ -88,7 +93,7 @@ def test_function_refuses_a_run_that_never_becomes_ready(tmp_path):
 # sfdr
 
 def test_sfdr_of_a_channel_with_a_known_third_harmonic(tmp_path):
-    third = 4 * 10 ** (-70 / 20) / 0.5 ** 2
+    third = _cubic_coefficient(70)
 
     def cubic(value):
         return third * value ** 3
@@ -107,14 +112,14 @@ def _stage_record(tmp_path, g_third_db=None, kick_third_db=None):
     time, waves = _channel(_sine(0.5, 3.90625e6), stop=1.6e-6)
     g = waves["output"].copy()
     if g_third_db is not None:
-        g += 4 * 10 ** (-g_third_db / 20) / 0.5 ** 2 * g ** 3
+        g += _cubic_coefficient(g_third_db) * g ** 3
     if kick_third_db is not None:
         # the kick's error stays on the output from the window opening until the next phase
         rises = post.measure.crossings(time, waves["sar_sample"], VDD / 2, +1)
         window = np.zeros(time.size, dtype=bool)
         for rise in rises:
             window |= (time >= rise) & (time < rise + 9e-9)
-        cubic = 4 * 10 ** (-kick_third_db / 20) / 0.5 ** 2 * waves["output"] ** 3
+        cubic = _cubic_coefficient(kick_third_db) * waves["output"] ** 3
         waves["output"] = np.where(window, waves["output"] + cubic, waves["output"])
     _write(tmp_path / "wave.txt", time, waves)
     _write(tmp_path / "stages.txt", time, {"g": g}, names=post.STAGE_COLUMNS)
