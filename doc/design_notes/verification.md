@@ -23,3 +23,11 @@ The function bench drives 0.4 V at 3.125 MHz plus 0.1 V at 43.75 MHz. The first 
 ## Solver tolerance of the wakeup bench
 
 The wakeup figure is the time until every held output stays within 1 mV of the final value, and 1 mV on a 0.3 V output is within the default tolerance's error. In the signoff run of a28477d the held outputs at tt alternated between 275.8 and 278.0 mV from bank to bank, so outputs kept leaving the band and wakeup read 505.5 ns. The deck now runs at reltol 1e-4, and the same netlist reads 145.4 to 150.8 ns at every corner (schematic, `signoff sim signoff/agas.toml wakeup`), at 220 to 270 s of analysis a corner against 100 to 190 s.
+
+## Hold of the output at the SAR instant
+
+The function bench prints sar_hold_error_lsb, the largest difference between the SAR capacitor 0.3 ns after the sar_sample fall and the output at the fall (design review R5). At the default tolerance it read 1.9 LSB at tt. At reltol 1e-4 the same deck reads 0.82 LSB, and the function figure itself falls from 0.28 % to 0.024 % (tt, schematic, `signoff sim signoff/agas.toml function` with the deck's reltol set to 1e-4, 363 s of analysis against 137 s).
+
+Almost all of the 0.82 LSB is a linear gain. A straight-line fit of the capacitor against the output gives a slope of 0.9978 and a residual of 0.016 LSB. The same slope, 0.9973 to 0.9986, appears at every corner in the sfdr runs of the clean-clone CI run of 8d0ebfe, with residuals of 0.008 to 0.073 LSB. It is the SAR model's own sampling gain: the bootstrapped gate falls from the input plus vdd to zero, so the charge coupled through the switch's overlap capacitance follows the input. A top-plate sampling SAR front end has this gain, and it costs no linearity.
+
+The measure cannot tell that gain from the hazard of R5, where the output moves toward vcm before the SAR switch has opened, which is also nearly linear in the held value. The order itself (sar_sample falls 2.5 ns before phi_h falls and phi_r rises) is held by the phases bench at every corner (phase_order). The measure stays open until the SAR model samples on its bottom plates, which removes its own gain from the comparison.
