@@ -6,7 +6,7 @@ CHANNEL_BENCHES := function sfdr rejection noise wakeup powerdown
 BLOCK_BENCHES := kick follower_dc sar tap_gain core_dc bootstrap phases
 SEQUENCER := build/sequencer/agas_sequencer.spice
 
-.PHONY: all sequencer tables test pytest signoff blocks
+.PHONY: all sequencer tables test pytest signoff blocks sfdr-mismatch
 
 all: sequencer
 	@for bench in $(CHANNEL_BENCHES); do \
@@ -26,6 +26,10 @@ blocks: sequencer
 	@for bench in $(BLOCK_BENCHES); do for corner in tt ss_cold ff_cold; do \
 	    signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
 	done; done
+
+# sfdr under four mismatch samples at tt, a record outside CI (about 35 minutes on two cores)
+sfdr-mismatch: sequencer
+	signoff sim records/sfdr_mismatch.toml sfdr --corner tt -j 2 --out build/records/sfdr_mismatch
 
 pytest:
 	$(PYTHON) -m pytest -q tests

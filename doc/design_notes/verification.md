@@ -31,3 +31,17 @@ The function bench prints sar_hold_error_lsb, the largest difference between the
 Almost all of the 0.82 LSB is a linear gain. A straight-line fit of the capacitor against the output gives a slope of 0.9978 and a residual of 0.016 LSB. The same slope, 0.9973 to 0.9986, appears at every corner in the sfdr runs of the clean-clone CI run of 8d0ebfe, with residuals of 0.008 to 0.073 LSB. It is the SAR model's own sampling gain: the bootstrapped gate falls from the input plus vdd to zero, so the charge coupled through the switch's overlap capacitance follows the input. A top-plate sampling SAR front end has this gain, and it costs no linearity.
 
 The measure cannot tell that gain from the hazard of R5, where the output moves toward vcm before the SAR switch has opened, which is also nearly linear in the held value. The order itself (sar_sample falls 2.5 ns before phi_h falls and phi_r rises) is held by the phases bench at every corner (phase_order). The measure stays open until the SAR model samples on its bottom plates, which removes its own gain from the comparison.
+
+## SFDR under mismatch
+
+The sfdr row is judged without mismatch in CI. `make sfdr-mismatch` runs the sfdr bench at tt under four fixed-seed mismatch samples (records/sfdr_mismatch.toml, about 35 minutes on two cores). On the schematic of commit 8d0ebfe it gave:
+
+| Run | SAR capacitor (dB) | output at the SAR instant (dB) | g before the SAR window (dB) | largest spur |
+|---|---|---|---|---|
+| nominal | 77.9 | 75.6 | 79.3 | third harmonic |
+| sample 1 | 80.0 | 76.5 | 80.9 | third harmonic |
+| sample 2 | 66.0 | 66.1 | 66.1 | 25 MHz |
+| sample 3 | 78.5 | 76.2 | 80.3 | third harmonic |
+| sample 4 | 69.2 | 69.3 | 69.3 | 25 MHz |
+
+Every sample holds the 60 dB limit, and two of them lose 9 to 12 dB to a spur at half the output rate. Banks A and B alternate, so an offset between them is a tone at 25 MHz. The even and odd outputs differ in mean by 0.229 mV in sample 2 and by -0.158 mV in sample 4, and the spur is already present on g, so it comes from the core and not from the follower. The harmonics stay where they are without mismatch.
