@@ -5,6 +5,7 @@ CONFIG := signoff/agas.toml
 CHANNEL_BENCHES := function sfdr rejection noise wakeup powerdown
 BLOCK_BENCHES := kick follower_dc sar tap_gain core_dc bootstrap phases
 SEQUENCER := build/sequencer/agas_sequencer.spice
+KIT_CELLS := build/kit_cells/sky130_fd_sc_hd_extracted.spice
 
 .PHONY: all sequencer tables test pytest signoff blocks
 
@@ -13,10 +14,14 @@ all: sequencer
 	    signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
 
-sequencer: $(SEQUENCER)
+sequencer: $(SEQUENCER) $(KIT_CELLS)
 
 $(SEQUENCER): rtl/agas_sequencer.sv scripts/map_sequencer.py
 	$(PYTHON) scripts/map_sequencer.py
+
+# the sequencer's kit cells extracted from the kit's layouts, with junction areas
+$(KIT_CELLS): $(SEQUENCER) scripts/kit_cells.py scripts/map_sequencer.py
+	$(PYTHON) scripts/kit_cells.py
 
 tables:
 	$(PYTHON) scripts/sizing.py
