@@ -7,7 +7,12 @@ BLOCK_BENCHES := kick follower_dc sar tap_gain core_dc bootstrap phases
 SEQUENCER := build/sequencer/agas_sequencer.spice
 KIT_CELLS := build/kit_cells/sky130_fd_sc_hd_extracted.spice
 
-.PHONY: all sequencer tables test pytest signoff blocks
+CROSSINGS := crossings/crossings.toml
+CROSSING_CORNERS := ss_cold_high_vdd ff_hot_low_vdd ss_hot_low_rc ff_cold_high_rc
+# longest first, so that the two slots stay busy
+CROSSING_BENCHES := function wakeup phases core_dc sar tap_gain bootstrap kick follower_dc
+
+.PHONY: all sequencer tables test pytest signoff blocks crossings
 
 all: sequencer
 	@for bench in $(CHANNEL_BENCHES); do \
@@ -31,6 +36,20 @@ blocks: sequencer
 	@for bench in $(BLOCK_BENCHES); do for corner in tt ss_cold ff_cold; do \
 	    signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
 	done; done
+
+# each block's shortest bench at the crossings of the specification's ranges, two runs at a time
+crossings: sequencer
+	signoff validate $(CROSSINGS)
+	@rm -rf build/crossings; mkdir -p build/crossings
+	@$(MAKE) --no-print-directory -k -j2 $(addprefix crossing-,$(CROSSING_BENCHES)); status=$$?; \
+	grep -H "^row \|; see " build/crossings/*.txt; exit $$status
+
+# A bench's runs share one folder that each run empties, so a bench's corners run in turn and each is copied out.
+crossing-%:
+	@status=0; for corner in $(CROSSING_CORNERS); do \
+	    signoff sim $(CROSSINGS) $* --corner $$corner > build/crossings/$*.$$corner.txt 2>&1 || status=1; \
+	    cp -r build/signoff/crossings.sim.$*/spec/$*/$$corner build/crossings/$*.$$corner || status=1; \
+	done; exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests
