@@ -47,7 +47,17 @@ The SPICE netlist is built from source by
 
     python3 scripts/map_sequencer.py
 
-which writes build/sequencer/agas_sequencer.spice (one .subckt of kit cells, pins in the kit's own .subckt order, VPWR and VPB on vdd_sw, VGND and VNB on vss), the mapped Verilog and the Yosys log. It stops with a message and a non-zero exit on any cell or pin that it can't map. A deck that uses it also includes the kit's sky130_fd_sc_hd.spice.
+which writes build/sequencer/agas_sequencer.spice (one .subckt of kit cells, pins in the kit's own .subckt order, VPWR and VPB on vdd_sw, VGND and VNB on vss), the mapped Verilog and the Yosys log. It stops with a message and a non-zero exit on any cell or pin that it can't map.
+
+### Kit cells with junction areas
+
+The kit's SPICE for sky130_fd_sc_hd gives its transistors no ad, as, pd or ps, so the sequencer would run with no junction capacitance. `make sequencer` therefore also runs
+
+    python3 scripts/kit_cells.py
+
+which has Magic extract exactly the cells that the mapped netlist uses from the kit's own layouts (libs.ref/sky130_fd_sc_hd/mag, with the kit's Magic technology file) and writes them to build/kit_cells/sky130_fd_sc_hd_extracted.spice. Every transistor gets its junction areas and perimeters, and every cell keeps its own wiring capacitance (about 40 capacitors a cell, 542 for the 13 cells). The file is never committed. The script fails the build when a cell's pins differ in name or order from the kit's .subckt line, when an extracted transistor differs from the kit's SPICE in model, W, L or nets (the kit's SPICE was extracted from the same layouts, so its internal net names match), when a transistor lacks a junction area, or when the written file does not read back with the kit's pin order.
+
+signoff/agas.toml includes this file in place of the kit's sky130_fd_sc_hd.spice. signoff also writes the kit's own copy of each cell that a deck reaches into the run's cells.spice, but that comes after the header, and ngspice keeps the first definition of a subcircuit (each run log shows "redefinition of .subckt ..., ignored" for exactly the 13 cells). The bench-side kit cells (the stand-in clock gate nor2_8 and the inverters of the block benches) are not in the sequencer and still come from the kit's SPICE.
 
 The RTL was checked in Icarus with a self-checking testbench outside the project (the project's logic bench comes later). It compares every output with the expected frame for four frames after release, checks that no output is unknown once rst_n has fallen, finds the first slot 18 clk_g cycles after release (two for the synchroniser, sixteen idle), and forces each of the sixteen Johnson states. All checks passed, and every illegal state was back on the legal cycle within four clocks. The frame checks also passed on the mapped Verilog with the kit's cell models.
 
@@ -127,6 +137,27 @@ From benches/phases.sp on the schematic (mapped sequencer and phase driver as tr
 | phase driver vdd_sw current (mA) | 0.165 | 0.143 | 0.181 | 0.151 | 0.219 |
 
 In the first frame phi_hb and sar_sample stay below 2 mV at every corner, so bank B's hold and SAR window are suppressed as intended, and phi_in stays below 1 mV through the idle laps. The interlock margins are one or two gate delays, which is what an interlock gives. Each run took 72 to 94 s of ngspice analysis time, against 146 s at tt and 147 s at ff_cold for the first cut on the same deck.
+
+### Extracted kit cells
+
+The table compares the phase bench with the kit's SPICE of the sequencer's cells (no junction areas) against the cells extracted by scripts/kit_cells.py, from `signoff sim signoff/agas.toml phases --corner CORNER` on the schematic. Newton iterations come from the same generated deck rerun by hand with `rusage all` added, which prints the same figures.
+
+| Figure | tt, kit | tt, extracted | ss_hot, kit | ss_hot, extracted | ff_cold, kit | ff_cold, extracted |
+|---|---|---|---|---|---|---|
+| ord_min_ns | 0.229 | 0.229 | 0.313 | 0.312 | 0.168 | 0.168 |
+| sar_sample width, bank A (ns) | 7.533 | 7.526 | 7.565 | 7.556 | 7.511 | 7.506 |
+| sar_sample width, bank B (ns) | 7.544 | 7.537 | 7.583 | 7.574 | 7.517 | 7.512 |
+| phi_r width (ns) | 2.309 | 2.303 | 2.239 | 2.230 | 2.354 | 2.349 |
+| d_max_ns | 0.872 | 0.875 | 1.218 | 1.223 | 0.646 | 0.648 |
+| sequencer vdd_sw current (mA) | 0.025 | 0.053 | 0.023 | 0.048 | 0.029 | 0.058 |
+| iterations an accepted time point | 3.37 | 3.34 | 3.36 | 3.28 | 3.50 | 3.42 |
+| analysis time (s) | 79 | 103 | 68 | 111 | 86 | 134 |
+
+The phases hardly move, because every phase edge comes from the driver's own latches and gates, and the sequencer's outputs reach those latches half a period before they open. What moves is the sequencer itself. Its latest output after the falling clk edge at the clock gate's input (slot 3 falling, measured in a copy of the phase deck) comes 1.05 ns after that edge at ss_hot with the kit's SPICE, 1.13 ns with junction areas alone and 1.52 ns with the cells' wiring capacitance as well. At ss_cold it is 1.22 ns against 1.76 ns. Both extracted figures are past the 1.5 ns that the architecture gives the sequencer at the slow corner, although the driver's latches still open 0.74 ns after the slot has settled at ss_cold. The sequencer's supply current doubles for the same reason and is still under half its 0.10 mA share.
+
+The wakeup bench at ss_hot (whole channel, `signoff sim signoff/agas.toml wakeup --corner ss_hot`) gives 145.8 ns with the extracted cells against 150.8 ns with the kit's SPICE. The difference is exactly one clock. The rail-good release falls close to a clk_g edge at that corner, so the synchroniser takes it one cycle earlier, which is the normal behaviour of an asynchronous release. The glitch peaks stay at 9.6 and 9.7 mV (ready and sar_sample), and the iterations an accepted time point are 5.04 with either set of cells (analysis 287 s against 308 s).
+
+The analysis times were taken on a shared machine with four to six other ngspice runs, and the same deck took 86 s in one run and 154 s in another, so they compare poorly. The iteration counts are exact. By them the extracted cells cost nothing in convergence. The wiring capacitors add no nodes, so we keep them.
 
 ## Wake-up
 
