@@ -61,4 +61,4 @@ Every block works at every crossing, and every row is met except follower_linear
 
 The bootstrap deck prints no analysis time. The whole run took about 26 minutes of wall time with two runs at a time, on a machine shared with other work.
 
-The function bench at ff_cold_high_rc needed 8.08 Newton iterations an accepted time point, against 4.83 to 5.86 at the other three crossings, while the wakeup bench needed 4.87 to 5.08 at all four. Both decks hold the whole channel, but the wakeup deck runs at reltol 1e-4, which keeps its time steps short. This agrees with the phase bench, which shows no ff_cold penalty at its 20 ps maximum step. The extra iterations at ff_cold come from long time steps that land on that corner's fast edges, not from a node or a device that fails to converge.
+The function bench at ff_cold_high_rc needed 8.08 Newton iterations an accepted time point, against 4.83 to 5.86 at the other three crossings, while the wakeup bench needed 4.87 to 5.08 at all four. Both decks hold the whole channel, but the wakeup deck runs at reltol 1e-4, which keeps its time steps short. Cuts of the function deck that separate temperature, supply and step are in the sequencer and phase driver notes (Newton iterations at ff_cold). In short, the extra iterations come with cold, fast transistors at a high supply and long time steps, and a shorter maximum step removes them at a higher total cost.

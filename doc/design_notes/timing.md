@@ -216,6 +216,19 @@ On a 200 ns cut of the sequencer alone behind the stand-in clock gate (`tran 100
 
 The wakeup bench, the whole channel over 650 ns at ff_cold with KLU, went from 8.49 to 7.73 iterations an accepted time point and from 514 to 194 s of analysis time. At tt it went from 5.03 to 4.72 and from 242 to 120 s, at ss_cold from 5.76 to 5.08 and from 260 to 158 s. The time falls by more than half, but the ratio between the corners does not close. With no special_nfet_01v8 left at all and an ideal clk_g, the phase bench cut still needs 6.0 iterations an accepted time point at ff_cold against 4.4 at tt. The rest comes from our own driver gates while the phases run (during the idle laps it is 4.4 against 3.9) and has not been traced further. With the 20 ps maximum step of the phase bench there is no ff_cold penalty at all (3.34 against 3.31 on the sequencer cut), so the extra iterations come from large steps across the fast edges of that corner. None of this was done by loosening a tolerance.
 
+With the kit cells extracted (junction areas and wiring capacitance) we cut the function deck to its first 250 ns (the generated deck of the ff_cold_high_rc crossing, rerun by hand with its transistor models, temperature or supply changed, and with typical resistors and capacitors at tt only) and counted again.
+
+| Function deck, first 250 ns, `tran 100p` | iterations an accepted time point | accepted (rejected) time points | analysis time (s) |
+|---|---|---|---|
+| tt, 1.8 V, 27 C | 4.78 | 4104 (538) | 53 |
+| ff, 1.98 V, 125 C | 4.63 | 4111 (592) | 68 |
+| ff, 1.98 V, -40 C | 6.94 | 4478 (568) | 74 |
+| ff, 1.62 V, -40 C | 5.57 | 4197 (669) | 79 |
+| ss, 1.62 V, -40 C | 4.92 | 4005 (608) | 44 |
+| ff, 1.98 V, -40 C, 20 ps maximum step | 3.51 | 13143 (46) | 132 |
+
+The same models at 125 C show no penalty, and at -40 C it grows with the supply and from ss to ff. So it comes with cold, strongly driven gates, whose edges are the fastest and whose subthreshold slope is the steepest, taken in long steps. The share of rejected time points hardly changes, so the cost is in the Newton iterations of each accepted point rather than in repeated steps. A 20 ps maximum step brings ff_cold to the iterations of tt but costs 1.8 times the analysis time, so the default step stays. The wakeup deck runs at reltol 1e-4, which keeps its steps short, and shows 5.02 iterations an accepted time point at ff_cold_high_rc against 4.87 to 5.08 at the other crossings. The analysis times in the table come from a shared machine and compare only roughly.
+
 ### ready and sar_sample glitched at wake-up
 
 At ss_cold, ready and sar_sample went high for about 2 ns soon after pd was released (ready reached 1.61 V), and at ff_cold the first cut's wakeup bench still shows ready at 0.51 V and sar_sample at 0.12 V. The output clamps followed pd, so they let go at once, while the hvt header was still bringing vdd_sw up and the kit latches and the steering keepers powered up in arbitrary states. ready's latch and self-hold could start high. The clamps and every latch are now held by clear, the inverse of the rail-good reset, made on the always-on vdd inside the driver, and nothing else in the driver holds state once the latches are empty. The peaks from the release to the first legal edge are now 4 to 7 mV (wakeup bench).
