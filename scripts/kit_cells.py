@@ -108,7 +108,7 @@ def extract(cells, paths):
         if not (paths["mag"] / f"{cell}.mag").is_file():
             raise ExtractionError(f"the kit has no layout {cell}.mag")
         script += [
-            f"load {cell}",
+            f"load {paths['mag'] / cell}",
             "extract all",
             "ext2spice lvs",
             "ext2spice cthresh 0",
@@ -121,6 +121,7 @@ def extract(cells, paths):
         result = subprocess.run(
             ["magic", "-dnull", "-noconsole", "-rcfile", str(paths["magicrc"]), str(work / "extract.tcl")],
             cwd=work, stdout=handle, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+            env=dict(os.environ, MAGTYPE="mag"),
         )
     text = log.read_text(errors="replace")
     if result.returncode != 0 or re.search(r"(?m)^(Error|.*\berror\b)", text):
@@ -155,18 +156,20 @@ def checked_cell(cell, work, kit):
         if absent:
             raise ExtractionError(f"{cell}: a {key[0]} has no {', '.join(absent)}")
 
+    # Magic writes the capacitors in no fixed order, so they are sorted and renumbered for a repeatable file.
     lines = [f".subckt {cell} {' '.join(pins)}"]
-    wiring = 0
+    wiring = []
     for words in elements:
         if words[0][0].upper() == "C":
-            if value(words[3]) == 0:
-                continue
-            wiring += 1
-        elif words[0][0].upper() != "X":
+            if value(words[3]) != 0:
+                wiring.append((*sorted(words[1:3]), words[3]))
+        elif words[0][0].upper() == "X":
+            lines.append(" ".join(words))
+        else:
             raise ExtractionError(f"{cell}: unexpected element {' '.join(words)}")
-        lines.append(" ".join(words))
+    lines += [f"C{index} {first} {second} {farads}" for index, (first, second, farads) in enumerate(sorted(wiring))]
     lines.append(f".ends {cell}")
-    return lines, len(ours), wiring
+    return lines, len(ours), len(wiring)
 
 
 def check_target(cells, kit):
