@@ -232,3 +232,7 @@ The same models at 125 C show no penalty, and at -40 C it grows with the supply 
 ### ready and sar_sample glitched at wake-up
 
 At ss_cold, ready and sar_sample went high for about 2 ns soon after pd was released (ready reached 1.61 V), and at ff_cold the first cut's wakeup bench still shows ready at 0.51 V and sar_sample at 0.12 V. The output clamps followed pd, so they let go at once, while the hvt header was still bringing vdd_sw up and the kit latches and the steering keepers powered up in arbitrary states. ready's latch and self-hold could start high. The clamps and every latch are now held by clear, the inverse of the rail-good reset, made on the always-on vdd inside the driver, and nothing else in the driver holds state once the latches are empty. The peaks from the release to the first legal edge are now 4 to 7 mV (wakeup bench).
+
+### Extracted kit cells differed from build to build
+
+Two runs of scripts/kit_cells.py wrote the same 542 capacitors in a different order and with other numbers, because Magic writes a cell's coupling capacitors in no fixed order. The circuit was the same, but a file that changes with every build hides real changes in a diff and can move a figure in its last digits. The script now sorts each cell's capacitors by their nodes and numbers them in that order, and two builds give the same file byte for byte.
