@@ -157,6 +157,8 @@ The phases hardly move, because every phase edge comes from the driver's own lat
 
 The wakeup bench at ss_hot (whole channel, `signoff sim signoff/agas.toml wakeup --corner ss_hot`) gives 145.8 ns with the extracted cells against 150.8 ns with the kit's SPICE. The difference is exactly one clock. The rail-good release falls close to a clk_g edge at that corner, so the synchroniser takes it one cycle earlier, which is the normal behaviour of an asynchronous release. The glitch peaks stay at 9.6 and 9.7 mV (ready and sar_sample), and the iterations an accepted time point are 5.04 with either set of cells (analysis 287 s against 308 s).
 
+The function bench at ff_cold (`signoff sim signoff/agas.toml function --corner ff_cold`) read 0.346 % with the extracted cells against 0.177 % with the kit's SPICE, with 8.17 against 8.50 iterations an accepted time point. The same two generated decks rerun by hand at reltol 1e-4 read 0.036 % and 0.033 % (5.13 and 5.19 iterations an accepted time point, 441 and 407 s). The held outputs at the default tolerance scatter by 1 to 3 mV from the fitted line, so the gap between 0.18 and 0.35 % is integration error of the bench and not the cells.
+
 The analysis times were taken on a shared machine with four to six other ngspice runs, and the same deck took 86 s in one run and 154 s in another, so they compare poorly. The iteration counts are exact. By them the extracted cells cost nothing in convergence. The wiring capacitors add no nodes, and a copy of the cells without them ran the tt deck in 37,813 iterations against 37,658 with them (82.8 s against 92.5 s), so we keep them.
 
 ## Wake-up
