@@ -45,7 +45,7 @@ Every block works at every crossing, and every row is met except follower_linear
 - The bench's SAR model reads 98.5 ohm at ss_hot_low_rc against 100 ohm, its least margin anywhere (90 ohm at ss_hot). Its boost capacitor is a MIM capacitor, so the low cap corner lowers the boosted gate voltage while the ss transistors want more of it. The channel's own bootstrapped switch follows the same pattern (96.1 ohm there against 92.1 ohm at ss_hot).
 - Passives against transistors move the core less than the plain corners do. core_linearity is 80.3 dB at ss_hot_low_rc against 76.6 dB at ss_hot, and the tap gain spread stays below 0.03 %.
 - The phase bench has no kit passives, so ss_hot_low_rc and ff_cold_high_rc repeat its ss_hot and ff_cold figures exactly.
-- The function bench runs at ngspice's default tolerance, whose integration error alone moves fir_error_pct by up to about 0.2 % (at ff_cold it read 0.35 % there against 0.036 % at reltol 1e-4, see the sequencer and phase driver notes). Every crossing is still under a fifth of the 1 % limit.
+- The function bench runs at ngspice's default tolerance, whose integration error alone moves fir_error_pct by up to about 0.2 % (the same deck at ff_cold read 0.35 % at the default and 0.036 % at reltol 1e-4, see the sequencer and phase driver notes). Every crossing is still under a fifth of the 1 % limit.
 
 ## Cost
 

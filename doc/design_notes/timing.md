@@ -153,9 +153,9 @@ The table compares the phase bench with the kit's SPICE of the sequencer's cells
 | iterations an accepted time point | 3.37 | 3.34 | 3.36 | 3.28 | 3.50 | 3.42 |
 | analysis time (s) | 79 | 103 | 68 | 111 | 86 | 134 |
 
-The phases hardly move, because every phase edge comes from the driver's own latches and gates, and the sequencer's outputs reach those latches half a period before they open. What moves is the sequencer itself. Its latest output after the falling clk edge at the clock gate's input (slot 3 falling, measured in a copy of the phase deck) comes 1.05 ns after that edge at ss_hot with the kit's SPICE, 1.13 ns with junction areas alone and 1.52 ns with the cells' wiring capacitance as well. At ss_cold it is 1.22 ns against 1.76 ns. Of the extracted figures, the stand-in clock gate takes 0.27 ns at ss_hot and 0.37 ns at ss_cold, so from the rising clk_g edge at the sequencer's clock pin the outputs settle within 1.25 and 1.39 ns. That is inside the 1.5 ns that the architecture gives the sequencer at the slow corner, with 0.11 ns left at ss_cold, where the kit's SPICE had left 0.63 ns (0.87 ns after a 0.36 ns gate delay). Measured from the clk pin the 1.5 ns is exceeded, although the driver's latches still open 0.74 ns after the last slot has settled. The sequencer's supply current doubles for the same reason and is still under half its 0.10 mA share.
+The phases hardly move, because every phase edge comes from the driver's own latches and gates, and the sequencer's outputs reach those latches half a period before they open. What moves is the sequencer itself. Its latest output after the falling clk edge at the clock gate's input (slot 3 falling, measured in a copy of the phase deck) comes 1.05 ns after that edge at ss_hot with the kit's SPICE, 1.13 ns with junction areas alone and 1.52 ns with the cells' wiring capacitance as well. At ss_cold it is 1.22 ns against 1.76 ns. Of the extracted figures, the stand-in clock gate takes 0.27 ns at ss_hot and 0.37 ns at ss_cold, so from the rising clk_g edge at the sequencer's clock pin the outputs settle within 1.25 and 1.39 ns. That is inside the 1.5 ns that the architecture gives the sequencer at the slow corner, with 0.11 ns left at ss_cold, where the kit's SPICE had left 0.63 ns (0.87 ns after a 0.36 ns gate delay). Measured from the clk pin the 1.5 ns is exceeded, although the driver's latches still open 0.74 ns after the last slot has settled. The sequencer's supply current doubles for the same reason, to 0.058 mA at ff_cold, which is still within its 0.10 mA share.
 
-The wakeup bench at ss_hot (whole channel, `signoff sim signoff/agas.toml wakeup --corner ss_hot`) gives 145.8 ns with the extracted cells against 150.8 ns with the kit's SPICE. The difference is exactly one clock. The rail-good release falls close to a clk_g edge at that corner, so the synchroniser takes it one cycle earlier, which is the normal behaviour of an asynchronous release. The glitch peaks stay at 9.6 and 9.7 mV (ready and sar_sample), and the iterations an accepted time point are 5.04 with either set of cells (analysis 287 s against 308 s).
+The wakeup bench at ss_hot (whole channel, `signoff sim signoff/agas.toml wakeup --corner ss_hot`) gives 145.8 ns with the extracted cells against 150.8 ns with the kit's SPICE. The difference is exactly one clock. The rail-good release falls close to a clk_g edge at that corner, so the synchroniser takes it one cycle earlier, which is the normal behaviour of an asynchronous release. The glitch peaks of ready and sar_sample move from 9.3 and 9.8 mV to 9.6 and 9.7 mV, and the iterations an accepted time point are 5.04 with either set of cells (analysis 287 s against 308 s).
 
 The function bench at ff_cold (`signoff sim signoff/agas.toml function --corner ff_cold`) read 0.346 % with the extracted cells against 0.177 % with the kit's SPICE, with 8.17 against 8.50 iterations an accepted time point. The same two generated decks rerun by hand at reltol 1e-4 read 0.036 % and 0.033 % (5.13 and 5.19 iterations an accepted time point, 441 and 407 s). The held outputs at the default tolerance scatter by 1 to 3 mV from the fitted line, so the gap between 0.18 and 0.35 % is integration error of the bench and not the cells.
 
