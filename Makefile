@@ -46,8 +46,9 @@ crossings: sequencer
 
 # A bench's runs share one folder that each run empties, so a bench's corners run in turn and each is copied out.
 crossing-%:
-	@status=0; for corner in $(CROSSING_CORNERS); do \
+	@mkdir -p build/crossings; status=0; for corner in $(CROSSING_CORNERS); do \
 	    signoff sim $(CROSSINGS) $* --corner $$corner > build/crossings/$*.$$corner.txt 2>&1 || status=1; \
+	    rm -rf build/crossings/$*.$$corner; \
 	    cp -r build/signoff/crossings.sim.$*/spec/$*/$$corner build/crossings/$*.$$corner || status=1; \
 	done; exit $$status
 
