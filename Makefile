@@ -5,18 +5,28 @@ CONFIG := signoff/agas.toml
 CHANNEL_BENCHES := function sfdr rejection noise wakeup powerdown
 BLOCK_BENCHES := kick follower_dc sar tap_gain core_dc bootstrap phases
 SEQUENCER := build/sequencer/agas_sequencer.spice
+KIT_CELLS := build/kit_cells/sky130_fd_sc_hd_extracted.spice
 
-.PHONY: all sequencer tables test pytest signoff blocks sfdr-mismatch
+CROSSINGS := crossings/crossings.toml
+CROSSING_CORNERS := ss_cold_high_vdd ff_hot_low_vdd ss_hot_low_rc ff_cold_high_rc
+# longest first, so that the two slots stay busy
+CROSSING_BENCHES := function wakeup phases core_dc sar tap_gain bootstrap kick follower_dc
+
+.PHONY: all sequencer tables test pytest signoff blocks crossings sfdr-mismatch
 
 all: sequencer
 	@for bench in $(CHANNEL_BENCHES); do \
 	    signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
 
-sequencer: $(SEQUENCER)
+sequencer: $(SEQUENCER) $(KIT_CELLS)
 
 $(SEQUENCER): rtl/agas_sequencer.sv scripts/map_sequencer.py
 	$(PYTHON) scripts/map_sequencer.py
+
+# the sequencer's kit cells extracted from the kit's layouts, with junction areas
+$(KIT_CELLS): $(SEQUENCER) scripts/kit_cells.py scripts/map_sequencer.py
+	$(PYTHON) scripts/kit_cells.py
 
 tables:
 	$(PYTHON) scripts/sizing.py
@@ -27,9 +37,26 @@ blocks: sequencer
 	    signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
 	done; done
 
+<<<<<<< HEAD
 # sfdr under four mismatch samples at tt, a record outside CI (about 35 minutes on two cores)
 sfdr-mismatch: sequencer
 	signoff sim records/sfdr_mismatch.toml sfdr --corner tt -j 2 --out build/records/sfdr_mismatch
+=======
+# each block's shortest bench at the crossings of the specification's ranges, two runs at a time
+crossings: sequencer
+	signoff validate $(CROSSINGS)
+	@rm -rf build/crossings; mkdir -p build/crossings
+	@$(MAKE) --no-print-directory -k -j2 $(addprefix crossing-,$(CROSSING_BENCHES)); status=$$?; \
+	grep -H "^row \|; see " build/crossings/*.txt; exit $$status
+
+# A bench's runs share one folder that each run empties, so a bench's corners run in turn and each is copied out.
+crossing-%:
+	@mkdir -p build/crossings; status=0; for corner in $(CROSSING_CORNERS); do \
+	    signoff sim $(CROSSINGS) $* --corner $$corner > build/crossings/$*.$$corner.txt 2>&1 || status=1; \
+	    rm -rf build/crossings/$*.$$corner; \
+	    cp -r build/signoff/crossings.sim.$*/spec/$*/$$corner build/crossings/$*.$$corner || status=1; \
+	done; exit $$status
+>>>>>>> crossings
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -47,7 +47,17 @@ The SPICE netlist is built from source by
 
     python3 scripts/map_sequencer.py
 
-which writes build/sequencer/agas_sequencer.spice (one .subckt of kit cells, pins in the kit's own .subckt order, VPWR and VPB on vdd_sw, VGND and VNB on vss), the mapped Verilog and the Yosys log. It stops with a message and a non-zero exit on any cell or pin that it can't map. A deck that uses it also includes the kit's sky130_fd_sc_hd.spice.
+which writes build/sequencer/agas_sequencer.spice (one .subckt of kit cells, pins in the kit's own .subckt order, VPWR and VPB on vdd_sw, VGND and VNB on vss), the mapped Verilog and the Yosys log. It stops with a message and a non-zero exit on any cell or pin that it can't map.
+
+### Kit cells with junction areas
+
+The kit's SPICE for sky130_fd_sc_hd gives its transistors no ad, as, pd or ps, so the sequencer would run with no junction capacitance. `make sequencer` therefore also runs
+
+    python3 scripts/kit_cells.py
+
+which has Magic extract exactly the cells that the mapped netlist uses from the kit's own layouts (libs.ref/sky130_fd_sc_hd/mag, with the kit's Magic technology file) and writes them to build/kit_cells/sky130_fd_sc_hd_extracted.spice. Every transistor gets its junction areas and perimeters, and every cell keeps its own wiring capacitance (about 40 capacitors a cell, 542 for the 13 cells). The file is never committed. The script fails the build when a cell's pins differ in name or order from the kit's .subckt line, when an extracted transistor differs from the kit's SPICE in model, W, L or nets (the kit's SPICE was extracted from the same layouts, so its internal net names match), when a transistor lacks a junction area, or when the written file does not read back with the kit's pin order.
+
+signoff/agas.toml includes this file in place of the kit's sky130_fd_sc_hd.spice. signoff also writes the kit's own copy of each cell that a deck reaches into the run's cells.spice, but that comes after the header, and ngspice keeps the first definition of a subcircuit (each run log shows "redefinition of .subckt ..., ignored" for exactly the 13 cells). The bench-side kit cells (the stand-in clock gate nor2_8 and the inverters of the block benches) are not in the sequencer and still come from the kit's SPICE.
 
 The RTL was checked in Icarus with a self-checking testbench outside the project (the project's logic bench comes later). It compares every output with the expected frame for four frames after release, checks that no output is unknown once rst_n has fallen, finds the first slot 18 clk_g cycles after release (two for the synchroniser, sixteen idle), and forces each of the sixteen Johnson states. All checks passed, and every illegal state was back on the legal cycle within four clocks. The frame checks also passed on the mapped Verilog with the kit's cell models.
 
@@ -128,6 +138,29 @@ From benches/phases.sp on the schematic (mapped sequencer and phase driver as tr
 
 In the first frame phi_hb and sar_sample stay below 2 mV at every corner, so bank B's hold and SAR window are suppressed as intended, and phi_in stays below 1 mV through the idle laps. The interlock margins are one or two gate delays, which is what an interlock gives. Each run took 72 to 94 s of ngspice analysis time, against 146 s at tt and 147 s at ff_cold for the first cut on the same deck.
 
+### Extracted kit cells
+
+The table compares the phase bench with the kit's SPICE of the sequencer's cells (no junction areas) against the cells extracted by scripts/kit_cells.py, from `signoff sim signoff/agas.toml phases --corner CORNER` on the schematic. Newton iterations come from the same generated deck rerun by hand with `rusage all` added, which prints the same figures.
+
+| Figure | tt, kit | tt, extracted | ss_hot, kit | ss_hot, extracted | ff_cold, kit | ff_cold, extracted |
+|---|---|---|---|---|---|---|
+| ord_min_ns | 0.229 | 0.229 | 0.313 | 0.312 | 0.168 | 0.168 |
+| sar_sample width, bank A (ns) | 7.533 | 7.526 | 7.565 | 7.556 | 7.511 | 7.506 |
+| sar_sample width, bank B (ns) | 7.544 | 7.537 | 7.583 | 7.574 | 7.517 | 7.512 |
+| phi_r width (ns) | 2.309 | 2.303 | 2.239 | 2.230 | 2.354 | 2.349 |
+| d_max_ns | 0.872 | 0.875 | 1.218 | 1.223 | 0.646 | 0.648 |
+| sequencer vdd_sw current (mA) | 0.025 | 0.053 | 0.023 | 0.048 | 0.029 | 0.058 |
+| iterations an accepted time point | 3.37 | 3.34 | 3.36 | 3.28 | 3.50 | 3.42 |
+| analysis time (s) | 79 | 103 | 68 | 111 | 86 | 134 |
+
+The phases hardly move, because every phase edge comes from the driver's own latches and gates, and the sequencer's outputs reach those latches half a period before they open. What moves is the sequencer itself. Its latest output after the falling clk edge at the clock gate's input (slot 3 falling, measured in a copy of the phase deck) comes 1.05 ns after that edge at ss_hot with the kit's SPICE, 1.13 ns with junction areas alone and 1.52 ns with the cells' wiring capacitance as well. At ss_cold it is 1.22 ns against 1.76 ns. Of the extracted figures, the stand-in clock gate takes 0.27 ns at ss_hot and 0.37 ns at ss_cold, so from the rising clk_g edge at the sequencer's clock pin the outputs settle within 1.25 and 1.39 ns. That is inside the 1.5 ns that the architecture gives the sequencer at the slow corner, with 0.11 ns left at ss_cold, where the kit's SPICE had left 0.63 ns (0.87 ns after a 0.36 ns gate delay). Measured from the clk pin the 1.5 ns is exceeded, although the driver's latches still open 0.74 ns after the last slot has settled. The sequencer's supply current doubles for the same reason, to 0.058 mA at ff_cold, which is still within its 0.10 mA share.
+
+The wakeup bench at ss_hot (whole channel, `signoff sim signoff/agas.toml wakeup --corner ss_hot`) gives 145.8 ns with the extracted cells against 150.8 ns with the kit's SPICE. The difference is exactly one clock. The rail-good release falls close to a clk_g edge at that corner, so the synchroniser takes it one cycle earlier, which is the normal behaviour of an asynchronous release. The glitch peaks of ready and sar_sample move from 9.3 and 9.8 mV to 9.6 and 9.7 mV, and the iterations an accepted time point are 5.04 with either set of cells (analysis 287 s against 308 s).
+
+The function bench at ff_cold (`signoff sim signoff/agas.toml function --corner ff_cold`) read 0.346 % with the extracted cells against 0.177 % with the kit's SPICE, with 8.17 against 8.50 iterations an accepted time point. The same two generated decks rerun by hand at reltol 1e-4 read 0.036 % and 0.033 % (5.13 and 5.19 iterations an accepted time point, 441 and 407 s). The held outputs at the default tolerance scatter by 1 to 3 mV from the fitted line, so the gap between 0.18 and 0.35 % is integration error of the bench and not the cells.
+
+The analysis times were taken on a shared machine with four to six other ngspice runs, and the same deck took 86 s in one run and 154 s in another, so they compare poorly. The iteration counts are exact. By them the extracted cells cost nothing in convergence. The wiring capacitors add no nodes, and a copy of the cells without them ran the tt deck in 37,813 iterations against 37,658 with them (82.8 s against 92.5 s), so we keep them.
+
 ## Wake-up
 
 On release of pd the header brings vdd_sw up, the rail-good detector releases rst_n, and the driver's latches and clamps let go with it. The sequencer's synchroniser releases its counter two clk_g cycles later, the idle laps take 16 clocks, and ready rises after bank A's first SAR instant, 35 ns after the first frame starts. The wakeup bench (benches/wakeup.sp) releases pd 30 ps after a rising clk edge with a DC input and prints, besides the row's figures, the peaks of ready and sar_sample from the release to half a clock before their first legal edges.
@@ -185,6 +218,23 @@ On a 200 ns cut of the sequencer alone behind the stand-in clock gate (`tran 100
 
 The wakeup bench, the whole channel over 650 ns at ff_cold with KLU, went from 8.49 to 7.73 iterations an accepted time point and from 514 to 194 s of analysis time. At tt it went from 5.03 to 4.72 and from 242 to 120 s, at ss_cold from 5.76 to 5.08 and from 260 to 158 s. The time falls by more than half, but the ratio between the corners does not close. With no special_nfet_01v8 left at all and an ideal clk_g, the phase bench cut still needs 6.0 iterations an accepted time point at ff_cold against 4.4 at tt. The rest comes from our own driver gates while the phases run (during the idle laps it is 4.4 against 3.9) and has not been traced further. With the 20 ps maximum step of the phase bench there is no ff_cold penalty at all (3.34 against 3.31 on the sequencer cut), so the extra iterations come from large steps across the fast edges of that corner. None of this was done by loosening a tolerance.
 
+With the kit cells extracted (junction areas and wiring capacitance) we cut the function deck to its first 250 ns (the generated deck of the ff_cold_high_rc crossing, rerun by hand with its transistor models, temperature or supply changed, and with typical resistors and capacitors at tt only) and counted again.
+
+| Function deck, first 250 ns, `tran 100p` | iterations an accepted time point | accepted (rejected) time points | analysis time (s) |
+|---|---|---|---|
+| tt, 1.8 V, 27 C | 4.78 | 4104 (538) | 53 |
+| ff, 1.98 V, 125 C | 4.63 | 4111 (592) | 68 |
+| ff, 1.98 V, -40 C | 6.94 | 4478 (568) | 74 |
+| ff, 1.62 V, -40 C | 5.57 | 4197 (669) | 79 |
+| ss, 1.62 V, -40 C | 4.92 | 4005 (608) | 44 |
+| ff, 1.98 V, -40 C, 20 ps maximum step | 3.51 | 13143 (46) | 132 |
+
+The same models at 125 C show no penalty, and at -40 C it grows with the supply and from ss to ff. So it comes with cold, strongly driven gates, whose edges are the fastest and whose subthreshold slope is the steepest, taken in long steps. The share of rejected time points hardly changes, so the cost is in the Newton iterations of each accepted point rather than in repeated steps. A 20 ps maximum step brings ff_cold to the iterations of tt but costs 1.8 times the analysis time, so the default step stays. The wakeup deck runs at reltol 1e-4, which keeps its steps short, and shows 5.02 iterations an accepted time point at ff_cold_high_rc against 4.87 to 5.08 at the other crossings. The analysis times in the table come from a shared machine and compare only roughly.
+
 ### ready and sar_sample glitched at wake-up
 
 At ss_cold, ready and sar_sample went high for about 2 ns soon after pd was released (ready reached 1.61 V), and at ff_cold the first cut's wakeup bench still shows ready at 0.51 V and sar_sample at 0.12 V. The output clamps followed pd, so they let go at once, while the hvt header was still bringing vdd_sw up and the kit latches and the steering keepers powered up in arbitrary states. ready's latch and self-hold could start high. The clamps and every latch are now held by clear, the inverse of the rail-good reset, made on the always-on vdd inside the driver, and nothing else in the driver holds state once the latches are empty. The peaks from the release to the first legal edge are now 4 to 7 mV (wakeup bench).
+
+### Extracted kit cells differed from build to build
+
+Two runs of scripts/kit_cells.py wrote the same 542 capacitors in a different order and with other numbers, because Magic writes a cell's coupling capacitors in no fixed order. The circuit was the same, but a file that changes with every build hides real changes in a diff and can move a figure in its last digits. The script now sorts each cell's capacitors by their nodes and numbers them in that order, and two builds give the same file byte for byte.
