@@ -37,11 +37,10 @@ blocks: sequencer
 	    signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
 	done; done
 
-<<<<<<< HEAD
 # sfdr under four mismatch samples at tt, a record outside CI (about 35 minutes on two cores)
 sfdr-mismatch: sequencer
 	signoff sim records/sfdr_mismatch.toml sfdr --corner tt -j 2 --out build/records/sfdr_mismatch
-=======
+
 # each block's shortest bench at the crossings of the specification's ranges, two runs at a time
 crossings: sequencer
 	signoff validate $(CROSSINGS)
@@ -56,7 +55,6 @@ crossing-%:
 	    rm -rf build/crossings/$*.$$corner; \
 	    cp -r build/signoff/crossings.sim.$*/spec/$*/$$corner build/crossings/$*.$$corner || status=1; \
 	done; exit $$status
->>>>>>> crossings
 
 pytest:
 	$(PYTHON) -m pytest -q tests
