@@ -130,8 +130,8 @@ The first cut was run whole at every corner, and the findings below were measure
    * - R21
      - The kit cells are simulated without junction areas.
      - medium
-     - Not fixed yet. The driver's latches are now own cells with junction areas, which leaves the sequencer's 32 kit cells.
-     - listed in signoff/pending (kit_cell_junctions).
+     - The driver's latches are own cells with junction areas. The build extracts the sequencer's 13 kit cells with Magic from the kit's own layouts, with junction areas and the cells' wiring capacitance, and checks each cell's pins, models and sizes against the kit's SPICE. The sequencer's latest output after the falling clk edge moves from 1.22 to 1.76 ns at ss_cold, and phase_order stays at 0.17 ns or more.
+     - phases bench at every corner (phase_order) and wakeup bench, both on the extracted cells.
 
 Second review of the plan
 -------------------------
