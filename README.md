@@ -70,7 +70,7 @@ ngspice analysis seconds of one run at tt in the same CI run. The ff_cold runs t
 
 `make` maps the sequencer and runs the channel benches at the typical corner, printing their figures. `make blocks` runs the block benches at tt, ss_cold and ff_cold. `make test` is what CI runs: the pytest cases of the measurement code, then `signoff run signoff/agas.toml`, then the ngspice cost of that run (sum of analysis seconds and the slowest run), then signoff/pending. .ci/run installs what these use and prints its own wall time.
 
-The project needs `signoff`, the sign-off command of this workplace, with ngspice 45, Yosys, Icarus and the sky130A kit under PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` is signed off. Until the model, the logic bench, the flow and the drawn core exist, the run ends in SIGNOFF OPEN at best, with every open row printed from signoff/pending.
+The project needs `signoff`, the sign-off command of this workplace, with ngspice 45, Yosys, Icarus, Magic, Netgen, KLayout, the Python package gdstk and the sky130A kit under PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` is signed off. Until the model, the logic bench, the flow and the drawn core exist, the run ends in SIGNOFF OPEN at best, with every open row printed from signoff/pending.
 
 ## Documents
 
