@@ -29,8 +29,6 @@ xmain vin gate samp vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=3
 * boost capacitor
 * 0.40 pF, eight times the gate node, for a boost of about 0.9 vdd
 xboost boost_top boost_bottom sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-* bottom plate to substrate, estimate
-cboost_bottom boost_bottom vss 8f
 
 * input side of the boost capacitor
 * small on purpose: the gate then rises behind samp, which keeps the main gate-to-samp voltage under vdd
@@ -43,8 +41,6 @@ xinput vin gate boost_bottom vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0
 xcharge vdd gate boost_top boost_top sky130_fd_pr__pfet_01v8_hvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * holds boost_bottom within 0.03 V of vss against the gate-charging current at track start
 xbottom boost_bottom hold_late vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* n-well of xcharge and xtop on boost_top, estimate
-cwell boost_top vss 10f
 
 * boosted gate in track
 * gmid_pfet_01v8_hvt.csv, ss: 56 uA/um at 1.6 V, gate node up in 0.3 ns at ss_cold; hvt for power-down leakage
@@ -62,7 +58,4 @@ xtop_keep top_mid phi_in vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.
 * xprotect keeps the drain of xdischarge below vdd while the gate is boosted; gate falls in 0.15 ns
 xprotect gate vdd discharge_mid vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xdischarge discharge_mid hold vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* gate wiring, estimate
-cgate gate vss 4f
-
 .ends agas_bootstrap_switch

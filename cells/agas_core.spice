@@ -22,11 +22,4 @@ xreset_pa vcm phi_ra gp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 xreset_pb vcm phi_rb gp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreset_na vcm phi_ra gn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreset_nb vcm phi_rb gn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* wiring across the unit array, estimates
-csamp_p_wire samp_p vss 15f
-csamp_n_wire samp_n vss 15f
-cgp_wire gp vss 15f
-cgn_wire gn vss 15f
-
 .ends agas_core

@@ -8,11 +8,6 @@ xunit_0 unit_0 vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 xunit_1 unit_1 vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 xunit_2 unit_2 vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 xunit_3 unit_3 vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-* top-plate wiring to the three switches, estimate
-cunit_0_wire unit_0 vss 3f
-cunit_1_wire unit_1 vss 3f
-cunit_2_wire unit_2 vss 3f
-cunit_3_wire unit_3 vss 3f
 
 * steering
 * 8 um sets the balance of the two static errors (core_dc bench, schematic). A narrower switch
@@ -43,5 +38,4 @@ xreset_0 vcm phi_r unit_0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16
 xreset_1 vcm phi_r unit_1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xreset_2 vcm phi_r unit_2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xreset_3 vcm phi_r unit_3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
 .ends agas_tap_bank
