@@ -6,7 +6,7 @@ CHANNEL_BENCHES := function sfdr rejection noise wakeup powerdown
 BLOCK_BENCHES := kick follower_dc sar tap_gain core_dc bootstrap phases
 SEQUENCER := build/sequencer/agas_sequencer.spice
 
-.PHONY: all sequencer tables test pytest signoff blocks
+.PHONY: all sequencer layout tables test pytest signoff blocks
 
 all: sequencer
 	@for bench in $(CHANNEL_BENCHES); do \
@@ -17,6 +17,11 @@ sequencer: $(SEQUENCER)
 
 $(SEQUENCER): rtl/agas_sequencer.sv scripts/map_sequencer.py
 	$(PYTHON) scripts/map_sequencer.py
+
+layout: build/layout/agas_core.gds
+
+build/layout/agas_core.gds: layout/agas_core.py layout/primitives.py
+	$(PYTHON) layout/agas_core.py
 
 tables:
 	$(PYTHON) scripts/sizing.py
