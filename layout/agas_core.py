@@ -1,13 +1,14 @@
 #!/usr/bin/env python3
 """Draw the AGAS sampling core (cells/agas_core.spice) and write build/layout/agas_core.gds."""
+import math
 import sys
 from pathlib import Path
 
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from primitives import (Channel, box, grow, label, mim, mos, mos_pitch, rect, snap, square, stack_1_to_4,
-                        tap, union, via1, via_array, VIA2, VIA3)
+from primitives import (Channel, Stub, box, grow, label, mim, mos, mos_pitch, rect, snap, square, stack_1_to_4,
+                        tap, union, via1, VIA1, VIA2, VIA3)
 
 ROOT = Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "build" / "layout" / "agas_core.gds"
@@ -20,10 +21,11 @@ UNIT = 15.7
 TILE_W = 19.4
 TILE_H = 17.2
 CAP_X, CAP_Y = 2.7, 0.75
-ROW_Y = 7.2                      # diffusion bottom of the switches under each unit
+ROW_Y = 11.3                     # diffusion bottom of the switches under each unit
 STRAP_Y = 15.7                   # top-plate strap and the via stack to met4
 STACK_X = 0.9
 COLUMNS, ROWS = 6, 4
+CHANNEL_PITCH = 0.6
 
 # Common centroid of banks A and B of one side, active rows 1 and 2, columns 1 to 4.
 # Every unit sits in a tile of its own, so its top plate sees the same wiring.
@@ -31,7 +33,12 @@ PLACEMENT = {
     (1, 1): ("a", 0), (2, 1): ("b", 1), (3, 1): ("a", 2), (4, 1): ("b", 3),
     (1, 2): ("b", 0), (2, 2): ("a", 1), (3, 2): ("b", 2), (4, 2): ("a", 3),
 }
-TRACKS = ["samp", "g", "vcm", "vss", "t_0", "t_1", "t_2", "t_3", "phi_ha", "phi_hb", "phi_ra", "phi_rb"]
+# g runs between two vss tracks with extra space, so that samp and the phases do not couple into the held value.
+# Each steering phase has one vss and one phase track beside it, so that the four see the same load.
+TRACKS = ["samp", "vcm", "vss_a", "t_0", "t_1", "vss_b", "t_2", "t_3", "vss_c", "phi_ha", "phi_hb", "phi_ra",
+          "phi_rb", "vss", "g", "vss_2"]
+TRACK_GAPS = {"g": 0.4, "vss_2": 0.4}
+SHIELDS = ("vss_a", "vss_b", "vss_c", "vss", "vss_2")
 
 
 def row_phases(row):
@@ -43,24 +50,25 @@ def row_phases(row):
     return phases
 
 
-def unit_tile(cell, x0, y0, channel, bank, index, side, phases):
+def unit_tile(cell, x0, y0, channel, bank, index, phases):
     """Steering, sharing and reset switches under one unit, the unit and its top-plate stack."""
     phase_t = f"phi_t{index + (4 if bank == 'b' else 0)}"
-    unit = f"x{'bank_' + bank + side}/unit_{index}"
     stubs = []
 
     tap_stub, tap_box = tap(cell, x0 + 0.9, y0 + ROW_Y, 1.0, "vss")
     box(cell, "psdm", grow(tap_box, 0.125))
     stubs.append(tap_stub)
 
-    steer, steer_box = mos(cell, x0 + 2.2, y0 + ROW_Y, 8, 0.15, (unit, phase_t, "samp"), drain_up=True)
-    share, share_box = mos(cell, x0 + 3.5, y0 + ROW_Y, 4, 0.15, (unit, f"phi_h{bank}", "g"), drain_up=True)
-    reset, reset_box = mos(cell, x0 + 5.3, y0 + ROW_Y, 4, 0.15, (unit, f"phi_r{bank}", "vcm"), drain_up=True)
-    box(cell, "lvtn", grow(union([steer_box, share_box]), 0.18))
-    box(cell, "nsdm", grow(union([steer_box, share_box, reset_box]), 0.125))
+    # the 8 um steering switch as two 4 um fingers, so that the row is only 4 um tall
+    steer_a, steer_a_box = mos(cell, x0 + 2.2, y0 + ROW_Y, 4, 0.15, ("unit", phase_t, "samp"), drain_up=True)
+    steer_b, steer_b_box = mos(cell, x0 + 3.5, y0 + ROW_Y, 4, 0.15, ("unit", phase_t, "samp"), drain_up=True)
+    share, share_box = mos(cell, x0 + 4.8, y0 + ROW_Y, 4, 0.15, ("unit", f"phi_h{bank}", "g"), drain_up=True)
+    reset, reset_box = mos(cell, x0 + 6.6, y0 + ROW_Y, 4, 0.15, ("unit", f"phi_r{bank}", "vcm"), drain_up=True)
+    box(cell, "lvtn", grow(union([steer_a_box, share_box]), 0.18))
+    box(cell, "nsdm", grow(union([steer_a_box, reset_box]), 0.125))
 
     drains = []
-    for stub in steer + share + reset:
+    for stub in steer_a + steer_b + share + reset:
         if stub.up:
             drains.append(stub)
         else:
@@ -74,10 +82,8 @@ def unit_tile(cell, x0, y0, channel, bank, index, side, phases):
     rect(cell, "met4", x0 + STACK_X - 0.4, y0 + STRAP_Y - 0.2, x0 + CAP_X, y0 + STRAP_Y + 0.6)
 
     for stub in stubs:
-        net = stub.net
-        if net.startswith("phi_t"):
-            net = f"t_{phases.index(net)}"
-            stub.net = net
+        if stub.net.startswith("phi_t"):
+            stub.net = f"t_{phases.index(stub.net)}"
         channel.connect(stub)
     return (x0 + STACK_X - 0.4, y0 + STRAP_Y - 0.2, x0 + STACK_X + 0.4, y0 + STRAP_Y + 0.6)
 
@@ -85,9 +91,9 @@ def unit_tile(cell, x0, y0, channel, bank, index, side, phases):
 def dummy_tile(cell, x0, y0):
     """A unit with its top plate tied to the sheet below it, so that LVS drops it as shorted."""
     mim(cell, x0 + CAP_X, y0 + CAP_Y, UNIT)
-    rect(cell, "met4", x0 + 0.5, y0 + 7.6, x0 + CAP_X, y0 + 8.4)
+    rect(cell, "met4", x0 + 0.5, y0 + 13.6, x0 + CAP_X, y0 + 14.4)
     for dy in (-0.2, 0.2):
-        square(cell, "via3", x0 + 0.9, y0 + 8.0 + dy, VIA3)
+        square(cell, "via3", x0 + 0.9, y0 + 14.0 + dy, VIA3)
 
 
 def reset_switch(cell, x0, y0, channel, phase):
@@ -101,45 +107,57 @@ def reset_switch(cell, x0, y0, channel, phase):
         channel.connect(stub)
 
 
-def unit_array(cell, x0, side, reset_column):
-    """One side's eight units in common centroid, a ring of dummies, and their switches."""
+def unit_array(name, reset_column=5):
+    """One side's eight units in common centroid, a ring of dummies, and their switches.
+
+    Every track runs to the right edge, which faces the middle. The n side is a mirrored copy.
+    """
+    cell = gdstk.Cell(name)
+    x0 = 0.0
     channels = {}
     islands = []
     for row in range(ROWS):
         y0 = row * TILE_H
         active = row in (1, 2)
         if active:
-            channels[row] = Channel(cell, y0 + ROW_Y - 1.3, TRACKS)
+            channels[row] = Channel(cell, y0 + ROW_Y - 1.3, TRACKS, CHANNEL_PITCH, TRACK_GAPS)
         for column in range(COLUMNS):
             x = x0 + column * TILE_W
             if (column, row) in PLACEMENT:
                 bank, index = PLACEMENT[(column, row)]
-                islands.append(unit_tile(cell, x, y0, channels[row], bank, index, side, row_phases(row)))
+                islands.append(unit_tile(cell, x, y0, channels[row], bank, index, row_phases(row)))
             else:
                 dummy_tile(cell, x, y0)
                 if active and column == reset_column:
                     reset_switch(cell, x, y0, channels[row], "phi_ra" if row == 1 else "phi_rb")
             if active:
-                # plate sheet to the vss track, between this unit and the next tile's stack
-                y = channels[row].y["vss"]
-                square(cell, "via2", x + CAP_X + UNIT + 0.35, y, VIA2)
-                rect(cell, "met2", x + CAP_X + UNIT + 0.2, y - 0.15, x + CAP_X + UNIT + 0.5, y + 0.15)
-                channels[row].reach("vss", x + CAP_X + UNIT + 0.35)
+                # plate sheet to both vss tracks, between this unit and the next tile's stack
+                for net in SHIELDS:
+                    y = channels[row].y[net]
+                    square(cell, "via2", x + CAP_X + UNIT + 0.35, y, VIA2)
+                    channels[row].reach(net, x + CAP_X + UNIT + 0.35)
 
     sheet = gdstk.rectangle((x0 + 0.2, 0.45), (x0 + COLUMNS * TILE_W - 0.3, ROWS * TILE_H - 0.4))
     # a sheet wider than 3 um keeps 0.4 um from other met3 (m3.3cd)
     holes = [gdstk.rectangle((b[0] - 0.45, b[1] - 0.45), (b[2] + 0.45, b[3] + 0.45)) for b in islands]
     for polygon in gdstk.boolean(sheet, holes, "not", layer=70, datatype=20):
         cell.add(polygon)
-    return channels
+    # the steering phases and the shields run the whole row, so that the four phases carry the same wire
+    for channel in channels.values():
+        for net in channel.y:
+            if net.startswith("t_") or net in SHIELDS:
+                channel.reach(net, 0.6)
+            channel.reach(net, COLUMNS * TILE_W)
+        channel.draw()
+    return cell, channels
 
 
 def bootstrap_switch(name):
-    """agas_bootstrap_switch: one device row, a channel of one track a net, the boost capacitor."""
+    """agas_bootstrap_switch: one device row, a channel of one track a net, the boost capacitor.
+
+    vin and samp leave the channel on the left, phi_in, vdd and vss on the right.
+    """
     cell = gdstk.Cell(name)
-    nets = ["vin", "samp", "gate", "boost_bottom", "boost_top", "top_gate", "top_mid", "discharge_mid", "hold",
-            "track_late", "delay_a", "delay_b", "hold_late", "phi_in", "vdd", "vss"]
-    channel = Channel(cell, -1.3, nets)
     stubs = []
 
     # (name, drain, gate, source, w, l)
@@ -172,12 +190,12 @@ def bootstrap_switch(name):
         ("top", "gate", "top_gate", "boost_top", 6, 0.15),
     ]
 
-    def row(devices, x, kind):
+    def row(devices, x):
         boxes = []
         for number, (_, drain, gate, source, w, l) in enumerate(devices):
             if number:
                 x += mos_pitch(devices[number - 1][5], l)
-            device_stubs, bounds = mos(cell, x, 0, w, l, (drain, gate, source), kind)
+            device_stubs, bounds = mos(cell, x, 0, w, l, (drain, gate, source))
             stubs.extend(device_stubs)
             boxes.append(bounds)
         return x, boxes
@@ -186,7 +204,7 @@ def bootstrap_switch(name):
     stub, bounds = tap(cell, 0.5, 0, 16, "vss")
     stubs.append(stub)
     box(cell, "psdm", grow(bounds, 0.125))
-    x, boxes = row(nmos, 1.8, "n")
+    x, boxes = row(nmos, 1.8)
     box(cell, "nsdm", grow(union(boxes), 0.125))
     x += 0.15 / 2 + 1.2
     stub, bounds = tap(cell, x, 0, 4.0, "vss")
@@ -199,7 +217,7 @@ def bootstrap_switch(name):
         stub, tap_bounds = tap(cell, x, 0, 1.0, body)
         stubs.append(stub)
         box(cell, "nsdm", grow(tap_bounds, 0.125))
-        x, boxes = row(devices, x + 1.3, "p")
+        x, boxes = row(devices, x + 1.3)
         box(cell, "psdm", grow(union(boxes), 0.125))
         box(cell, "hvtp", grow(union(boxes), 0.18))
         well = union(boxes + [tap_bounds])
@@ -213,21 +231,33 @@ def bootstrap_switch(name):
     rect(cell, "met3", cap_x - 0.3, cap_y - 0.3, cap_x + 14 + 1.0, cap_y + 14 + 0.3)
     stack_1_to_4(cell, stack_x, cap_y + 13.5)
     rect(cell, "met4", stack_x - 0.4, cap_y + 13.1, cap_x, cap_y + 13.9)
-    top_stub = type(stub)("boost_top", stack_x, cap_y + 13.1, cap_y + 13.1)
-    stubs.append(top_stub)
+    stubs.append(Stub("boost_top", stack_x, cap_y + 13.1, cap_y + 13.1))
     bottom_x = cap_x + 14 + 0.5
     for dy in (-0.2, 0.2):
         square(cell, "via2", bottom_x, cap_y + 1.0 + dy, VIA2)
     rect(cell, "met2", bottom_x - 0.2, cap_y + 0.6, bottom_x + 0.2, cap_y + 1.4)
-    square(cell, "via1", bottom_x, cap_y + 1.0, 0.15)
+    square(cell, "via1", bottom_x, cap_y + 1.0, VIA1)
     rect(cell, "met1", bottom_x - 0.13, cap_y + 0.6, bottom_x + 0.13, cap_y + 1.4)
-    stubs.append(type(stub)("boost_bottom", bottom_x, cap_y + 1.4, cap_y + 0.6))
-    width = bottom_x + 1.0
+    stubs.append(Stub("boost_bottom", bottom_x, cap_y + 1.4, cap_y + 0.6))
+    width = snap(bottom_x + 1.0)
 
+    # The remaining tracks are packed, so that local nets share rows and the stubs stay short.
+    spans = {}
+    for stub in stubs:
+        low, high = spans.get(stub.net, (stub.x, stub.x))
+        spans[stub.net] = (min(low, stub.x), max(high, stub.x))
+    for net in ("vin", "samp"):
+        spans[net] = (0.0, spans[net][1])
+    for net in ("phi_in", "vdd", "vss"):
+        spans[net] = (spans[net][0], width)
+    # The nets that time the sampling edge take the top rows.
+    first = ("vin", "samp", "gate", "phi_in", "hold", "top_gate", "track_late", "hold_late", "boost_top")
+    channel = Channel.packed(cell, -1.3, spans, first=first, pitch=CHANNEL_PITCH)
     for stub in stubs:
         channel.connect(stub)
-    for net in ("vin", "samp", "phi_in", "vdd", "vss"):
+    for net in ("vin", "samp"):
         channel.reach(net, 0.0)
+    for net in ("phi_in", "vdd", "vss"):
         channel.reach(net, width)
     channel.draw()
     return cell, width, channel
@@ -241,102 +271,104 @@ def main():
     library.add(boot)
 
     array_width = COLUMNS * TILE_W
-    array_height = ROWS * TILE_H
-    boot_y = array_height - 17.0
+    boot_bottom_track = min(boot_channel.y.values())
+    boot_y = snap(2 * TILE_H + ROW_Y - 1.3 + 1.0 - boot_bottom_track)
     pitch = 0.8
 
-    # columns from left to right
-    boot_p_x = 0.5
-    connector_p = boot_p_x + boot_width + 0.6
-    array_p = connector_p + 4 * pitch + 0.4
-    middle = array_p + array_width + 0.6
-    middle_nets = ["vss", "vcm", "phi_ra", "phi_rb", "phi_ha", "phi_hb"] + [f"phi_t{i}" for i in range(8)] + ["gp", "gn"]
-    array_n = middle + len(middle_nets) * pitch + 0.6
-    connector_n = array_n + array_width + 0.6
-    boot_n_x = connector_n + 4 * pitch + 0.4
-    right = boot_n_x + boot_width + 0.5
+    # Columns from left to right. The switches sit beside the middle, so phi_in, vdd and vss are short.
+    array_p = 0.0
+    connector_p = array_p + array_width + 0.3
+    boot_p_x = connector_p + 4 * pitch + 0.4
+    middle = boot_p_x + boot_width + 0.6
+    middle_nets = (["vss", "vcm", "phi_ra", "phi_rb", "phi_ha", "phi_hb"] + [f"phi_t{i}" for i in range(8)]
+                   + ["phi_in", "vdd", "vss_2"])
+    boot_n_x = middle + len(middle_nets) * pitch + 0.6 + boot_width
+    connector_n = boot_n_x + 0.6
+    array_n = connector_n + 4 * pitch + 0.4
+    right = array_n + array_width
 
+    array, channels = unit_array("agas_unit_array")
+    library.add(array)
     top.add(gdstk.Reference(boot, (boot_p_x, boot_y)))
-    top.add(gdstk.Reference(boot, (boot_n_x, boot_y)))
-
-    channels_p = unit_array(top, array_p, "p", reset_column=5)
-    channels_n = unit_array(top, array_n, "n", reset_column=0)
+    top.add(gdstk.Reference(boot, (boot_n_x, boot_y), rotation=math.pi, x_reflection=True))
+    top.add(gdstk.Reference(array, (array_p, 0)))
+    top.add(gdstk.Reference(array, (array_n + array_width, 0), rotation=math.pi, x_reflection=True))
 
     trunk_x = {net: snap(middle + 0.4 + index * pitch) for index, net in enumerate(middle_nets)}
-    lines_y = {"phi_in": array_height + 1.0, "vdd": array_height + 1.6, "vss": array_height + 2.2}
-    top_y = array_height + 3.0
+    top_y = boot_y + 17.5
     trunk_low = {}
+
+    trunk_high = {}
 
     def tie(x, y, net):
         via1(top, x, y)
-        trunk_low[(x, net)] = min(trunk_low.get((x, net), y), y)
+        trunk_low[net] = min(trunk_low.get(net, y), y)
+        trunk_high[net] = max(trunk_high.get(net, y), y)
 
-    # the rows' tracks to the middle trunks and the samp trunks
-    samp_x = {"p": snap(connector_p + 3 * pitch + 0.2), "n": snap(connector_n + 0.2)}
-    for side, channels in (("p", channels_p), ("n", channels_n)):
+    # rows' tracks to the middle trunks and to the samp trunks
+    # Beside each array, from the array out: g, a vss shield, samp and vin. g leaves the rows here, next
+    # to its reset switches, and does not run under the bootstrapped switch.
+    for side, order, start in (("p", ["gp", "vss_p", "samp_p", "vin_p"], connector_p),
+                               ("n", ["vin_n", "samp_n", "vss_n", "gn"], connector_n)):
+        for index, net in enumerate(order):
+            trunk_x[net] = snap(start + 0.2 + index * pitch)
+    samp_x = {side: trunk_x["samp_" + side] for side in "pn"}
+    vin_x = {side: trunk_x["vin_" + side] for side in "pn"}
+    local = {"samp_p", "samp_n", "vin_p", "vin_n"}
+    for side, edge in (("p", array_p + array_width), ("n", array_n)):
         for row, channel in channels.items():
             phases = row_phases(row)
             for net, y in channel.y.items():
-                real = phases[int(net[2])] if net.startswith("t_") else net
                 if net == "samp":
-                    channel.reach(net, samp_x[side])
-                    tie(samp_x[side], y, f"samp_{side}")
-                    continue
-                if net == "g":
-                    real = "g" + side
-                x = trunk_x[real]
-                channel.reach(net, x)
-                tie(x, y, real)
-            channel.draw()
+                    targets = [(samp_x[side], f"samp_{side}")]
+                else:
+                    real = phases[int(net[2])] if net.startswith("t_") else net
+                    if net == "g":
+                        real = "g" + side
+                    targets = [(trunk_x[trunk], trunk) for trunk in
+                               (("vss", "vss_2", "vss_" + side) if net in SHIELDS else (real,))]
+                for x, trunk in targets:
+                    tie(x, y, trunk)
+                far = max(x for x, _ in targets) if side == "p" else min(x for x, _ in targets)
+                rect(top, "met2", min(edge, far) - 0.2, y - 0.15, max(edge, far) + 0.2, y + 0.15)
 
+    # boot tracks across the middle: phi_in, vdd and vss are one line each from switch to switch
+    for net in ("phi_in", "vdd", "vss"):
+        y = boot_y + boot_channel.y[net]
+        rect(top, "met2", boot_p_x + boot_width - 0.2, y - 0.15, boot_n_x - boot_width + 0.2, y + 0.15)
+        for trunk in ((net,) if net != "vss" else ("vss", "vss_2")):
+            tie(trunk_x[trunk], y, trunk)
+
+    # the steering phases' trunks all reach down to row 1, so that both rows' phases carry the same wire
+    lowest_phase = min(trunk_low[f"phi_t{i}"] for i in range(8))
     for net, x in trunk_x.items():
-        low = min(y for (tx, n), y in trunk_low.items() if tx == x)
-        rect(top, "met1", x - 0.15, low - 0.16, x + 0.15, top_y)
-    for net in ("vss",):
-        via1(top, trunk_x[net], lines_y[net])
+        if net in local:
+            continue
+        low = lowest_phase if net.startswith("phi_t") else trunk_low[net]
+        high = trunk_high[net] + 0.16 if net in ("vss_p", "vss_n") else top_y
+        rect(top, "met1", x - 0.15, low - 0.16, x + 0.15, high)
 
-    # bootstrap connectors: samp to the array, phi_in, vdd and vss up to the lines
-    for side, boot_x, connector in (("p", boot_p_x, connector_p), ("n", boot_n_x, connector_n)):
-        order = ["vss", "vdd", "phi_in"] if side == "p" else ["phi_in", "vdd", "vss"]
-        xs = {net: snap(connector + 0.2 + index * pitch) for index, net in enumerate(order)}
-        if side == "p":
-            xs = {net: x for net, x in xs.items()}
-        else:
-            xs = {net: snap(x + pitch) for net, x in xs.items()}
-        for net, x in xs.items():
+    # samp and vin from the switches: samp down to the rows, vin up to its port
+    for side, boot_left, boot_right in (("p", boot_p_x, None), ("n", None, boot_n_x)):
+        for net, xs in (("samp", samp_x), ("vin", vin_x)):
+            x = xs[side]
             y = boot_y + boot_channel.y[net]
             via1(top, x, y)
-            via1(top, x, lines_y[net])
-            rect(top, "met1", x - 0.15, y - 0.16, x + 0.15, lines_y[net] + 0.16)
-            low, high = (boot_x + boot_width, x) if side == "p" else (x, boot_x)
-            rect(top, "met2", low - 0.2, y - 0.15, high + 0.2, y + 0.15)
-        x = samp_x[side]
-        y = boot_y + boot_channel.y["samp"]
-        via1(top, x, y)
-        low, high = (boot_x + boot_width, x) if side == "p" else (x, boot_x)
-        rect(top, "met2", low - 0.2, y - 0.15, high + 0.2, y + 0.15)
-        ys = [c.y["samp"] for c in (channels_p if side == "p" else channels_n).values()] + [y]
-        rect(top, "met1", x - 0.15, min(ys) - 0.16, x + 0.15, max(ys) + 0.16)
+            if side == "p":
+                rect(top, "met2", x - 0.2, y - 0.15, boot_left + 0.2, y + 0.15)
+            else:
+                rect(top, "met2", boot_right - 0.2, y - 0.15, x + 0.2, y + 0.15)
+            if net == "samp":
+                ys = [c.y["samp"] for c in channels.values()] + [y]
+                rect(top, "met1", x - 0.15, min(ys) - 0.16, x + 0.15, max(ys) + 0.16)
+            else:
+                rect(top, "met1", x - 0.15, y - 0.16, x + 0.15, top_y)
 
-    left_line = snap(connector_p + 0.2)
-    right_line = snap(connector_n + 4 * pitch - 0.2 + 0.2)
-    for net, y in lines_y.items():
-        rect(top, "met2", left_line - 0.2, y - 0.15, right_line + 0.2, y + 0.15)
-
-    # ports
-    vin_y = boot_y + boot_channel.y["vin"]
-    rect(top, "met2", 0, vin_y - 0.15, boot_p_x + 0.2, vin_y + 0.15)
-    rect(top, "met2", boot_n_x + boot_width - 0.2, vin_y - 0.15, right, vin_y + 0.15)
-    places = {"vinp": ("met2", 0.2, vin_y), "vinn": ("met2", right - 0.2, vin_y)}
+    # ports, all on met1 at the top edge
+    places = {"vinp": vin_x["p"], "vinn": vin_x["n"]}
+    places.update({net: trunk_x[net] for net in PORTS if net in trunk_x})
     for net in PORTS:
-        if net in trunk_x:
-            places[net] = ("met1", trunk_x[net], top_y - 0.2)
-    for net in ("phi_in", "vdd"):
-        places[net] = ("met2", left_line, lines_y[net])
-    places["vss"] = ("met1", trunk_x["vss"], top_y - 0.2)
-    for net in PORTS:
-        metal, x, y = places[net]
-        label(top, metal, net, x, y)
+        label(top, "met1", net, places[net], top_y - 0.2)
 
     library.add(top)
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)

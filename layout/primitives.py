@@ -84,8 +84,8 @@ def label(cell, metal, text, x, y, size=0.3):
 class Stub:
     """A met1 terminal that leaves a device downwards (to a channel track) or upwards."""
 
-    def __init__(self, net, x, top, bottom):
-        self.net, self.x, self.top, self.bottom = net, snap(x), snap(top), snap(bottom)
+    def __init__(self, net, x, top, bottom, up=False):
+        self.net, self.x, self.top, self.bottom, self.up = net, snap(x), snap(top), snap(bottom), up
 
 
 def contact_column(cell, x, y0, y1, diff_margin=0.06):
@@ -101,7 +101,7 @@ def contact_column(cell, x, y0, y1, diff_margin=0.06):
     return mcons[0] - MCON / 2 - 0.06, mcons[-1] + MCON / 2 + 0.06
 
 
-def mos(cell, x, y, w, l, nets, kind="n", drain_up=False):
+def mos(cell, x, y, w, l, nets, drain_up=False):
     """One finger with a vertical gate centred at x and its diffusion from y to y + w.
 
     nets is (drain, gate, source); the source is left of the gate and the drain right of it.
@@ -126,14 +126,8 @@ def mos(cell, x, y, w, l, nets, kind="n", drain_up=False):
     stubs = []
     for net, column_x, up in ((source, source_x, False), (drain, drain_x, drain_up)):
         low, high = contact_column(cell, column_x, y, y + w)
-        if up:
-            stubs.append(Stub(net, column_x, high, low))
-            stubs[-1].up = True
-        else:
-            stubs.append(Stub(net, column_x, high, low))
-            stubs[-1].up = False
+        stubs.append(Stub(net, column_x, high, low, up))
     stubs.append(Stub(gate, gate_x, pad_y + MCON / 2 + 0.06, pad_y - MCON / 2 - 0.06))
-    stubs[-1].up = False
     return stubs, (left, y, right, y + w)
 
 
@@ -145,9 +139,7 @@ def tap(cell, x, y, height, net):
     """A substrate or well tap 0.41 um wide, with its stub."""
     rect(cell, "tap", x - 0.205, y, x + 0.205, y + height)
     low, high = contact_column(cell, x, y, y + height, diff_margin=0.12)
-    stub = Stub(net, x, high, low)
-    stub.up = False
-    return stub, (x - 0.205, y, x + 0.205, y + height)
+    return Stub(net, x, high, low), (x - 0.205, y, x + 0.205, y + height)
 
 
 def grow(box, margin):
@@ -200,10 +192,39 @@ def mim(cell, x, y, side, top_margin=0.14):
 class Channel:
     """Horizontal met2 tracks below a device row, joined to the stubs by via1."""
 
-    def __init__(self, cell, top, nets):
+    def __init__(self, cell, top, nets, pitch=TRACK_PITCH, gaps=None):
+        """nets from the top track down; gaps adds space above a net's track (um)."""
         self.cell, self.top = cell, top
-        self.y = {net: snap(top - index * TRACK_PITCH) for index, net in enumerate(nets)}
+        self.y, y = {}, top
+        for index, net in enumerate(nets):
+            if index:
+                y -= pitch + (gaps or {}).get(net, 0.0)
+            self.y[net] = snap(y)
         self.span = {}
+
+    @classmethod
+    def packed(cls, cell, top, spans, first=(), pitch=TRACK_PITCH, space=1.0):
+        """A channel whose nets share tracks where their spans (net: (low, high)) leave space.
+
+        Nets in first take the top tracks in that order; the rest are packed by their left ends.
+        """
+        rows = [[net] for net in first]
+        ends = [spans[net][1] for net in first]
+        for net in sorted((n for n in spans if n not in first), key=lambda n: spans[n][0]):
+            for index, end in enumerate(ends):
+                if index >= len(first) and end + space <= spans[net][0]:
+                    rows[index].append(net)
+                    ends[index] = spans[net][1]
+                    break
+            else:
+                rows.append([net])
+                ends.append(spans[net][1])
+        channel = cls(cell, top, [], pitch)
+        for index, row in enumerate(rows):
+            for net in row:
+                channel.y[net] = snap(top - index * pitch)
+        channel.rows = len(rows)
+        return channel
 
     def reach(self, net, x):
         low, high = self.span.get(net, (x, x))
