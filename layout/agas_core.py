@@ -76,7 +76,11 @@ def unit_tile(cell, x0, y0, channel, bank, index, phases):
     for stub in drains:
         rect(cell, "met1", stub.x - 0.13, stub.bottom, stub.x + 0.13, y0 + STRAP_Y + 0.2)
     rect(cell, "met1", x0 + STACK_X - 0.4, y0 + STRAP_Y - 0.2, max(s.x for s in drains) + 0.13, y0 + STRAP_Y + 0.2)
-    stack_1_to_4(cell, x0 + STACK_X, y0 + STRAP_Y + 0.2)
+    stack_1_to_4(cell, x0 + STACK_X, y0 + STRAP_Y + 0.2, top_via=False)
+
+    # island to the unit's met4
+    for dx in (-0.2, 0.2):
+        square(cell, "via3", x0 + STACK_X + dx, y0 + STRAP_Y, VIA3)
 
     mim(cell, x0 + CAP_X, y0 + CAP_Y, UNIT)
     rect(cell, "met4", x0 + STACK_X - 0.4, y0 + STRAP_Y - 0.2, x0 + CAP_X, y0 + STRAP_Y + 0.6)

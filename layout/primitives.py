@@ -167,7 +167,7 @@ def via_array(cell, layer, x0, y0, x1, y1, size, pitch, margin):
             square(cell, layer, x, y, size)
 
 
-def stack_1_to_4(cell, x, y):
+def stack_1_to_4(cell, x, y, top_via=True):
     """met1 up to met4 at (x, y) on an island of met2 and met3 0.8 um square."""
     rect(cell, "met1", x - 0.4, y - 0.4, x + 0.4, y + 0.4)
     rect(cell, "met2", x - 0.4, y - 0.4, x + 0.4, y + 0.4)
@@ -176,7 +176,8 @@ def stack_1_to_4(cell, x, y):
     for dx in (-0.2, 0.2):
         square(cell, "via1", x + dx, y - 0.2, VIA1)
         square(cell, "via2", x + dx, y + 0.2, VIA2)
-        square(cell, "via3", x + dx, y - 0.2, VIA3)
+        if top_via:
+            square(cell, "via3", x + dx, y - 0.2, VIA3)
 
 
 def mim(cell, x, y, side, top_margin=0.14):
