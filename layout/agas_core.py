@@ -8,7 +8,7 @@ import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from primitives import (Channel, Stub, box, grow, label, mim, mos, mos_pitch, rect, snap, square, stack_1_to_4,
-                        tap, union, via1, VIA1, VIA2, VIA3)
+                        tap, union, via1, TRACK, VIA1, VIA2, VIA3)
 
 ROOT = Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "build" / "layout" / "agas_core.gds"
@@ -139,6 +139,7 @@ def unit_array(name, reset_column=5):
                 for net in SHIELDS:
                     y = channels[row].y[net]
                     square(cell, "via2", x + CAP_X + UNIT + 0.35, y, VIA2)
+                    rect(cell, "met2", x + CAP_X + UNIT + 0.165, y - 0.15, x + CAP_X + UNIT + 0.535, y + 0.15)
                     channels[row].reach(net, x + CAP_X + UNIT + 0.35)
 
     sheet = gdstk.rectangle((x0 + 0.2, 0.45), (x0 + COLUMNS * TILE_W - 0.3, ROWS * TILE_H - 0.4))
@@ -157,41 +158,45 @@ def unit_array(name, reset_column=5):
 
 
 def bootstrap_switch(name):
-    """agas_bootstrap_switch: one device row, a channel of one track a net, the boost capacitor.
+    """agas_bootstrap_switch: one device row, a packed channel below it, the boost capacitor in the row.
 
-    vin and samp leave the channel on the left, phi_in, vdd and vss on the right.
+    vin and samp leave the channel on the left, phi_in, vdd and vss on the right. The main switch and
+    the devices on gate and boost_top sit left of the capacitor, the phase inverters right of it, so
+    that phi_in arrives at its five gates after a short wire.
     """
     cell = gdstk.Cell(name)
     stubs = []
 
     # (name, drain, gate, source, w, l)
-    nmos = [
+    nmos_main = [
         ("main", "vin", "gate", "samp", 16, 0.15),
         ("input", "vin", "gate", "boost_bottom", 2, 0.15),
-        ("bottom", "boost_bottom", "hold_late", "vss", 8, 0.15),
-        ("top_down_a", "top_gate", "track_late", "top_mid", 2, 0.15),
-        ("top_down_b", "top_mid", "phi_in", "boost_bottom", 2, 0.15),
         ("protect", "gate", "vdd", "discharge_mid", 3, 0.15),
         ("discharge", "discharge_mid", "hold", "vss", 3, 0.15),
-        ("inv1_n", "hold", "phi_in", "vss", 1, 0.15),
-        ("inv2_n", "track_late", "hold", "vss", 1, 0.15),
-        ("inv3_n", "delay_a", "track_late", "vss", 0.42, 0.35),
-        ("delay_cap", "vss", "delay_a", "vss", 2, 1),
-        ("inv4_n", "delay_b", "delay_a", "vss", 0.42, 0.15),
-        ("inv5_n", "hold_late", "delay_b", "vss", 1, 0.15),
-    ]
-    pmos_vdd = [
-        ("inv1_p", "hold", "phi_in", "vdd", 2, 0.15),
-        ("inv2_p", "track_late", "hold", "vdd", 2, 0.15),
-        ("inv3_p", "delay_a", "track_late", "vdd", 1, 0.15),
-        ("inv4_p", "delay_b", "delay_a", "vdd", 0.84, 0.15),
-        ("inv5_p", "hold_late", "delay_b", "vdd", 2, 0.15),
-        ("top_up", "top_gate", "phi_in", "vdd", 0.42, 0.15),
-        ("top_keep", "top_mid", "phi_in", "vdd", 0.42, 0.15),
+        ("bottom", "boost_bottom", "hold_late", "vss", 8, 0.15),
+        ("top_down_a", "top_gate", "track_late", "top_mid", 2, 0.15),
     ]
     pmos_boost = [
         ("charge", "vdd", "gate", "boost_top", 6, 0.15),
         ("top", "gate", "top_gate", "boost_top", 6, 0.15),
+    ]
+    nmos_phases = [
+        ("inv3_n", "delay_a", "track_late", "vss", 0.42, 0.35),
+        ("delay_cap", "vss", "delay_a", "vss", 2, 1),
+        ("inv4_n", "delay_b", "delay_a", "vss", 0.42, 0.15),
+        ("inv5_n", "hold_late", "delay_b", "vss", 1, 0.15),
+        ("inv2_n", "track_late", "hold", "vss", 1, 0.15),
+        ("top_down_b", "top_mid", "phi_in", "boost_bottom", 2, 0.15),
+        ("inv1_n", "hold", "phi_in", "vss", 1, 0.15),
+    ]
+    pmos_vdd = [
+        ("inv1_p", "hold", "phi_in", "vdd", 2, 0.15),
+        ("top_up", "top_gate", "phi_in", "vdd", 0.42, 0.15),
+        ("top_keep", "top_mid", "phi_in", "vdd", 0.42, 0.15),
+        ("inv2_p", "track_late", "hold", "vdd", 2, 0.15),
+        ("inv3_p", "delay_a", "track_late", "vdd", 1, 0.15),
+        ("inv4_p", "delay_b", "delay_a", "vdd", 0.84, 0.15),
+        ("inv5_p", "hold_late", "delay_b", "vdd", 2, 0.15),
     ]
 
     def row(devices, x):
@@ -204,18 +209,20 @@ def bootstrap_switch(name):
             boxes.append(bounds)
         return x, boxes
 
-    # full height beside the main switch, so that its far end is within 15 um of a tap (LU.2)
-    stub, bounds = tap(cell, 0.5, 0, 16, "vss")
-    stubs.append(stub)
-    box(cell, "psdm", grow(bounds, 0.125))
-    x, boxes = row(nmos, 1.8)
-    box(cell, "nsdm", grow(union(boxes), 0.125))
-    x += 0.15 / 2 + 1.2
-    stub, bounds = tap(cell, x, 0, 4.0, "vss")
-    stubs.append(stub)
-    box(cell, "psdm", grow(bounds, 0.125))
+    def substrate_tap(x, height):
+        stub, bounds = tap(cell, x, 0, height, "vss")
+        stubs.append(stub)
+        box(cell, "psdm", grow(bounds, 0.125))
 
-    for devices, body in ((pmos_vdd, "vdd"), (pmos_boost, "boost_top")):
+    def nmos_group(devices, x):
+        x, boxes = row(devices, x)
+        box(cell, "nsdm", grow(union(boxes), 0.125))
+        x += devices[-1][5] / 2 + 1.2
+        substrate_tap(x, 4.0)
+        return x
+
+    def well(devices, body, x):
+        """pfets in an n-well of their own, from the tap at x; returns the well's right edge."""
         well_left = x + 1.0
         x = well_left + 0.6
         stub, tap_bounds = tap(cell, x, 0, 1.0, body)
@@ -224,12 +231,17 @@ def bootstrap_switch(name):
         x, boxes = row(devices, x + 1.3)
         box(cell, "psdm", grow(union(boxes), 0.125))
         box(cell, "hvtp", grow(union(boxes), 0.18))
-        well = union(boxes + [tap_bounds])
-        box(cell, "nwell", (well_left, well[1] - 0.2, well[2] + 0.6, well[3] + 0.2))
-        x = well[2] + 1.0
+        bounds = union(boxes + [tap_bounds])
+        box(cell, "nwell", (well_left, bounds[1] - 0.2, bounds[2] + 0.6, bounds[3] + 0.2))
+        return bounds[2] + 0.6
 
-    # boost capacitor, 14 by 14 um, with its top-plate stack left of it
-    stack_x = x + 1.2
+    # full height beside the main switch, so that its far end is within 15 um of a tap (LU.2)
+    substrate_tap(0.5, 16)
+    x = nmos_group(nmos_main, 1.8)
+    x = well(pmos_boost, "boost_top", x)
+
+    # boost capacitor, 14 by 14 um, with its top-plate stack left of it and its bottom-plate contact right
+    stack_x = x + 1.6
     cap_x, cap_y = stack_x + 0.4 + 1.5, 1.0
     mim(cell, cap_x, cap_y, 14)
     rect(cell, "met3", cap_x - 0.3, cap_y - 0.3, cap_x + 14 + 1.0, cap_y + 14 + 0.3)
@@ -243,7 +255,11 @@ def bootstrap_switch(name):
     square(cell, "via1", bottom_x, cap_y + 1.0, VIA1)
     rect(cell, "met1", bottom_x - 0.13, cap_y + 0.6, bottom_x + 0.13, cap_y + 1.4)
     stubs.append(Stub("boost_bottom", bottom_x, cap_y + 1.4, cap_y + 0.6))
-    width = snap(bottom_x + 1.0)
+
+    x = bottom_x + 1.0
+    substrate_tap(x, 4.0)
+    x = nmos_group(nmos_phases, x + 1.3)
+    width = snap(well(pmos_vdd, "vdd", x) + 0.6)
 
     # The remaining tracks are packed, so that local nets share rows and the stubs stay short.
     spans = {}
@@ -334,12 +350,12 @@ def main():
                 for x, trunk in targets:
                     tie(x, y, trunk)
                 far = max(x for x, _ in targets) if side == "p" else min(x for x, _ in targets)
-                rect(top, "met2", min(edge, far) - 0.2, y - 0.15, max(edge, far) + 0.2, y + 0.15)
+                rect(top, "met2", min(edge, far) - 0.2, y - TRACK / 2, max(edge, far) + 0.2, y + TRACK / 2)
 
     # boot tracks across the middle: phi_in, vdd and vss are one line each from switch to switch
     for net in ("phi_in", "vdd", "vss"):
         y = boot_y + boot_channel.y[net]
-        rect(top, "met2", boot_p_x + boot_width - 0.2, y - 0.15, boot_n_x - boot_width + 0.2, y + 0.15)
+        rect(top, "met2", boot_p_x + boot_width - 0.2, y - TRACK / 2, boot_n_x - boot_width + 0.2, y + TRACK / 2)
         for trunk in ((net,) if net != "vss" else ("vss", "vss_2")):
             tie(trunk_x[trunk], y, trunk)
 
@@ -359,9 +375,9 @@ def main():
             y = boot_y + boot_channel.y[net]
             via1(top, x, y)
             if side == "p":
-                rect(top, "met2", x - 0.2, y - 0.15, boot_left + 0.2, y + 0.15)
+                rect(top, "met2", x - 0.2, y - TRACK / 2, boot_left + 0.2, y + TRACK / 2)
             else:
-                rect(top, "met2", boot_right - 0.2, y - 0.15, x + 0.2, y + 0.15)
+                rect(top, "met2", boot_right - 0.2, y - TRACK / 2, x + 0.2, y + TRACK / 2)
             if net == "samp":
                 ys = [c.y["samp"] for c in channels.values()] + [y]
                 rect(top, "met1", x - 0.15, min(ys) - 0.16, x + 0.15, max(ys) + 0.16)

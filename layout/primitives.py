@@ -39,7 +39,7 @@ VIA3 = 0.2
 
 # met1 stubs and met2 tracks of the routing channels
 STUB = 0.26
-TRACK = 0.3
+TRACK = 0.16        # narrow tracks with pads at the vias, to keep the sidewall capacitance down
 TRACK_PITCH = 0.5
 SD = 0.29           # source and drain length, as in the schematic's junction areas
 GATE_PAD = 0.41     # gate pad beyond the drain column
@@ -235,6 +235,7 @@ class Channel:
         y = self.y[stub.net]
         rect(self.cell, "met1", stub.x - STUB / 2, y - 0.16, stub.x + STUB / 2, stub.top)
         square(self.cell, "via1", stub.x, y, VIA1)
+        rect(self.cell, "met2", stub.x - 0.16, y - 0.15, stub.x + 0.16, y + 0.15)
         self.reach(stub.net, stub.x)
 
     def draw(self):
