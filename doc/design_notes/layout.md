@@ -123,7 +123,13 @@ signoff/core.toml`.
 | tap_gain_spread_pct | tap_gain, ss_cold | 0.342 % | 0.006 % |
 | tap_gain_spread_pct | tap_gain, ff_hot | 0.272 % | 0.015 % |
 | sfdr_db | sfdr, tt | 72.1 dB | 77.9 dB |
+| sfdr_db | sfdr, ss_hot | 74.2 dB | 70.6 dB |
+| sfdr_db | sfdr, ff_hot | 64.5 dB | 59.9 dB |
 | active_current_ma | sfdr, tt | 1.45 mA | 1.31 mA |
+| fir_error_pct | function, tt | 0.324 % | 0.28 % |
+| fir_error_pct | function, ss_cold | 0.381 % | 0.17 % |
+| fir_error_pct | function, ff_cold | 0.294 % | 0.18 % |
+| fir_error_pct | function, ff_hot | 0.254 % | 0.12 % |
 
 The tap_gain bench reads unit 3 only 0.35 ns after its steering switch opens, and units 0 to 2 after
 the later units and bank B's first unit have switched samp. With each unit read 0.35 ns after its
@@ -131,8 +137,10 @@ own edge, the four tap gains at tt agree within 0.027 % (a scratch copy of the b
 the units themselves match, and the spread in the bench comes from the charge that samp's later
 steps couple into the held units.
 
-The sfdr spur is the third harmonic and is already on g before the SAR window opens (sfdr_g_open_db
-71.4 dB at tt), while the static core stays at 82.8 dB (core_dc, tt, on the first cut of the layout).
+At ff_hot the follower still sets the figure (sfdr_g_open_db 95.7 dB on g, 66.3 dB at the output),
+and at ss_hot the core gives 80.7 dB on g. At tt the sfdr spur is the third harmonic and is already
+on g before the SAR window opens (sfdr_g_open_db 71.4 dB), while the static core stays at 82.8 dB
+(core_dc, tt, on the first cut of the layout).
 The order of the sampling edge holds: at tt the main switch's gate is 0.5 V above samp 0.26 ns after
 phi_in falls through vdd/2, and the steering switch opens 0.11 to 0.19 ns later. The gate's
 turn-off moves by 9 ps over the input range, which is of the size that sets the third harmonic at
