@@ -2,6 +2,8 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/agas.toml
+# every configuration in signoff/, the drawn core first because it takes seconds
+CONFIGS := signoff/core.toml $(CONFIG)
 CHANNEL_BENCHES := function sfdr rejection noise wakeup powerdown
 BLOCK_BENCHES := kick follower_dc sar tap_gain core_dc bootstrap phases
 SEQUENCER := build/sequencer/agas_sequencer.spice
@@ -12,9 +14,9 @@ CROSSING_CORNERS := ss_cold_high_vdd ff_hot_low_vdd ss_hot_low_rc ff_cold_high_r
 # longest first, so that the two slots stay busy
 CROSSING_BENCHES := function wakeup phases core_dc sar tap_gain bootstrap kick follower_dc
 
-.PHONY: all sequencer tables test pytest signoff blocks crossings sfdr-mismatch
+.PHONY: all sequencer layout tables test pytest signoff blocks crossings sfdr-mismatch
 
-all: sequencer
+all: sequencer layout
 	@for bench in $(CHANNEL_BENCHES); do \
 	    signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
@@ -28,21 +30,26 @@ $(SEQUENCER): rtl/agas_sequencer.sv scripts/map_sequencer.py
 $(KIT_CELLS): $(SEQUENCER) scripts/kit_cells.py scripts/map_sequencer.py
 	$(PYTHON) scripts/kit_cells.py
 
+layout: build/layout/agas_core.gds
+
+build/layout/agas_core.gds: layout/agas_core.py layout/primitives.py
+	$(PYTHON) layout/agas_core.py
+
 tables:
 	$(PYTHON) scripts/sizing.py
 
 # block benches of the design review, at the corners it names
-blocks: sequencer
+blocks: sequencer layout
 	@for bench in $(BLOCK_BENCHES); do for corner in tt ss_cold ff_cold; do \
 	    signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
 	done; done
 
 # sfdr under four mismatch samples at tt, a record outside CI (about 35 minutes on two cores)
-sfdr-mismatch: sequencer
+sfdr-mismatch: sequencer layout
 	signoff sim records/sfdr_mismatch.toml sfdr --corner tt -j 2 --out build/records/sfdr_mismatch
 
 # each block's shortest bench at the crossings of the specification's ranges, two runs at a time
-crossings: sequencer
+crossings: sequencer layout
 	signoff validate $(CROSSINGS)
 	@rm -rf build/crossings; mkdir -p build/crossings
 	@$(MAKE) --no-print-directory -k -j2 $(addprefix crossing-,$(CROSSING_BENCHES)); status=$$?; \
@@ -59,9 +66,13 @@ crossing-%:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: sequencer
-	@status=0; signoff run $(CONFIG) || status=$$?; \
-	echo "== ngspice cost"; $(PYTHON) scripts/ci_cost.py build/signoff/agas || status=1; \
+signoff: sequencer layout
+	@status=0; for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; signoff run $$config || status=$$?; \
+	done; \
+	for config in $(CONFIGS); do \
+	    echo "== ngspice cost of $$config"; $(PYTHON) scripts/ci_cost.py build/signoff/$$(basename $$config .toml) || status=1; \
+	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 
