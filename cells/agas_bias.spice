@@ -11,10 +11,15 @@ xreference ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 p
 
 * mirror leg, 10 uA, opened by a series switch in power-down
 xleg leg_mid ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xleg_switch pbias pd_n leg_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xleg_switch diode pd_n leg_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* PMOS diode, one 35th of each follower's current source (same L, W 4 against 140)
-xdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* PMOS diode, 1/67.5 of each follower's current source (same L, W 4 against 270)
+xdiode diode diode vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* The followers' source gates hang on pbias behind about 50 kohm. The SAR kick couples into them
+* through Cgd, and with the diode on the node it restored charge that came back as a slow tail of
+* the output. Behind the resistor the gates keep their charge over the kick and return with it.
+xfilter diode pbias vss sky130_fd_pr__res_high_po w=0.35 l=50
 xpull_up pbias pd_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cpbias_wire pbias vss 40f
 
