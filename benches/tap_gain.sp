@@ -59,11 +59,24 @@ rsource_n source_n vinn 50
 vvcm vcm_source 0 0.35
 rvcm vcm_source vcm 50
 
-* core, with g loaded by an estimate of the follower input (15 fF, since the follower bootstraps its gate-source part)
+* core
 xcore vinp vinn gp gn vcm phi_in phi_t0 phi_t1 phi_t2 phi_t3 phi_t4 phi_t5 phi_t6 phi_t7
 + phi_ha phi_hb phi_ra phi_rb vdd 0 agas_core
-cfollower_p gp 0 15f
-cfollower_n gn 0 15f
+
+* The followers themselves load g, with their bias, because their gate charge depends on the level
+* (47 to 89 fF at 10 MHz in the follower_dc bench). The SAR model is left off: its switch is open
+* while a bank shares, and each output keeps only its wiring to the macro edge.
+vbench vbench 0 {vdd}
+iref reference 0 10u
+xmref reference reference vbench vbench sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmout ibias reference vbench vbench sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+rpd pd 0 50
+rclk clk 0 50
+xbias ibias pd clk vdd vdd_sw pbias clk_g rst_n 0 agas_bias
+xfollower_p gp outp pbias vdd 0 agas_source_follower
+xfollower_n gn outn pbias vdd 0 agas_source_follower
+coutp outp 0 30f
+coutn outn 0 30f
 
 .control
 set num_threads=1
