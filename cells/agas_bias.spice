@@ -23,6 +23,18 @@ xfilter diode pbias vss sky130_fd_pr__res_high_po w=0.35 l=50
 xpull_up pbias pd_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cpbias_wire pbias vss 40f
 
+* The resistor is shorted for 200 to 300 ns after pd falls, so that pbias settles at the diode's
+* own speed before the first SAR window; through the resistor it took 100 ns longer. The time is a
+* ramp of a tenth of the leg current on 0.3 pF, so it starts only once the diode conducts.
+xbypass diode bypass pbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xramp_source ramp diode vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xramp_reset ramp pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xramp_cap ramp vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xbypass_p1 bypass_mid pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbypass_p2 bypass ramp bypass_mid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbypass_n1 bypass pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbypass_n2 bypass ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * header for sequencer and phase drivers: about 2.5 kohm um in triode, 25 ohm, 10 mV at 0.35 mA average
 xheader vdd_sw pd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=100 l=0.15 nf=10 ad=15 as=17 pd=123 ps=140
 xdischarge vdd_sw pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
