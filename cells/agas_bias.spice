@@ -13,24 +13,25 @@ xreference ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 p
 xleg leg_mid ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xleg_switch diode pd_n leg_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* PMOS diode, 1/67.5 of each follower's current source (same L, W 4 against 270)
+* PMOS diode, 1/70 of each follower's current source (same L, W 4 against 280)
 xdiode diode diode vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* The followers' source gates hang on pbias behind about 50 kohm. The SAR kick couples into them
+* The followers' source gates hang on pbias behind about 100 kohm. The SAR kick couples into them
 * through Cgd, and with the diode on the node it restored charge that came back as a slow tail of
 * the output. Behind the resistor the gates keep their charge over the kick and return with it.
-xfilter diode pbias vss sky130_fd_pr__res_high_po w=0.35 l=50
+xfilter diode pbias vss sky130_fd_pr__res_high_po w=0.35 l=100
 xpull_up pbias pd_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cpbias_wire pbias vss 40f
 
-* The resistor is shorted for 200 to 300 ns after pd falls, so that pbias settles at the diode's
-* own speed before the first SAR window; through the resistor it took 100 ns longer. The time is a
-* ramp of a tenth of the leg current on 0.3 pF, so it starts only once the diode conducts.
+* The resistor is shorted for 250 to 400 ns after pd falls, so that pbias settles at the diode's
+* own speed before the first SAR windows. Through the resistor it took 100 ns longer. The time is a
+* ramp of a tenth of the leg current on 0.47 pF, so it starts only once the diode conducts. The pd
+* device of the NOR is hvt because it holds off vdd in power-down.
 xbypass diode bypass pbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xramp_source ramp diode vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xramp_reset ramp pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xramp_cap ramp vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xbypass_p1 bypass_mid pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xramp_cap ramp vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xbypass_p1 bypass_mid pd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbypass_p2 bypass ramp bypass_mid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbypass_n1 bypass pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbypass_n2 bypass ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
