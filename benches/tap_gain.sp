@@ -64,7 +64,7 @@ xcore vinp vinn gp gn vcm phi_in phi_t0 phi_t1 phi_t2 phi_t3 phi_t4 phi_t5 phi_t
 + phi_ha phi_hb phi_ra phi_rb vdd 0 agas_core
 
 * The followers themselves load g, with their bias, because their gate charge depends on the level
-* (47 to 89 fF at 10 MHz in the follower_dc bench). The SAR model is left off: its switch is open
+* (55 to 98 fF at 10 MHz in the follower_dc bench). The SAR model is left off: its switch is open
 * while a bank shares, and each output keeps only its wiring to the macro edge.
 vbench vbench 0 {vdd}
 iref reference 0 10u

@@ -1,37 +1,98 @@
 # Output stage and the bench SAR model
 
 Each side of the channel ends in a PMOS source follower (`agas_source_follower`) that drives the
-SAR converter's 2 pF input. The follower is a pfet_01v8_lvt at L = 0.5 um, W = 360 um, with its body
-tied to its source in its own n-well, and a pfet_01v8 current source at L = 0.5 um, W = 240 um, which
-mirrors the 4 um bias diode in `agas_bias` by 60. That gives about 500 uA a side at tt. The
-current source's gate comes from the shared pbias node, so the bias cell is unchanged.
+SAR converter's 2 pF input. The follower is a pfet_01v8_lvt at L = 0.55 um, W = 540 um in 54
+fingers, with its body tied to its source in its own n-well. Its current source is a pfet_01v8 at
+L = 0.5 um, W = 280 um, which mirrors the 4 um bias diode in `agas_bias` by 70. That gives about
+605 uA a side at tt. The source gates hang on the shared pbias node, which the bias cell feeds from
+its diode through 100 kohm of res_high_po.
 
 The SAR converter is not part of the macro. The benches stand in for it with `sar_load` in
 benches/sar_load.spice, which is described below, because the follower's hardest job is the kick
 that this load gives it at the start of every acquisition.
 
+## Where the follower's distortion comes from
+
+The gain of the follower is gm / (gm + gds + gds_source), and its static HD3 comes from whichever
+of the conductances changes over the output range. The body effect is gone because the body is
+tied to the source. Two short experiments on the follower_dc deck separate the rest, with the
+follower's drain moved from vss to a -1 V source and with the current source replaced by an ideal
+530 uA source (diagnosis only, L = 0.5 um, W = 360 um):
+
+| follower_linearity_db | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| as built | 83.8 | 75.1 | 67.2 |
+| drain at -1 V | 90.2 | 77.6 | 96.0 |
+| ideal current source | 88.3 | 94.8 | 67.4 |
+| both | 103.0 | 100.8 | 103.9 |
+
+At ff_hot the follower's own gds is the cause. Its source-drain voltage is the output itself, 0.43
+to 0.90 V there, and its gds rises from 0.19 to 0.29 mS towards the bottom of the range against a
+gm of 4.5 mS (drain-induced barrier lowering at L = 0.5 um). The current source sits 1.1 to 1.55 V
+from its rail at ff_hot and plays no part. Moving the drain down by only 0.2 V gives 80.8 dB, and by
+0.4 V 89.0 dB. At ss_cold it is the other way round. The top output is 1.31 V against 1.62 V, the
+source's gds rises from 54 to 96 uS near its dropout, and the follower itself is clean.
+
+The ff_hot figure does not move with width or current, because both raise the overdrive as much as
+the source-drain voltage. Over W = 240 to 720 um and 0.5 to 1.1 mA a side it stays at 67.3 dB
+within 0.8 dB. Only the length helps, through the barrier lowering: 67.2, 70.3, 72.2, 73.4 and 74.7
+dB at L = 0.5, 0.6, 0.7, 0.8 and 1.0 um (W = 360 um). Every extra 0.1 um of length also raises the
+top output at ss_cold by 23 to 35 mV, which the current source cannot give up, and the gate area
+grows with it.
+
+The gate area matters twice. The kick couples into g through Cgs (see below), and the charge on
+the gate is set by Vsg and by Cgs, both of which move with the level where the gain moves. At
+ff_hot the input capacitance at 1 MHz of a follower at L = 0.5 um, W = 480 um falls from 81 fF at
+the bottom of the range to 59 fF at the top, so the shared g node picks up a distortion of its
+own from the follower (see Follower load on g). At ff_hot it is in phase with the core's own, and
+in the channel it adds to the follower's output distortion.
+
 ## Follower sizing
 
-Three things pull the sizes in different directions.
+The length is 0.55 um. Every step in length buys HD3 at ff_hot and costs the kick time constant
+and the headroom at ss_cold, and 0.55 um is where both of those rows still hold (see the attempts
+below). The current source went from 60 to 70 times the diode for the kick time constant, and the
+width went from 360 to 540 um so that the top output at ss_cold stays at 1.32 V. The estimates
+below, from follower_dc and kick runs with the 100 kohm filter, show the trade (ff_hot channel
+term: the follower's HD3 and its gate-charge term on g added in phase):
 
-The SAR capacitor is reset to vdd/2 while sar_sample is low, so when its switch closes the output is
-pulled towards vdd/2. At ss_cold the output sits 0.03 to 0.5 V above vdd/2, so the kick is upward,
-the follower turns off and only the current source recharges the 2 pF. The slew time is 2 pF times
-the step over the source current, and it is followed by the small-signal tail. Both shrink with
-more current, which is why the source went from 35 to 60 times the diode.
+| L (um) | W (um) | source | ss_cold (dB) | ff_hot (dB) | ff_hot term (dBc) | kick_tau (ns) |
+|---|---|---|---|---|---|---|
+| 0.5 | 480 | 67.5 times | 76.2 | 67.1 | -63.8 | 0.666 (50 kohm) |
+| 0.55 | 540 | 70 times | 75.4 | 68.8 | -65.0 | 0.689 |
+| 0.55 | 600 | 70 times | 76.1 | 68.7 | -64.6 | 0.692 |
+| 0.6 | 600 | 67.5 times | 75.1 | 70.2 | -65.8 | 0.763 (50 kohm) |
 
-The kick also couples into the held gate node through the follower's Cgs. The gate sits on the
-2 pF of the shared bank, so a large gate area lets g follow the output error and slows the tail.
-That is why the follower is no longer than ff_hot needs. Its gate area is 180 um2, against 42 um2
-in the first cut.
+We checked tables/gmid_pfet_01v8.csv against direct sweeps of a 4 um device and of the 240 um,
+24-finger source before sizing the source. At tt and L = 0.5 um the table gives 0.18 uA/um at
+|Vgs| = 0.95 V and 2.6 uA/um at 1.15 V, and the direct sweeps agree within 10 %, so the table was
+not regenerated. pfet_01v8 at L = 0.5 um simply has a threshold near 1 V at tt and near 1.15 V at
+ss_cold, and the bias diode at 2.5 uA/um sits at 1.14 V (tt), 1.25 V (ss_cold) and 0.97 V (ff_hot).
 
-At ff_hot the lvt device at L = 0.35 um has a gds/ID near 1 /V at the bottom of the range, where
-its source-drain voltage is only 0.37 V. Its gain then moves from 0.868 at 0.1 V to 0.915 at 0.6 V,
-which is the -59.6 dBc of the first cut. L = 0.5 um roughly halves gds/ID and gains 7.4 dB. A longer
-channel would gain more (L = 0.7 um gives -72 dBc, L = 2 um -78 dBc), but its higher threshold
-pushes the top output at ss_cold past 1.35 V, where the current source drops out of saturation and
-ss_cold falls below -72 dBc. It also multiplies the gate area. The top output at ss_cold is 1.32 V
-with the chosen size, which leaves 0.30 V across the current source.
+## SAR kick and the bias node
+
+benches/kick.sp takes the time constant on the top level's SAR capacitor from 4 mV to 1 mV short of
+the output's held value. At ss_cold the capacitor starts from 0.81 V, the output drops to 0.94 V
+when the switch closes, and the source slews it back at about 0.15 V/ns for 2 ns. The 4 mV to 1 mV
+window comes well after that, so 0.87 ns was a small-signal figure, not slewing. It was longer than
+2 pF times (1/gm plus the switch), about 0.5 ns, for two reasons:
+
+- The kick couples into the source gates through their Cgd (pbias fell by 5 mV). The diode restored
+  charge while the output was low, and when the output came back that charge left pbias 0.3 mV high,
+  decaying over about 10 ns. This slow tail is common to both sides of a pair.
+- g sits on 2 pF and follows the output through the follower's Cgs (57 mV during the kick), which
+  lowers the effective gm by Cbank / (Cbank + Cgs).
+
+With an ideal 1 nF on pbias the figure fell to 0.70 ns, with g held stiff to 0.74 ns, with both to
+0.61 ns. The SAR model's switch (61 ohm at ss_cold) adds only 0.12 ns, so the model was left alone.
+The fix is a 100 kohm resistor between the diode and pbias, which keeps the diode from answering
+within the kick, so the gates return with the output, and 17 % more current. The resistor's noise
+is common to both sides and cancels in the differential output. Through the resistor the source
+gates would settle with about 150 ns of RC after the diode at wake-up, so an NMOS shorts it until
+a ramp of a tenth of the leg current has charged 0.47 pF past the threshold of a NOR with pd. In a
+short deck of the bias and two followers the short opens about 240 ns after the release at
+ff_hot and ff_cold and later than 270 ns at the other corners, when pbias is within 0.2 mV of its
+final value.
 
 ## SAR input model
 
@@ -54,7 +115,8 @@ ff_cold.
 
 ## Results
 
-All figures are from schematic runs with `signoff sim` and the configuration's KLU header.
+All figures are from schematic runs with `signoff sim` and the configuration's KLU header, with
+the follower and bias cell described above unless a table says otherwise.
 
 benches/sar.sp, the model alone, fed through 10 ohm and 50 fF a side. Acquisition resistance is
 taken over 0.35 to 1.45 V, SFDR from 64 SAR instants of a 3.90625 MHz, 1 Vpp differential sine
@@ -73,67 +135,127 @@ options, for the reason given under the design failures.
 With the configuration's present options (KLU alone, so reltol = 1e-3) sar_sfdr_db is 78.2, 91.0,
 97.3, 76.9 and 86.9 dB in the same order, so tt and ff_cold fail the 80 dB.
 
-benches/kick.sp, three follower pairs with their own agas_bias, gates held on 2 pF at 0.1 to 0.6 V,
-each output loaded by sar_load. The error is the output at the fifth SAR instant against the output
-just before the SAR switch closed. The nonlinear part is the largest residual of a straight line
-through the six errors. The time constant is taken on the top level's capacitor from 4 mV to 1 mV
-short of its final value.
-
-| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| kick_held_high_v | 1.132 | 1.320 | 1.067 | 1.155 | 0.902 |
-| kick_error_low_mv (0.1 V gate) | -0.063 | -0.508 | -0.117 | 0.233 | 1.127 |
-| kick_error_high_mv (0.6 V gate) | -0.102 | -0.573 | -0.369 | 0.159 | 0.896 |
-| kick_nonlinear_mv | 0.020 | 0.084 | 0.047 | 0.011 | 0.012 |
-| kick_tau_ns | 0.77 | 0.87 | 1.04 | 0.57 | 0.74 |
-| kick_pair_current_ua | 1038 | 937 | 1053 | 1024 | 1122 |
-
-With the first-cut follower (L = 0.35 um, W = 120 um, 35 times the diode) the same bench gave a
-nonlinear error of 0.49 mV at ss_cold, and the top level was still more than 1 mV short at the
-SAR instant, so no time constant could be taken.
-
 benches/follower_dc.sp, the pair with its bias at DC. HD3 is taken from 32 operating points over one
 period of a 1 Vpp differential sine. The input capacitance is that of one follower at 10 MHz.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| follower_hd3_dbc | -83.8 | -75.2 | -77.1 | -87.3 | -67.0 |
-| follower_gain_low | 0.950 | 0.955 | 0.949 | 0.952 | 0.933 |
-| follower_gain_high | 0.954 | 0.954 | 0.951 | 0.957 | 0.951 |
-| follower_output_low_v | 0.656 | 0.842 | 0.591 | 0.677 | 0.429 |
-| follower_output_high_v | 1.132 | 1.320 | 1.067 | 1.154 | 0.902 |
-| follower_input_low_ff | 44.4 | 34.2 | 48.6 | 41.0 | 65.0 |
-| follower_input_high_ff | 39.3 | 33.6 | 44.6 | 34.9 | 48.4 |
-| follower_pair_current_ua | 1039 | 939 | 1055 | 1024 | 1123 |
+| follower_linearity_db | 84.7 | 75.5 | 78.1 | 88.5 | 68.8 |
+| follower_gain_low | 0.955 | 0.959 | 0.954 | 0.956 | 0.942 |
+| follower_gain_high | 0.958 | 0.957 | 0.956 | 0.961 | 0.956 |
+| follower_output_low_v | 0.655 | 0.842 | 0.587 | 0.678 | 0.423 |
+| follower_output_high_v | 1.134 | 1.322 | 1.065 | 1.158 | 0.899 |
+| follower_input_low_ff | 69.8 | 54.9 | 75.5 | 65.2 | 97.6 |
+| follower_input_high_ff | 63.3 | 56.6 | 70.8 | 57.2 | 76.3 |
+| follower_pair_current_ua | 1211 | 1094 | 1226 | 1193 | 1274 |
 
-The first cut gave -78.0, -75.9, -73.7, -77.8 and -59.6 dBc in the same order.
+The previous follower (W = 360 um, 60 times the diode, no resistor) gave 83.8, 75.2, 77.1, 87.3 and
+67.0 dB in the same order.
 
-benches/sfdr.sp, the whole channel with this follower and SAR model, SFDR from 64 outputs read
-with scripts/post.py's own stages. The second pair of columns adds reltol = 1e-4 to the options.
+benches/kick.sp, three follower pairs with their own agas_bias, gates held on 2 pF at 0.1 to 0.6 V,
+each output loaded by sar_load. The error is the output at the fifth SAR instant against the output
+just before the SAR switch closed. The nonlinear part is the largest residual of a straight line
+through the six errors. The time constant is taken on the top level's capacitor from 4 mV to 1 mV
+short of its final value. Each run takes 9 to 11 s of analysis time.
 
-| Figure | tt | ss_cold | tt, 1e-4 | ss_cold, 1e-4 |
-|---|---|---|---|---|
-| SAR capacitor (sfdr_db) | 60.3 | 53.6 | 79.1 | 70.4 |
-| output at the SAR instant | 68.0 | 61.1 | 77.0 | 70.9 |
-| output before the SAR switch closes | 68.1 | 61.1 | 77.0 | 70.8 |
-| active_current_ma | 1.351 | 1.201 | 1.351 | 1.202 |
-| analysis time (s) | 751 | 744 | 1360 | 1612 |
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| kick_held_high_v | 1.134 | 1.322 | 1.065 | 1.158 | 0.899 |
+| kick_error_low_mv (0.1 V gate) | -0.026 | -0.182 | -0.051 | 0.200 | 0.842 |
+| kick_error_high_mv (0.6 V gate) | -0.048 | -0.209 | -0.253 | 0.146 | 0.644 |
+| kick_nonlinear_mv | 0.003 | 0.008 | 0.022 | 0.001 | 0.005 |
+| kick_tau_ns | 0.74 | 0.69 | 0.98 | 0.57 | 0.68 |
+| kick_pair_current_ua | 1210 | 1094 | 1225 | 1193 | 1272 |
 
-The output at the SAR instant now equals the output before the SAR switch closes to within 0.1 dB,
-so the kick no longer costs SFDR (the first cut lost 6.9 dB at tt and 16.3 dB at ss_cold). The
-ss_cold run at 1e-4 comes within 3 minutes of signoff's 30 minute limit.
+The previous follower gave 0.77, 0.87, 1.04, 0.57 and 0.74 ns, with a nonlinear error of 0.084 mV
+at ss_cold. The row is budgeted at ss_cold only.
 
-## Open points
+benches/sfdr.sp, the whole channel, SFDR from 64 outputs read with scripts/post.py's own stages.
+Both runs are at reltol 1e-4 with the cells of this note, the bypass included.
 
-Two targets are not met yet. The time constant is 0.87 ns at ss_cold and 1.04 ns at ss_hot against
-0.7 ns, although the error that is not linear in the held value stays below 0.12 mV at every
-corner. HD3 of the follower at ff_hot is -67 dBc against -75 dBc. The time constant wants more
-current or a smaller gate area, and ff_hot wants a longer channel, which needs a larger gate area
-to keep the ss_cold headroom. The 1.6 mA limit (1.35 mA measured) leaves little room for both.
+| Figure | tt | ff_hot |
+|---|---|---|
+| SAR capacitor (sfdr_db) | 77.7 | 60.8 |
+| output at the SAR instant | 75.5 | 61.8 |
+| output before the SAR switch closes | 75.5 | 61.9 |
+| g before the SAR switch closes | 78.6 | 68.2 |
+| active_current_ma | 1.485 | 1.624 |
+| analysis time (s) | 837 | 847 |
 
-The follower's input capacitance is now 34 to 65 fF, where the tap_gain bench assumes 15 fF, so the
-charge-sharing gain drops by roughly 1 %. The follower's own gain rose from 0.92 to 0.95 at tt,
-which moves the channel gain up by about 0.2 dB net.
+The previous output stage gave 77.9 and 59.9 dB on the capacitor in the clean-clone CI run. On the
+way here, the follower at L = 0.5 um, W = 480 um with 67.5 times the diode gave 77.9 and 59.7 dB,
+so the 0.05 um of length is what lifts ff_hot. active_current is a row at tt only.
+
+## Follower load on g
+
+benches/core_dc.sp and benches/tap_gain.sp now load g with the two followers and their bias cell,
+each output with 30 fF of wiring, in place of 15 fF. The SAR model is left off because its switch
+is open while a bank shares. The follower's input capacitance is 55 to 98 fF over the corners and
+the range, and its gate charge follows the follower's own Vsg error (see above).
+
+| Figure | tt | ss_hot | ff_hot |
+|---|---|---|---|
+| core_linearity_db | 95.0 | 69.4 | 68.8 |
+| unit_hd3_dbc | -83.3 | -76.2 | -75.7 |
+| steering_hd3_dbc | -79.1 | -77.6 | -77.1 |
+| sharing_hd3_dbc | -85.4 | -74.8 | -74.2 |
+| share_gain (core_dc) | 0.9496 | 0.9522 | 0.9390 |
+| tap_gain_spread_pct | 0.004 | 0.007 | 0.016 |
+| share_gain (tap_gain) | 0.9486 | 0.9542 | 0.9372 |
+| core_gain_db (tap_gain) | -0.32 | -0.23 | -0.44 |
+
+With the 15 fF estimate the core gave 83.2, 76.6 and 76.0 dB in the same order, and with the
+follower at L = 0.5 um, W = 480 um 83.9, 72.4 and 68.1 dB (sharing terms -101.9, -81.4 and
+-72.9 dBc). At tt the sharing term is now opposite in phase to the unit term, which is why the
+core reads 95 dB there. The sharing term is the follower's gate charge. A small-signal estimate,
+from the follower's input capacitance at 1 MHz over the range, gives -90.4, -83.7 and -73.9 dBc
+for this follower. ff_hot agrees, but at ss_hot the core_dc figure is 9 dB worse than the
+estimate. It is not the filter resistor, since 50 kohm gives the same -74.8 dBc. We have not
+found the cause yet, and the channel's own g figure is the one to trust (see the sfdr table).
+core_dc took 91 to 110 s of analysis time at these corners, tap_gain 13 to 14 s.
+
+## Attempts on the open rows
+
+### follower_linearity at ff_hot (at least 75 dB)
+
+1. Longer follower, current source as it was (60 times the diode, W = 240 um). L = 0.7 um gave
+   72.0 to 72.2 dB at ff_hot for widths from 240 to 720 um, and ss_cold fell to 62.2 to 75.0 dB
+   as the top output rose to 1.33 to 1.42 V. L = 1.0 um gave 74.2 to 75.2 dB at ff_hot and 50.3
+   to 69.5 dB at ss_cold, and at ss_cold the kick no longer settled in the window. Best: 75.2 dB
+   at ff_hot (L = 1.0 um, W = 720 um) with 69.5 dB at ss_cold and 117 fF of input capacitance.
+2. Longer follower with a stronger current source for ss_cold (W = 240 to 960 um at L = 0.5 and
+   1.0 um, the diode scaled with it). With L = 0.8 um, W = 480 um: 73.6 dB at ff_hot, 72.8 dB at
+   ss_cold, 85.0 dB at tt, 109 fF at ff_hot. With L = 1.0 um: 75.4 dB at ff_hot but at most 68.9 dB
+   at ss_cold. The source's dropout at ss_cold is set by its overdrive (gm/ID of pfet_01v8 stays
+   near 21 at ss_cold), so neither width nor length buys the 0.1 V that a longer follower needs.
+3. A second lvt device under the follower with its gate on g and its body on its own source (a
+   self-cascode), so that the follower's source-drain voltage stays near Vsg_follower - Vsg_lower.
+   With L = 1.0 um over a 960 um, 0.35 um device: 76.8 dB at ff_hot, 78.2 dB at tt, 46.9 dB at
+   ss_cold, and 251 fF of input capacitance. The lower device's drain overlap loads g and its
+   threshold is too close to the follower's to leave it any margin at ss_cold.
+
+The row stays out of reach with this follower. The best figure that keeps every other corner at 75
+dB and the kick time constant under 0.7 ns is 68.8 dB at ff_hot, with the chosen L = 0.55 um,
+W = 540 um and 70 times the diode. L = 0.6 um and W = 600 um give 70.2 dB with 75.1 dB at ss_cold,
+but a kick time constant of 0.76 ns. What it needs is about 0.2 V more source-drain voltage for
+the follower at ff_hot, which the input common mode of 0.35 V and a drain at vss do not give, or
+a current source that works down to about 0.15 V at ss_cold so that L = 1.0 um fits. A negative
+conductance that follows the follower's own gds (for example a small cross-coupled sink between
+the two outputs) could cancel the term but has not been tried.
+
+### kick_tau at ss_cold (at most 0.7 ns)
+
+1. A MIM capacitor from pbias to vdd, 2.5, 5 and 10 pF: 0.720, 0.709 and 0.704 ns, with the
+   nonlinear error down to 0.024 mV. Not kept, because the 10 uA leg must then discharge 3 pC or
+   more at wake-up (over 300 ns more).
+2. Four times the leg current (40 uA, diode W = 16 um, source 15 times): 1.03 ns. The stronger
+   diode restores more charge during the dip, so pbias overshoots by 0.85 mV and the tail gets
+   longer.
+3. A resistor between the diode and pbias with more source current. With 50 kohm, 67.5 times the
+   diode and the follower at L = 0.5 um, W = 480 um: 0.672 ns at ss_cold. With 20 kohm it was
+   0.746 ns and with 100 kohm 0.709 ns at the old current (60 times), 0.655 and 0.626 ns at 75
+   times. Kept with 100 kohm and 70 times, which leaves room for L = 0.55 um: 0.692 ns at ss_cold,
+   0.008 mV nonlinear.
 
 ## Design failures
 
@@ -182,3 +304,38 @@ plot. The deck now keeps such results in control variables.
 ### Kick time constant at the fast corners
 At ff_hot the top output (0.90 V) lies below vdd/2 (0.99 V), so the capacitor falls to it and the
 rising-edge measure found nothing. The measure now follows the direction of the kick.
+
+### Slow tail of the kick from the bias diode
+The kick time constant read 0.87 ns at ss_cold where 2 pF times (1/gm plus the switch) is about
+0.5 ns. The source gates were on the diode node, and the diode restored the charge that the kick
+pulled through the sources' Cgd, so pbias ended 0.3 mV high and took about 10 ns to return. A
+resistor (now 100 kohm) separates the diode from the gates.
+
+### A stronger diode made the kick slower
+Four times the leg current (a 16 um diode) made the kick time constant 1.03 ns instead of 0.88 ns.
+pbias recovered faster but overshot by 0.85 mV, since the diode answered within the kick. The
+resistor above is the fix rather than more current.
+
+### Kit model refused a two-finger 2 um NFET
+A leg of nfet_01v8 with W = 4 um, L = 1 um and nf = 2 stopped ngspice with "Dsub is negative" in
+the ss corner's model bin. Single-finger devices are used for the leg.
+
+### Follower input load left out of the core figure
+The core benches loaded g with 15 fF, but the follower presents 47 to 89 fF whose charge follows
+its own Vsg error. With the real follower on g, core_linearity falls from 76.0 to 68.1 dB at ff_hot
+and from 76.6 to 72.4 dB at ss_hot. The benches now instantiate the followers and their bias.
+
+### Wake-up slowed by the bias filter
+With the 50 kohm resistor alone the wakeup bench at ss_cold gave 250.7 ns instead of 150.8 ns, and
+the first output with ready high was 113.7 mV from its final value. The source gates settled
+through the resistor with about 75 ns of RC, so the followers were still short of current at the
+first SAR windows. The resistor is now shorted for the first 250 to 400 ns. With the final cells
+the bench gives 150.75 ns at ss_cold and 145.43 ns at ff_hot, as before, with the first output
+after ready 0.27 mV and 0.63 mV from its final value.
+
+### Channel SFDR lost to a slow bias start
+Before the bypass was added, the sfdr bench at tt gave 71.5 dB on the SAR capacitor and 67.9 dB on
+g, against 77.9 and 79.3 dB with the previous output stage. The bench releases pd at 20 ns and
+skips only two outputs, so the first outputs were taken while the source gates still settled
+through the resistor. The new follower on the old bias cell gave 78.1 dB (g 79.1 dB) and the old
+follower on the new bias cell with the bypass 77.8 dB (g 79.3 dB), so the settling was the cause.
