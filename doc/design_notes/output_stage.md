@@ -186,6 +186,23 @@ The previous output stage gave 77.9 and 59.9 dB on the capacitor in the clean-cl
 way here, the follower at L = 0.5 um, W = 480 um with 67.5 times the diode gave 77.9 and 59.7 dB,
 so the 0.05 um of length is what lifts ff_hot. active_current is a row at tt only.
 
+Other channel rows that the output stage and the bias cell touch, with the final cells. Before is
+the clean-clone CI run with the previous output stage.
+
+| Bench | Figure | Corner | Value | Before |
+|---|---|---|---|---|
+| function | fir_error_pct | tt | 0.299 | 0.28 |
+| noise | noise_uv at 125 C | ff_hot | 147.8 | 145.4 |
+| noise | noise_uv at 125 C | ss_hot | 120.6 | 119.1 |
+| noise | noise_uv at 125 C | tt | 134.7 | 132.8 |
+| powerdown | pd_current_ua | ff_hot | 0.0134 | 0.012 |
+| wakeup | wakeup_ns | ss_cold | 150.75 | 150.8 |
+| wakeup | wakeup_ns | ff_hot | 145.43 | 145.4 |
+
+The noise at ff_hot now has 2.2 uV of margin, because the wider follower raises C_g to 112 fF and
+the larger source current its share. The powerdown bench's branch copies of the bias cell do not
+hold the bypass devices yet, so its branch sum reads 0.0125 uA against 0.0134 uA from the cell.
+
 ## Follower load on g
 
 benches/core_dc.sp and benches/tap_gain.sp now load g with the two followers and their bias cell,
@@ -339,3 +356,8 @@ g, against 77.9 and 79.3 dB with the previous output stage. The bench releases p
 skips only two outputs, so the first outputs were taken while the source gates still settled
 through the resistor. The new follower on the old bias cell gave 78.1 dB (g 79.1 dB) and the old
 follower on the new bias cell with the bypass 77.8 dB (g 79.3 dB), so the settling was the cause.
+
+### Bypass NOR leaked in power-down
+With a plain pfet_01v8 as the NOR's pd device, pd_current at ff_hot rose from 0.012 to 0.108 uA,
+because that device holds off vdd with its gate at vdd all through power-down. An hvt device, as in
+the clock gate, gives 0.0134 uA.
