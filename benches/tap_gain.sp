@@ -63,20 +63,11 @@ rvcm vcm_source vcm 50
 xcore vinp vinn gp gn vcm phi_in phi_t0 phi_t1 phi_t2 phi_t3 phi_t4 phi_t5 phi_t6 phi_t7
 + phi_ha phi_hb phi_ra phi_rb vdd 0 agas_core
 
-* The followers themselves load g, with their bias, because their gate charge depends on the level
-* (55 to 98 fF at 10 MHz in the follower_dc bench). The SAR model is left off: its switch is open
-* while a bank shares, and each output keeps only its wiring to the macro edge.
-vbench vbench 0 {vdd}
-iref reference 0 10u
-xmref reference reference vbench vbench sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmout ibias reference vbench vbench sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-rpd pd 0 50
-rclk clk 0 50
-xbias ibias pd clk vdd vdd_sw pbias clk_g rst_n 0 agas_bias
-xfollower_p gp outp pbias vdd 0 agas_source_follower
-xfollower_n gn outn pbias vdd 0 agas_source_follower
-coutp outp 0 30f
-coutn outn 0 30f
+* g loaded by the followers' gate, 55 to 98 fF over the range at 10 MHz (follower_dc bench). The
+* tap spread sees C_g only through the common gain, so the middle of that range stands in, and the
+* bench stays on the core alone for the drawn core's own configuration.
+cfollower_p gp 0 75f
+cfollower_n gn 0 75f
 
 .control
 set num_threads=1
