@@ -171,18 +171,18 @@ The previous follower gave 0.77, 0.87, 1.04, 0.57 and 0.74 ns, with a nonlinear 
 at ss_cold. The row is budgeted at ss_cold only.
 
 benches/sfdr.sp, the whole channel, SFDR from 64 outputs read with scripts/post.py's own stages.
-Both runs are at reltol 1e-4 with the cells of this note, the bypass included.
+The runs are at reltol 1e-4 with the cells of this note, the bypass included.
 
-| Figure | tt | ff_hot |
-|---|---|---|
-| SAR capacitor (sfdr_db) | 77.7 | 60.8 |
-| output at the SAR instant | 75.5 | 61.8 |
-| output before the SAR switch closes | 75.5 | 61.9 |
-| g before the SAR switch closes | 78.6 | 68.2 |
-| active_current_ma | 1.485 | 1.624 |
-| analysis time (s) | 837 | 847 |
+| Figure | tt | ss_hot | ff_hot |
+|---|---|---|---|
+| SAR capacitor (sfdr_db) | 77.7 | 71.6 | 60.8 |
+| output at the SAR instant | 75.5 | 71.7 | 61.8 |
+| output before the SAR switch closes | 75.5 | 71.8 | 61.9 |
+| g before the SAR switch closes | 78.6 | 75.9 | 68.2 |
+| active_current_ma | 1.485 | 1.478 | 1.624 |
+| analysis time (s) | 837 | 685 | 847 |
 
-The previous output stage gave 77.9 and 59.9 dB on the capacitor in the clean-clone CI run. On the
+The previous output stage gave 77.9, 70.6 and 59.9 dB on the capacitor in the clean-clone CI run. On the
 way here, the follower at L = 0.5 um, W = 480 um with 67.5 times the diode gave 77.9 and 59.7 dB,
 so the 0.05 um of length is what lifts ff_hot. active_current is a row at tt only.
 
@@ -228,7 +228,8 @@ core reads 95 dB there. The sharing term is the follower's gate charge. A small-
 from the follower's input capacitance at 1 MHz over the range, gives -90.4, -83.7 and -73.9 dBc
 for this follower. ff_hot agrees, but at ss_hot the core_dc figure is 9 dB worse than the
 estimate. It is not the filter resistor, since 50 kohm gives the same -74.8 dBc. We have not
-found the cause yet, and the channel's own g figure is the one to trust (see the sfdr table).
+found the cause yet. The channel's g node at ss_hot reads 75.9 dB (see the sfdr table), so the
+channel does not show it.
 core_dc took 91 to 110 s of analysis time at these corners, tap_gain 13 to 14 s.
 
 ## Attempts on the open rows
