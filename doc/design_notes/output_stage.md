@@ -182,9 +182,10 @@ The runs are at reltol 1e-4 with the cells of this note, the bypass included.
 | active_current_ma | 1.485 | 1.478 | 1.624 |
 | analysis time (s) | 837 | 685 | 847 |
 
-The previous output stage gave 77.9, 70.6 and 59.9 dB on the capacitor in the clean-clone CI run. On the
-way here, the follower at L = 0.5 um, W = 480 um with 67.5 times the diode gave 77.9 and 59.7 dB,
-so the 0.05 um of length is what lifts ff_hot. active_current is a row at tt only.
+The previous output stage gave 77.9, 70.6 and 59.9 dB on the capacitor in the clean-clone CI run.
+On the way here, the follower at L = 0.5 um, W = 480 um with 67.5 times the diode gave 77.9 dB at
+tt and 59.7 dB at ff_hot, so the 0.05 um of length is what lifts ff_hot. active_current is a row at
+tt only.
 
 Other channel rows that the output stage and the bias cell touch, with the final cells. Before is
 the clean-clone CI run with the previous output stage.
