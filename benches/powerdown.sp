@@ -15,10 +15,21 @@ xpd_p pd_n pd vdd_bias vdd_bias sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 a
 * reference and mirror leg
 xreference ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xleg leg_mid ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xleg_switch pbias pd_n leg_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdiode pbias pbias vdd_bias vdd_bias sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xleg_switch diode pd_n leg_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode diode diode vdd_bias vdd_bias sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfilter diode pbias vss sky130_fd_pr__res_high_po w=0.35 l=100
 xpull_up pbias pd_n vdd_bias vdd_bias sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cpbias_wire pbias vss 40f
+
+* filter bypass after the release
+xbypass diode bypass pbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xramp_source ramp diode vdd_bias vdd_bias sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xramp_reset ramp pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xramp_cap ramp vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xbypass_p1 bypass_mid pd vdd_bias vdd_bias sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbypass_p2 bypass ramp bypass_mid vdd_bias sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbypass_n1 bypass pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbypass_n2 bypass ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * header
 xheader vdd_sw pd vdd_header vdd_header sky130_fd_pr__pfet_01v8_hvt w=100 l=0.15 nf=10 ad=15 as=17 pd=123 ps=140
