@@ -100,8 +100,8 @@ The first cut was run whole at every corner, and the findings below were measure
    * - R15
      - The output at the SAR instant lost 6.9 dB at tt and 16.3 dB at ss_cold against the output just before the SAR switch closed.
      - high
-     - The follower runs at about 500 uA a side (W 360 um, L 0.5 um) from a source 60 times the bias diode. The two readings now agree within 0.1 dB. Its time constant is 0.87 ns at ss_cold against 0.7 ns, which stays open.
-     - kick bench, rows kick_nonlinear (every corner) and kick_tau (ss_cold, pending); sfdr bench's sfdr_output_open_db and sfdr_output_sar_db.
+     - The follower runs at about 550 uA a side (W 540 um, L 0.55 um) from a source 70 times the bias diode, and the source gates hang on the diode behind 100 kohm, so the kick no longer leaves a slow tail through the diode. The resistor is bypassed for the first 250 to 400 ns after the release. The time constant is 0.69 ns at ss_cold.
+     - kick bench, rows kick_nonlinear (every corner) and kick_tau (ss_cold); sfdr bench's sfdr_output_open_db and sfdr_output_sar_db.
    * - R16
      - The g node read -62 dBc at ss_hot. Two causes were found. Most of it was the default reltol of 1e-3, which leaves up to 2.6 mV of integration error on a held value, and the rest was the unit not settling through its 5 um steering switch in the track window at ss_hot.
      - high
@@ -110,8 +110,8 @@ The first cut was run whole at every corner, and the findings below were measure
    * - R17
      - The follower pair alone gave -59.6 dBc at ff_hot, because its output conductance changes over the range at L 0.35 um.
      - medium
-     - L 0.5 um gives -67.0 dBc. A longer follower costs the headroom at ss_cold, so the row stays open.
-     - follower_dc bench, row follower_linearity at every corner (pending at ff_hot).
+     - At ff_hot the follower's own output conductance sets it, at ss_cold the current source near dropout. L 0.55 um gives -68.8 dBc at ff_hot. Three attempts (longer follower, longer follower with a stronger source, a self-cascode) reached -75 dBc at ff_hot only by losing ss_cold, so the row is out of reach with a PMOS follower whose drain sits on vss.
+     - follower_dc bench, row follower_linearity at every corner (out of reach at ff_hot, listed with its three attempts).
    * - R18
      - pd_current was 2.76 uA at ff_hot, not split by branch.
      - medium
