@@ -80,9 +80,10 @@ lengths are 0.15 um unless given.
 | xreset (units) | nfet_01v8, 4 | 320 ohm at ss_cold, settled within 2 ns |
 | xreset_pa .. nb (g) | nfet_01v8, 1 | 0.1 ns into C_g, small drain on C_g |
 
-Wire loads are estimates until the core is drawn: 15 fF on each of samp_p, samp_n, gp and gn,
-3 fF on each unit top plate, 4 fF on the gate node, 10 fF for the n-well on boost_top and 8 fF for
-the boost capacitor's bottom plate.
+The cells carry no wire loads. The core is drawn (Core layout), and the channel benches simulate
+its extracted netlist. Before the layout the cells carried estimates of 15 fF on each of samp_p,
+samp_n, gp and gn, 3 fF on each unit top plate, 4 fF on the gate node, 10 fF for the n-well on
+boost_top and 8 fF for the boost capacitor's bottom plate, which the results below still include.
 
 ## Results
 
@@ -133,8 +134,9 @@ benches/core_dc.sp holds nine DC levels, x = 0.5 cos(pi j / 8) V differential, e
 and reads bank A at three points: unit 0 just after the input switch opens, the mean of the four
 units after the last steering switch opens, and g at the end of the hold (bank B's g too). Because
 the levels are a sampled cosine, bin 3 over bin 1 of their cosine sums is the HD3 of a full-scale
-sine through the static transfer. g carries a 15 fF estimate of the follower input, as in tap_gain,
-so the figure is the core's own. The phases are pulse sources with 100 ps edges through kit
+sine through the static transfer. g carried a 15 fF estimate of the follower input in the runs
+below, so those figures are the core's own. The bench now loads g with the followers and their
+bias, whose gate charge adds its own distortion (Output stage). The phases are pulse sources with 100 ps edges through kit
 inverters, in the order that the phase driver enforces, with a 2.27 ns track window.
 
 Plain ngspice runs with the kit header of each corner (scripts/kit.py), schematic, 8 um steering and
