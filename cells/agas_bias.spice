@@ -13,7 +13,7 @@ xreference ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 p
 xleg leg_mid ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xleg_switch diode pd_n leg_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* PMOS diode, 1/70 of each follower's current source (same L, W 4 against 280)
+* PMOS diode, 1/65 of each follower's current source (same L, W 4 against 260)
 xdiode diode diode vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * The followers' source gates hang on pbias behind about 100 kohm. The SAR kick couples into them

@@ -100,8 +100,8 @@ The first cut was run whole at every corner, and the findings below were measure
    * - R15
      - The output at the SAR instant lost 6.9 dB at tt and 16.3 dB at ss_cold against the output just before the SAR switch closed.
      - high
-     - The follower runs at about 550 uA a side (W 540 um, L 0.55 um) from a source 70 times the bias diode, and the source gates hang on the diode behind 100 kohm, so the kick no longer leaves a slow tail through the diode. The resistor is bypassed for the first 250 to 400 ns after the release. The time constant is 0.69 ns at ss_cold.
-     - kick bench, rows kick_nonlinear (every corner) and kick_tau (ss_cold); sfdr bench's sfdr_output_open_db and sfdr_output_sar_db.
+     - The follower runs at about 510 uA a side at ss_cold (W 540 um, L 0.55 um) from a source 65 times the bias diode, and the source gates hang on the diode behind 100 kohm, so the kick no longer leaves a slow tail through the diode. The resistor is bypassed for the first 250 to 400 ns after the release. The time constant is 0.72 ns at ss_cold. 70 times the diode gave 0.69 ns but 1.65 mA of active current at tt with the drawn core, over the 1.6 mA limit, so kick_tau stays open. The output at the SAR instant reads the same SFDR as before the SAR switch closes at ss_cold, so the kick settles.
+     - kick bench, rows kick_nonlinear (every corner) and kick_tau (ss_cold, pending); sfdr bench's sfdr_output_open_db and sfdr_output_sar_db.
    * - R16
      - The g node read -62 dBc at ss_hot. Two causes were found. Most of it was the default reltol of 1e-3, which leaves up to 2.6 mV of integration error on a held value, and the rest was the unit not settling through its 5 um steering switch in the track window at ss_hot.
      - high
