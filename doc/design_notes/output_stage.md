@@ -365,4 +365,4 @@ because that device holds off vdd with its gate at vdd all through power-down. A
 the clock gate, gives 0.0134 uA.
 
 ### Active current over its limit with the drawn core
-With the source at 70 times the diode the channel drew 1.65 mA at tt once the core was drawn (sfdr bench, extracted core), against 1.6 mA. A copy of the powerdown bench's split channel with pd released gave the branches at tt: followers 1206 uA, sequencer and driver behind the header 225 uA, bootstrapped switches 161 uA, clock gate 53 uA and bias 16 uA. The layout added the phase lines' wiring (about 1.2 pF switched every frame) and the switches' inner wiring. The source is now 65 times the diode, which gives 1121 uA for the followers and 1.58 mA in all at tt, and kick_tau 0.72 ns at ss_cold (kick bench), so that row is open again. 66 or 67 times would leave under 1 % of margin on the current and still miss 0.7 ns.
+With the source at 70 times the diode the channel drew 1.65 mA at tt once the core was drawn (sfdr bench, extracted core), against 1.6 mA. A copy of the powerdown bench's split channel with pd released gave the branches at tt: followers 1206 uA, sequencer and driver behind the header 225 uA, bootstrapped switches 161 uA, clock gate 53 uA and bias 16 uA. The layout added the phase lines' wiring (about 1.2 pF switched every frame) and the switches' inner wiring. The source is now 65 times the diode, which gives 1121 uA for the followers and 1.58 mA in all at tt, and kick_tau 0.72 ns at ss_cold (kick bench), so that row is open again. Interpolating between 65 and 70 times, 0.7 ns needs about 68 times, which would draw about 1.63 mA (not run).
