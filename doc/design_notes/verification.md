@@ -45,3 +45,7 @@ The sfdr row is judged without mismatch in CI. `make sfdr-mismatch` runs the sfd
 | sample 4 | 69.2 | 69.3 | 69.3 | 25 MHz |
 
 Every sample holds the 60 dB limit, and two of them lose 9 to 12 dB to a spur at half the output rate. Banks A and B alternate, so an offset between them is a tone at 25 MHz. The even and odd outputs differ in mean by 0.229 mV in sample 2 and by -0.158 mV in sample 4, and the spur is already present on g, so it comes from the core and not from the follower. The harmonics stay where they are without mismatch.
+
+## The steering-phase fault on the drawn core
+
+Once the core was drawn, the channel benches simulate its extracted layout, so a fault planted in the tap bank's schematic alone no longer reached them (the signoff run of c9091de reported that function_typical did not fail). The fault is now planted in the schematic and the layout alike, as a designer would draw it, so LVS still matches. The neighbouring slot's phase is not in the same routing channel, so the planted switch takes its bank's fourth phase (phi_t3 in place of phi_t1) and samples two slots late. The function bench reads 7.10 % at tt with it (extracted core, `signoff sim signoff/agas.toml function --corner tt` on a patched copy), against 0.27 % for the clean channel.
