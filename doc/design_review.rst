@@ -150,3 +150,36 @@ Second review of the plan
      - none found
      - Each falling-edge event is a signal latched at the previous rising edge and gated with the clock directly, so the sequencer's delay never reaches a phase. sar_sample is 7.43 to 7.58 ns wide and phi_r 2.10 to 2.37 ns at every corner.
      - phases bench at every corner, row phase_order.
+
+Found while closing the corners
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - With the drawn core the channel drew 1.65 mA at tt against 1.6 mA, because the phase lines and the switches' inner wiring are now charged every cycle.
+     - high
+     - The follower source went from 70 to 65 times the bias diode (1.57 mA at tt), which leaves kick_tau at 0.72 ns at ss_cold, open.
+     - sfdr bench, row active_current at tt; kick bench, row kick_tau.
+   * - C2
+     - With the followers' gate on g in place of a 15 fF estimate, the core_dc bench reads 56.7 to 80.1 dB against 75 dB, while the channel's g node reads 69.0 to 89.3 dB in the sfdr bench.
+     - medium
+     - Not found yet. The followers' gate charge depends on the level and adds its own HD3 on g.
+     - core_dc bench, row core_linearity (pending).
+   * - C3
+     - On the drawn core the sfdr bench reads 71.6 dB at tt against 77.9 dB on the schematic. The spur is the third harmonic, already on g, and most of it follows the wire on phi_in, whose slower edge lets the main switch's turn-off instant move with the input.
+     - low
+     - The switches sit beside the middle, which took phi_in from 31 to 18 fF. A phi_in buffer at each switch would take the rest. Every corner meets 60 dB (65.7 dB worst, ff_hot).
+     - sfdr bench at every corner on the extracted core.
+   * - C4
+     - Under mismatch the sfdr bench at tt gave 66.0 and 69.2 dB in two of four samples, against 77.9 dB without, from a spur at 25 MHz. An offset of 0.16 to 0.23 mV between banks A and B, already on g, is the cause.
+     - low
+     - Not fixed. Every sample meets 60 dB.
+     - make sfdr-mismatch, outside CI (records/sfdr_mismatch.toml).
