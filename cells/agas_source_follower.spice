@@ -10,7 +10,7 @@ xfollower vss g out out sky130_fd_pr__pfet_01v8_lvt w=540 l=0.55 nf=54 ad=78.3 a
 
 * Current source: 65 times the bias diode at its L, saturation voltage near 0.15 V at ss_cold. 70
 * times met kick_tau (0.69 ns) but took active_current to 1.65 mA at tt with the drawn core's phase
-* wiring, so the source gives back 1.58 mA at tt and 0.72 ns at ss_cold.
+* wiring. At 65 times the channel draws 1.57 mA at tt, and kick_tau is 0.72 ns at ss_cold.
 xsource out pbias vdd vdd sky130_fd_pr__pfet_01v8 w=260 l=0.5 nf=26 ad=37.7 as=40.6 pd=268 ps=286
 
 * own n-well of the follower and output wiring, estimate
