@@ -1,0 +1,10 @@
+# Chan
+
+## Results
+
+<!-- results_tables begin -->
+<!-- results_tables end -->
+
+## Use
+
+Text after the tables.

@@ -1,0 +1,7 @@
+# Chan datasheet
+
+## Results
+
+<!-- results_tables begin -->
+old tables
+<!-- results_tables end -->
