@@ -1,0 +1,199 @@
+# AGAS datasheet
+
+AGAS is a differential decimating track-and-hold hard macro for SKY130, built for the front end of an ultrasonic flow meter. It samples the transducer signal at 200 MS/s, averages four successive samples by charge sharing, and holds the mean for a 10-bit SAR converter at 50 MS/s. The average of four samples 5 ns apart is a four-tap boxcar FIR with nulls at 50, 100 and 150 MHz, so the alias bands of the 50 MS/s output are rejected without a continuous-time anti-alias filter.
+
+Each side has one bootstrapped NMOS input switch, which sets every sampling instant. Behind it, two banks of four 0.5 pF cap_mim_m3_1 units work in ping-pong. While bank A takes its four samples one unit at a time, bank B is shorted onto the gate of a pfet_01v8_lvt source follower, which drives the converter's 2 pF input. The banks then swap. A SystemVerilog sequencer, mapped to sky130_fd_sc_hd, and a transistor-level phase driver make the thirteen switch phases and the converter's sar_sample strobe from the 200 MHz clock. A bias block mirrors the external ibias into the followers and holds the power-down header.
+
+```
+vinp --[bootstrapped switch]--samp_p--+- bank A (4 x 0.5 pF) -+-- gp --[follower]-- voutp --> SAR, 2 pF
+                                      +- bank B (4 x 0.5 pF) -+
+vinn --[bootstrapped switch]--samp_n-- the same for the n side ------------------- voutn --> SAR, 2 pF
+
+clk, pd, ibias --[bias, clock gate, header]--[sequencer]--[phase driver]--> 13 phases, sar_sample, ready
+```
+
+The sampling core (both input switches and the four banks) is drawn and extracted. The follower, phase driver, bias and sequencer are hand-written schematics with junction areas, and the sequencer's kit cells are extracted from the kit's layouts.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | one domain, 1.62 to 1.98 V |
+| vinp, vinn | analog in | 0.35 V common mode, 1 Vpp differential full scale (0.1 to 0.6 V a side) |
+| voutp, voutn | analog out | held differential output at about 1.0 V common mode, valid when sar_sample falls |
+| vcm | analog in | 0.35 V reset reference for the units and the g nodes |
+| ibias | current in | 10 uA into the pin from a source outside the macro's vdd |
+| clk | digital in | 200 MHz, CMOS levels |
+| pd | digital in | power-down, active high, asynchronous |
+| sar_sample | digital out | high during the converter's acquisition window, and its falling edge is the sampling instant |
+| ready | digital out | high once the wake-up order is done and the outputs are valid |
+
+ibias is taken by a diode-connected NMOS that stays connected in power-down, so the reference is already there at wake-up. Its source must not be counted in the power-down current of the macro, which is measured on vdd alone.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply vdd | 1.62 | 1.80 | 1.98 | V |
+| Temperature | -40 | 27 | 125 | C |
+| Input common mode | | 0.35 | | V |
+| Differential input, full scale | | | 1.0 | Vpp |
+| Clock frequency | | 200 | | MHz |
+| Output rate | | 50 | | MS/s |
+| Bias current into ibias | | 10 | | uA |
+| Load on each output (SAR input) | | 2 | | pF |
+| Resistance of the SAR sampling switch | | | 100 | ohm |
+
+The corners of verification are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 125 C). The ss corners take high resistance and capacitance for the passives, the ff corners low. Every testbench drives the inputs and vcm through 50 ohm, the clock through 50 ohm with 100 ps edges, and ibias from a kit PMOS on a bench supply. Each output is loaded by a model of the SAR front end, a bootstrapped NMOS switch of at most 100 ohm and 2 pF of cap_mim_m3_1, which acquires while sar_sample is high and is reset to vdd/2 while it is low.
+
+## Timing
+
+A frame is eight clock periods, slots 0 to 7, each starting at a rising clk edge t0 to t7. The input switch tracks while clk is low and opens on each rising edge, which is the sampling instant, so unit k of a bank is sampled at t(k+1). Bank A samples in slots 0 to 3 and is held on its follower in slots 4 to 7, and bank B does the reverse. The diagram shows one frame and the first slot of the next. Every phase edge lags its clock edge by the driver delay d of one latch and its buffer, which is left out of the drawing.
+
+```
+slot          0       1       2       3       4       5       6       7     | 0
+              t0      t1      t2      t3      t4      t5      t6      t7      t8
+clk           ‾‾‾‾____‾‾‾‾____‾‾‾‾____‾‾‾‾____‾‾‾‾____‾‾‾‾____‾‾‾‾____‾‾‾‾____‾‾‾‾____
+phi_in        ____‾‾‾‾____‾‾‾‾____‾‾‾‾____‾‾‾‾____‾‾‾‾____‾‾‾‾____‾‾‾‾____‾‾‾‾____‾‾‾‾
+phi_t[0]      ‾‾‾‾‾‾‾‾________________________________________________________‾‾‾‾‾‾‾‾
+phi_t[1]      ________‾‾‾‾‾‾‾‾________________________________________________________
+phi_t[2]      ________________‾‾‾‾‾‾‾‾________________________________________________
+phi_t[3]      ________________________‾‾‾‾‾‾‾‾________________________________________
+phi_t[4..7]   (bank B's units, the same four slots later)
+phi_h[A]      ________________________________‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾____________
+phi_r[A]      ____________________________________________________________‾‾‾‾________
+phi_h[B]      ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾____________________________________‾‾‾‾‾‾‾‾
+phi_r[B]      ____________________________‾‾‾‾________________________________________
+sar_sample    ____________‾‾‾‾‾‾‾‾‾‾‾‾____________________‾‾‾‾‾‾‾‾‾‾‾‾________________
+samples               A       A       A       A       B       B       B       B
+SAR instant                           B                               A
+```
+
+| Phase | Rises | Falls |
+|---|---|---|
+| phi_in | clk falls (t_n + 2.5 ns) | clk rises (t_n) |
+| phi_t[k] | t_k + d | t_(k+1) + d |
+| phi_h[A] | t_4 + d | t_7 + 2.5 ns + d |
+| phi_r[A] | t_7 + 2.5 ns + d | t_8 + d |
+| sar_sample (bank A) | t_5 + 2.5 ns + d | t_7 + d |
+
+The phase driver holds every order by an interlock rather than by a delay. A steering switch opens only after the input switch has opened and before it closes again, so all four taps share one sampling edge. sar_sample falls 2.5 ns before phi_h falls and the bank's reset starts, and the converter gets 7.5 ns of acquisition, which starts 7.5 ns after the hold so that the follower has settled the sharing step.
+
+The latency follows from the frame. Bank A's SAR instant is t7 + d, which is 30 ns after the bank's first sample and 22.5 ns after the mean of its four sampling instants. A new output reaches the converter every 20 ns, alternately from bank A and bank B.
+
+## Power-down and wake-up
+
+With pd high the bias leg is opened, the follower sources are turned off, and the sequencer and phase driver sit behind a pfet_01v8_hvt header on vdd_sw, so only leakage flows from vdd while the clock keeps running. On release of pd the bias leg and the header turn on together. A rail-good detector holds the sequencer and the driver's latches and output clamps in reset until vdd_sw is above 80 % of vdd. The sequencer then leaves reset two clocks later through its synchroniser, waits 16 clocks while the follower bias settles, and starts the frame at slot 0. In the first frame bank B has not been sampled, so its hold and SAR window are suppressed, and ready rises after bank A's first SAR instant. A converter should take its first sample at the first sar_sample fall that sees ready high.
+
+The wake-up row counts from the pd release to a held output within 1 mV of its final value, taken on the SAR capacitor. The plot shows the tt run of the wakeup bench on the extracted core from the clean-clone CI run of commit a82bc32. At this corner the first output with ready high is already within 1 mV, so the wake-up time is set by ready.
+
+![Wake-up at tt](plots/wakeup.png)
+
+## Results
+
+Only a last line of SIGNOFF PASS from `signoff run` is signed off. Every figure below comes from the signoff run named above each table, and the Netlist column says whether it was taken on the schematic, on the extracted layout, or on a bench circuit alone. The channel benches simulate the sampling core as extracted from its layout, capacitance only, and the other blocks as schematics. The noise row is an estimate from kT/C and the follower's `.noise`, because ngspice has no periodic noise analysis. A row listed in the project's pending list is shown as open with the gist of its reason, and a row with no figure yet as not run.
+
+<!-- results_tables begin -->
+<!-- generated by scripts/results_tables.py; run it again rather than editing these tables -->
+
+These tables are generated by scripts/results_tables.py from the clean-clone CI run of commit a82bc32 (`bash .ci/run`, 8 cores, 2415 s of wall time). In that run signoff/agas.toml ended in SIGNOFF OPEN, signoff/core.toml ended in SIGNOFF PASS. A figure in bold misses its limit, and a corner with several runs shows the worst of them.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Netlist | Status |
+|---|---|---|---|---|---|---|---|---|
+| function_typical (%) | at most 1 | 0.2702 |  |  |  |  | schematic with agas_core extracted | met |
+| function (%) | at most 1 | 0.2702 | 0.3497 | 0.3257 | 0.2655 | 0.2774 | schematic with agas_core extracted | met |
+| sfdr (dB) | at least 60 | 71.6 | 72.95 | 75.92 | 72.68 | 65.69 | schematic with agas_core extracted | met |
+| sfdr_typical (dB), stretch | at least 66 | 71.6 |  |  |  |  | schematic with agas_core extracted | met (stretch) |
+| rejection (dB) | at least 22 | 24.74 | 24.79 | 24.87 | 24.7 | 24.64 | schematic with agas_core extracted | met |
+| rejection_mismatch (dB), 8 mismatch samples | at least 22 | 24.67 (worst of 8) |  |  |  |  | schematic with agas_core extracted | met |
+| gain (dB) | -2.5 to 0 | -0.8756 | -0.7902 | -0.8346 | -0.9497 | -1.037 | schematic with agas_core extracted | met |
+| noise (uV), at 125 C | at most 150 | 134.4 | 120.5 | 120.5 | 147.5 | 147.5 | schematic | met |
+| wakeup (ns) | at most 400 | 145.5 | 150.8 | 145.8 | 145.4 | 145.4 | schematic with agas_core extracted | met |
+| wakeup_fast (ns), stretch | at most 200 | 145.5 | 150.8 | 145.8 | 145.4 | 145.4 | schematic with agas_core extracted | met (stretch) |
+| pd_current (uA) | at most 2 |  |  |  |  | 0.01334 | schematic with agas_core extracted | met |
+| active_current (mA) | at most 1.6 | 1.567 |  |  |  |  | schematic with agas_core extracted | met |
+| model_agreement (dB) | at most 2 |  |  |  |  |  |  | open: the real-number SystemVerilog model and its bench are not built yet |
+| logic_bench | at most 0 |  |  |  |  |  |  | open: the self-checking bench of the sequencer around the model is not built yet |
+| logic_reset | at most 0 |  |  |  |  |  |  | open: the Icarus reset test of the sequencer is not built yet |
+| flow_setup (ns) | at least 0 |  |  |  |  |  |  | open: the OpenROAD flow script of the sequencer is not built yet |
+| flow_hold (ns) | at least 0 |  |  |  |  |  |  | open: the OpenROAD flow script of the sequencer is not built yet |
+| flow_violations | at most 0 |  |  |  |  |  |  | open: the OpenROAD flow script of the sequencer is not built yet |
+
+The project's own rows, from the same run, hold the blocks to their share of the budgets.
+
+| Own row | Bench | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Netlist | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| wake_glitch_ready (V) | wakeup (agas) | at most 0.162 | 0.007311 | 0.004941 | 0.009801 | 0.006692 | 0.01039 | schematic with agas_core extracted | met |
+| wake_glitch_sar (V) | wakeup (agas) | at most 0.162 | 0.007867 | 0.004882 | 0.009684 | 0.007131 | 0.01221 | schematic with agas_core extracted | met |
+| phase_order (ns) | phases (agas) | at least 0 | 0.2292 | 0.3617 | 0.3124 | 0.1679 | 0.1717 | schematic | met |
+| sar_model_ron (ohm) | sar (agas) | at most 100 | 53.22 | 60.89 | 90.18 | 26.65 | 58.94 | bench circuit alone | met |
+| sar_model_sfdr (dB) | sar (agas) | at least 80 | 90.59 | 93.37 | 97.59 | 83.71 | 88.91 | bench circuit alone | met |
+| kick_nonlinear (mV) | kick (agas) | at most 0.12 | 0.003798 | 0.0137 | 0.02947 | 0.001037 | 0.005587 | schematic | met |
+| kick_tau (ns) | kick (agas) | at most 0.7 |  | **0.7203** |  |  |  | schematic | open: 70 times the bias diode gave 0.692 ns but 1.65 mA of active current at tt with the drawn core |
+| follower_linearity (dB) | follower_dc (agas) | at least 75 | 84.88 | 75.96 | 78.24 | 88.62 | **68.72** | schematic | open: after three recorded attempts, out of reach |
+| core_linearity (dB) | core_dc (agas) | at least 75 | **74.5** | **56.7** | **69.6** | 80.13 | **67.77** | schematic with agas_core extracted | open: the bench loads g with the followers and their gate charge in place of a 15 fF estimate |
+| tap_spread (%) | tap_gain (agas) | at most 2 | 0.2414 | 0.3665 | 1.007 | 0.5219 | 0.2586 | schematic with agas_core extracted | met |
+| tap_spread_drawn (%) | tap_gain (core) | at most 2 | 0.2414 | 0.3665 |  |  | 0.2586 | extracted layout | met |
+
+Open parts listed in signoff/pending besides the rows:
+
+| Part | Reason |
+|---|---|
+| model | the real-number SystemVerilog model and its parameter extraction are not built yet |
+| fault_half_unit | the planted half-size unit fault waits for the model |
+| fault_johnson_feedback | the logic fault waits for the logic bench |
+| sar_hold_error | the function bench's sar_hold_error_lsb reads 0.82 LSB at tt at reltol 1e-4 against 0.1 LSB |
+
+ngspice analysis seconds of each bench in the clean-clone CI run of commit a82bc32 (`bash .ci/run`, 8 cores, 2415 s of wall time), at tt and at its slowest corner.
+
+| Bench | Runs | tt (s) | Slowest run (s) | All runs (s) |
+|---|---|---|---|---|
+| core_dc (agas) | 5 | 107 | 121 (ff_cold) | 526 |
+| follower_dc (agas) | 5 | under 1 | under 1 (ff_cold) | under 1 |
+| function (agas) | 5 | 213 | 435 (ff_cold) | 1,314 |
+| kick (agas) | 5 | 7 | 8 (ff_cold) | 37 |
+| noise (agas) | 5 | untimed | untimed | untimed |
+| phases (agas) | 5 | 82 | 85 (ss_cold) | 408 |
+| powerdown (agas) | 1 | no tt run | 151 (ff_hot) | 151 |
+| rejection (agas) | 13 | 476 | 990 (ff_cold) | 6,571 |
+| sar (agas) | 5 | 29 | 31 (ff_cold) | 144 |
+| sfdr (agas) | 5 | 1,176 | 1,333 (ff_cold) | 6,116 |
+| tap_gain (agas) | 5 | 13 | 14 (ff_cold) | 64 |
+| wakeup (agas) | 5 | 320 | 392 (ss_cold) | 1,754 |
+| fault steering_phase (agas) | 1 | 165 | 165 (function/tt) | 165 |
+| tap_gain (core) | 3 | 15 | 25 (ss_cold) | 52 |
+
+The runs add up to 17,301 s of analysis. Command benches that print no ngspice rusage are listed as untimed.
+<!-- results_tables end -->
+
+## Spectra and rejection
+
+The output spectrum below comes from the tt run of the sfdr bench on the extracted core in the clean-clone CI run of commit a82bc32. It is the FFT of the 64 held values on the SAR capacitor, without a window, for a coherent 3.90625 MHz input at 1 Vpp differential. The largest spur is the third harmonic.
+
+![Output spectrum at tt, transistors](plots/output_spectrum.png)
+
+The long spectrum and the full rejection curve run on the real-number model of the sampler, because they are too long for a transistor run. Both are from the model, not from transistors.
+
+![Output spectrum, model](plots/model_spectrum.png)
+
+![Rejection curve, model](plots/rejection_curve.png)
+
+## Area
+
+The drawn core is 370.0 by 72.2 um (26,693 um2), clean in Magic and KLayout DRC and matching its schematic in netgen LVS. The eight units of each side sit in a common-centroid array with a ring of dummies, and the two input switches are placed beside the middle.
+
+![Drawn core](plots/core_layout.png)
+
+The other blocks are not drawn yet, so the area of the whole macro is an estimate. It is reported and not bound by any row. `python3 scripts/area_estimate.py` gives the table below from the drawn core's GDS and the netlists of the other blocks.
+
+| Block | Area (um2) | How it was estimated |
+|---|---|---|
+| agas_core | 26,693 | bounding box of the drawn core |
+| agas_sequencer | 559 | Liberty area of its 32 sky130_fd_sc_hd cells at 60 % utilization |
+| agas_phase_driver | 2,667 | 420 devices, footprint times 2 for wells, taps and wiring |
+| agas_source_follower, two copies | 3,633 | 2 devices each, footprint times 2 |
+| agas_bias | 6,725 | 35 devices, footprint times 2, the three MIM capacitors (two 50 by 50 um decoupling units on vdd_sw) counted once |
+| sum of blocks | 40,277 | |
+| macro | about 48,000 | sum of blocks plus 20 % for the wiring between them and the macro's edge |
+
+A transistor's footprint is taken as (W/nf + 0.8 um) by (nf (L + 0.5 um) + 0.7 um), which allows for the contacted diffusion and the gate pitch, a MIM unit as its plates plus 2 um, and the poly resistor as its body plus 2 um at each end. The rule gives 4.4 um2 for the two devices of sky130_fd_sc_hd__inv_1, whose cell is 3.75 um2, so the factor of 2 on top of it is generous for digital blocks and about right for the analog ones. The macro would be about 0.05 mm2, of which the sampling capacitors take the largest share.
