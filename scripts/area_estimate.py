@@ -93,7 +93,7 @@ def main():
     for cell, copies in BLOCKS:
         area, count = block_area(cell)
         rows.append((f"{cell} x {copies}" if copies > 1 else cell, area * copies,
-                     f"{count} devices, footprint times {ROUTING_FACTOR:g}, MIM once"))
+                     f"{count} devices, footprint times {ROUTING_FACTOR:g} (MIM once)"))
     total = sum(area for _, area, _ in rows) * ASSEMBLY_FACTOR
     for name, area, how in rows:
         print(f"{name:28s} {area:9.0f} um2  {how}")

@@ -1,6 +1,6 @@
 """Output spectrum and wake-up plots of the datasheet, from the tt runs of a signoff build.
 
-Usage: python3 scripts/datasheet_plots.py [BUILD_DIR] [--out doc/plots]
+Usage: python3 scripts/datasheet_plots.py LABEL [--build BUILD_DIR] [--out doc/plots]
 """
 import argparse
 import sys
@@ -34,7 +34,13 @@ def spectrum(run_dir, vdd=TT_VDD, count=64):
     return frequency, relative, measure.sfdr_db(held)
 
 
-def plot_spectrum(run_dir, path):
+def footer(figure, label):
+    if label:
+        figure.text(0.01, 0.005, f"From {label}, drawn by scripts/datasheet_plots.py", fontsize=7, color="dimgray",
+                    ha="left", va="bottom")
+
+
+def plot_spectrum(run_dir, path, label=""):
     frequency, relative, sfdr = spectrum(run_dir)
     figure, axes = plt.subplots(figsize=FIGURE_SIZE)
     axes.vlines(frequency[1:] / 1e6, -150, relative[1:], color="tab:blue", linewidth=2)
@@ -47,13 +53,14 @@ def plot_spectrum(run_dir, path):
     axes.set_ylabel("power (dBc)")
     axes.set_title("Held output, 3.90625 MHz at 1 Vpp, tt (sfdr bench, extracted core)", fontsize=10)
     axes.grid(alpha=0.3)
-    figure.tight_layout()
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    footer(figure, label)
     figure.savefig(path, dpi=120)
     plt.close(figure)
     return sfdr
 
 
-def plot_wakeup(run_dir, path, vdd=TT_VDD, tolerance=1e-3):
+def plot_wakeup(run_dir, path, label="", vdd=TT_VDD, tolerance=1e-3):
     run_dir = Path(run_dir)
     record = post.Record(run_dir / "wave.txt", vdd)
     pd_time, pd = measure.read_wrdata(run_dir / "pd.txt", ["pd"])
@@ -94,7 +101,8 @@ def plot_wakeup(run_dir, path, vdd=TT_VDD, tolerance=1e-3):
     error.annotate(f"wake-up {figures['wakeup_ns']:.1f} ns", (done, 0), xytext=(4, 14),
                    textcoords="offset points", color="tab:red")
     logic.set_title("Wake-up at tt with a DC input (wakeup bench, extracted core)", fontsize=10)
-    figure.tight_layout()
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    footer(figure, label)
     figure.savefig(path, dpi=120)
     plt.close(figure)
     return figures["wakeup_ns"]
@@ -102,15 +110,16 @@ def plot_wakeup(run_dir, path, vdd=TT_VDD, tolerance=1e-3):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("build", nargs="?", default="build/signoff")
+    parser.add_argument("label", help='words for the run, e.g. "the clean-clone CI run of commit a82bc32"')
+    parser.add_argument("--build", default="build/signoff", help="folder that holds agas/ of a signoff run")
     parser.add_argument("--out", default="doc/plots")
     args = parser.parse_args(argv)
     spec = Path(args.build) / "agas" / "spec"
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     try:
-        sfdr = plot_spectrum(spec / "sfdr" / "tt", out / "output_spectrum.png")
-        wakeup = plot_wakeup(spec / "wakeup" / "tt", out / "wakeup.png")
+        sfdr = plot_spectrum(spec / "sfdr" / "tt", out / "output_spectrum.png", args.label)
+        wakeup = plot_wakeup(spec / "wakeup" / "tt", out / "wakeup.png", args.label)
     except MeasureError as error:
         raise SystemExit(f"datasheet_plots: {error}") from error
     print(f"sfdr_db = {sfdr:.6g}")

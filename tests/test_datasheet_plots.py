@@ -38,7 +38,7 @@ def test_spectrum_puts_a_known_third_harmonic_in_its_bin(tmp_path):
 def test_plots_are_written(tmp_path):
     _sfdr_run(tmp_path / "agas" / "spec" / "sfdr" / "tt", 65)
     _wakeup_run(tmp_path / "agas" / "spec" / "wakeup" / "tt")
-    datasheet_plots.main([str(tmp_path), "--out", str(tmp_path / "plots")])
+    datasheet_plots.main(["a test run", "--build", str(tmp_path), "--out", str(tmp_path / "plots")])
     for name in ("output_spectrum.png", "wakeup.png"):
         assert (tmp_path / "plots" / name).stat().st_size > 10_000
 
@@ -52,7 +52,7 @@ def test_missing_waves_fail(tmp_path):
     with pytest.raises(MeasureError):
         datasheet_plots.spectrum(tmp_path)
     with pytest.raises(SystemExit, match="datasheet_plots"):
-        datasheet_plots.main([str(tmp_path), "--out", str(tmp_path / "plots")])
+        datasheet_plots.main(["a test run", "--build", str(tmp_path), "--out", str(tmp_path / "plots")])
 
 
 def test_wakeup_without_a_release_fails(tmp_path):

@@ -28,7 +28,7 @@ The sampling core (both input switches and the four banks) is drawn and extracte
 | sar_sample | digital out | high during the converter's acquisition window, and its falling edge is the sampling instant |
 | ready | digital out | high once the wake-up order is done and the outputs are valid |
 
-ibias is taken by a diode-connected NMOS that stays connected in power-down, so the reference is already there at wake-up. Its source must not be counted in the power-down current of the macro, which is measured on vdd alone.
+ibias is taken by a diode-connected NMOS that stays connected in power-down, which keeps the reference ready for wake-up. Its source must not be counted in the power-down current of the macro, which is measured on vdd.
 
 ## Operating conditions
 
@@ -48,7 +48,7 @@ The corners of verification are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C), ss_h
 
 ## Timing
 
-A frame is eight clock periods, slots 0 to 7, each starting at a rising clk edge t0 to t7. The input switch tracks while clk is low and opens on each rising edge, which is the sampling instant, so unit k of a bank is sampled at t(k+1). Bank A samples in slots 0 to 3 and is held on its follower in slots 4 to 7, and bank B does the reverse. The diagram shows one frame and the first slot of the next. Every phase edge lags its clock edge by the driver delay d of one latch and its buffer, which is left out of the drawing.
+A frame is eight clock periods, slots 0 to 7, each starting at a rising clk edge t0 to t7. The input switch tracks while clk is low and opens on each rising edge, which is the sampling instant. Unit k of a bank is therefore sampled at t(k+1). Bank A samples in slots 0 to 3 and is held on its follower in slots 4 to 7, and bank B does the reverse. The diagram shows one frame and the first slot of the next. Each phase edge lags its clock edge by the driver delay d of one latch and its buffer, which is left out of the drawing.
 
 ```
 slot          0       1       2       3       4       5       6       7     | 0
@@ -77,21 +77,21 @@ SAR instant                           B                               A
 | phi_r[A] | t_7 + 2.5 ns + d | t_8 + d |
 | sar_sample (bank A) | t_5 + 2.5 ns + d | t_7 + d |
 
-The phase driver holds every order by an interlock rather than by a delay. A steering switch opens only after the input switch has opened and before it closes again, so all four taps share one sampling edge. sar_sample falls 2.5 ns before phi_h falls and the bank's reset starts, and the converter gets 7.5 ns of acquisition, which starts 7.5 ns after the hold so that the follower has settled the sharing step.
+The phase driver holds each order by an interlock rather than by a delay. A steering switch opens only after the input switch has opened and before it closes again, which gives all four taps the same sampling edge. sar_sample falls 2.5 ns before phi_h falls and the bank's reset starts, and the converter gets 7.5 ns of acquisition, which starts 7.5 ns after the hold so that the follower has settled the sharing step.
 
 The latency follows from the frame. Bank A's SAR instant is t7 + d, which is 30 ns after the bank's first sample and 22.5 ns after the mean of its four sampling instants. A new output reaches the converter every 20 ns, alternately from bank A and bank B.
 
 ## Power-down and wake-up
 
-With pd high the bias leg is opened, the follower sources are turned off, and the sequencer and phase driver sit behind a pfet_01v8_hvt header on vdd_sw, so only leakage flows from vdd while the clock keeps running. On release of pd the bias leg and the header turn on together. A rail-good detector holds the sequencer and the driver's latches and output clamps in reset until vdd_sw is above 80 % of vdd. The sequencer then leaves reset two clocks later through its synchroniser, waits 16 clocks while the follower bias settles, and starts the frame at slot 0. In the first frame bank B has not been sampled, so its hold and SAR window are suppressed, and ready rises after bank A's first SAR instant. A converter should take its first sample at the first sar_sample fall that sees ready high.
+With pd high the bias leg is opened, the follower sources are turned off, and the sequencer and phase driver sit behind a pfet_01v8_hvt header on vdd_sw. Only leakage then flows from vdd, although the clock keeps running. On release of pd the bias leg and the header turn on together. A rail-good detector holds the sequencer and the driver's latches and output clamps in reset until vdd_sw is above 80 % of vdd. The sequencer then leaves reset two clocks later through its synchroniser, waits 16 clocks while the follower bias settles, and starts the frame at slot 0. In the first frame bank B has not been sampled, so its hold and SAR window are suppressed, and ready rises after bank A's first SAR instant. A converter should take its first sample at the first sar_sample fall that sees ready high.
 
-The wake-up row counts from the pd release to a held output within 1 mV of its final value, taken on the SAR capacitor. The plot shows the tt run of the wakeup bench on the extracted core from the clean-clone CI run of commit a82bc32. At this corner the first output with ready high is already within 1 mV, so the wake-up time is set by ready.
+The wake-up row counts from the pd release to a held output within 1 mV of its final value, taken on the SAR capacitor. The plot shows the tt run of the wakeup bench on the extracted core, from the signoff run that its footer names. In the clean-clone CI run of commit a82bc32 the first output with ready high was already within 1 mV at tt, and the wake-up time of 145.5 ns was set by ready.
 
 ![Wake-up at tt](plots/wakeup.png)
 
 ## Results
 
-Only a last line of SIGNOFF PASS from `signoff run` is signed off. Every figure below comes from the signoff run named above each table, and the Netlist column says whether it was taken on the schematic, on the extracted layout, or on a bench circuit alone. The channel benches simulate the sampling core as extracted from its layout, capacitance only, and the other blocks as schematics. The noise row is an estimate from kT/C and the follower's `.noise`, because ngspice has no periodic noise analysis. A row listed in the project's pending list is shown as open with the gist of its reason, and a row with no figure yet as not run.
+Only a last line of SIGNOFF PASS from `signoff run` is signed off. The figures below come from the signoff run named above the tables, and the Netlist column says whether it was taken on the schematic, on the extracted layout, or on a bench circuit alone. The channel benches simulate the sampling core as extracted from its layout, capacitance only, and the other blocks as schematics. The noise row is an estimate from kT/C and the follower's `.noise`, because ngspice has no periodic noise analysis. A row listed in the project's pending list is shown as open with the gist of its reason, and a row with no figure yet as not run.
 
 <!-- results_tables begin -->
 <!-- generated by scripts/results_tables.py; run it again rather than editing these tables -->
@@ -168,7 +168,7 @@ The runs add up to 17,301 s of analysis. Command benches that print no ngspice r
 
 ## Spectra and rejection
 
-The output spectrum below comes from the tt run of the sfdr bench on the extracted core in the clean-clone CI run of commit a82bc32. It is the FFT of the 64 held values on the SAR capacitor, without a window, for a coherent 3.90625 MHz input at 1 Vpp differential. The largest spur is the third harmonic.
+The output spectrum below comes from the tt run of the sfdr bench on the extracted core, in the signoff run that its footer names. It is the FFT of the 64 held values on the SAR capacitor, without a window, for a coherent 3.90625 MHz input at 1 Vpp differential. In the clean-clone CI run of commit a82bc32 the largest spur at tt was the third harmonic, 71.6 dB below the tone.
 
 ![Output spectrum at tt, transistors](plots/output_spectrum.png)
 
@@ -184,7 +184,7 @@ The drawn core is 370.0 by 72.2 um (26,693 um2), clean in Magic and KLayout DRC 
 
 ![Drawn core](plots/core_layout.png)
 
-The other blocks are not drawn yet, so the area of the whole macro is an estimate. It is reported and not bound by any row. `python3 scripts/area_estimate.py` gives the table below from the drawn core's GDS and the netlists of the other blocks.
+The other blocks are not drawn yet, and the area of the whole macro is an estimate. It is reported and not bound by any row. `python3 scripts/area_estimate.py` gives the table below from the drawn core's GDS and the netlists of the other blocks.
 
 | Block | Area (um2) | How it was estimated |
 |---|---|---|
