@@ -51,7 +51,7 @@ The corners of verification are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C), ss_h
 A frame is eight clock periods, slots 0 to 7, each starting at a rising clk edge t0 to t7. The input switch tracks while clk is low and opens on each rising edge, which is the sampling instant. Unit k of a bank is therefore sampled at t(k+1). Bank A samples in slots 0 to 3 and is held on its follower in slots 4 to 7, and bank B does the reverse. The diagram shows one frame and the first slot of the next. Each phase edge lags its clock edge by the driver delay d of one latch and its buffer, which is left out of the drawing.
 
 ```
-slot          0       1       2       3       4       5       6       7     | 0
+slot          0       1       2       3       4       5       6       7       0
               t0      t1      t2      t3      t4      t5      t6      t7      t8
 clk           ‾‾‾‾____‾‾‾‾____‾‾‾‾____‾‾‾‾____‾‾‾‾____‾‾‾‾____‾‾‾‾____‾‾‾‾____‾‾‾‾____
 phi_in        ____‾‾‾‾____‾‾‾‾____‾‾‾‾____‾‾‾‾____‾‾‾‾____‾‾‾‾____‾‾‾‾____‾‾‾‾____‾‾‾‾
