@@ -47,8 +47,8 @@ class Config:
 
     def __init__(self, root, path):
         self.path = Path(path)
-        self.name = self.path.stem
         own = load_toml(root / self.path)
+        self.name = own.get("name", self.path.stem)
         includes = own.get("include", [])
         if isinstance(includes, str):
             includes = [includes]
