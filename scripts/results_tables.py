@@ -136,7 +136,7 @@ def read_values(path):
     for number_, line in enumerate(lines[1:], start=2):
         if len(line) != len(HEADER):
             raise TableError(f"{path}:{number_}: {len(line)} fields, expected {len(HEADER)}")
-        row, where, text, _, netlist = line
+        row, where, text, unit, netlist = line
         try:
             value = float(text)
         except ValueError as error:
@@ -145,16 +145,18 @@ def read_values(path):
             raise TableError(f"{path}:{number_}: value is nan")
         if not where:
             raise TableError(f"{path}:{number_}: no corner")
-        figures.append((row, where, value, netlist))
+        figures.append((row, where, value, unit, netlist))
     return figures
 
 
 def attach_values(config, build):
     path = build / config.name / "spec" / "values.csv"
     rows = {row.name: row for row in config.rows}
-    for name, where, value, netlist in read_values(path):
+    for name, where, value, unit, netlist in read_values(path):
         if name not in rows:
             raise TableError(f"{path}: row {name} is not in {config.path}")
+        if unit != rows[name].unit:
+            raise TableError(f"{path}: row {name} is in {unit!r}, its limit in {rows[name].unit!r}")
         corner = where.split()[0]
         if corner not in config.corners:
             raise TableError(f"{path}: row {name} has unknown corner {corner}")

@@ -89,6 +89,7 @@ def test_worst_of_several_in_either_order(root):
     HEADER + "gain,,-1,dB,schematic\n",
     HEADER + "gain,ff,-1,dB,schematic\n",
     HEADER + "unknown_row,tt,-1,dB,schematic\n",
+    HEADER + "gain,tt,-1,mV,schematic\n",
 ])
 def test_garbled_values_fail(root, text):
     _values(root, text)
