@@ -233,25 +233,28 @@ found the cause yet. The channel's g node at ss_hot reads 75.9 dB (see the sfdr 
 channel does not show it.
 core_dc took 91 to 110 s of analysis time at these corners, tap_gain 13 to 14 s.
 
+Three variants of the core_dc deck at ss_cold on the extracted core of commit 58ebead (`signoff sim`
+with a scratch configuration, not committed) narrowed the core_linearity figure of 56.7 dB down.
+The nine levels applied in the order 0, 8, 1, 7, 2, 6, 3, 5, 4 gave 57.5 dB, so the bench has no
+memory from one level to the next. Reading g 7.5 ns after phi_h rises, as the sfdr bench does, in
+place of the end of the hold, gave 56.7 dB, so g has settled. A track window of 3.2 ns in place of
+2.27 ns removed the 2.8 mV settling error of the sample but made the sampled value's HD3 worse
+(-67.1 against -80.7 dBc), because the boost capacitor then has less time to charge. In every
+variant the sharing step is the largest term (-59.6 to -60.0 dBc). A cubic fit of g against the
+differential level gives +0.020 per V squared. The channel's g before the SAR window in the sfdr run
+at ss_cold of the CI run of a82bc32 bends the same way but four times less (+0.005 per V squared,
+about -70 dBc of HD3). The static bench therefore does not reproduce the channel's g at ss_cold,
+and the cause is still open.
+
 ## Attempts on the open rows
 
 ### follower_linearity at ff_hot (at least 75 dB)
 
-1. Longer follower, current source as it was (60 times the diode, W = 240 um). L = 0.7 um gave
-   72.0 to 72.2 dB at ff_hot for widths from 240 to 720 um, and ss_cold fell to 62.2 to 75.0 dB
-   as the top output rose to 1.33 to 1.42 V. L = 1.0 um gave 74.2 to 75.2 dB at ff_hot and 50.3
-   to 69.5 dB at ss_cold, and at ss_cold the kick no longer settled in the window. Best: 75.2 dB
-   at ff_hot (L = 1.0 um, W = 720 um) with 69.5 dB at ss_cold and 117 fF of input capacitance.
-2. Longer follower with a stronger current source for ss_cold (W = 240 to 960 um at L = 0.5 and
-   1.0 um, the diode scaled with it). With L = 0.8 um, W = 480 um: 73.6 dB at ff_hot, 72.8 dB at
-   ss_cold, 85.0 dB at tt, 109 fF at ff_hot. With L = 1.0 um: 75.4 dB at ff_hot but at most 68.9 dB
-   at ss_cold. The source's dropout at ss_cold is set by its overdrive (gm/ID of pfet_01v8 stays
-   near 21 at ss_cold), so neither width nor length buys the 0.1 V that a longer follower needs.
-3. A second lvt device under the follower with its gate on g and its body on its own source (a
-   self-cascode), so that the follower's source-drain voltage stays near Vsg_follower - Vsg_lower.
-   With L = 1.0 um over a 960 um, 0.35 um device: 76.8 dB at ff_hot, 78.2 dB at tt, 46.9 dB at
-   ss_cold, and 251 fF of input capacitance. The lower device's drain overlap loads g and its
-   threshold is too close to the follower's to leave it any margin at ss_cold.
+The three attempts are recorded in records/follower_linearity/, one file each, and the row lists
+them as out of reach in signoff/agas.toml. In short: a longer follower on the same source
+(best 75.2 dB at ff_hot, 69.5 dB at ss_cold), a longer follower on a stronger source (75.4 dB at
+ff_hot, at most 68.9 dB at ss_cold) and a self-cascoded follower (76.8 dB at ff_hot, 46.9 dB at
+ss_cold).
 
 The row stays out of reach with this follower. The best figure that keeps every other corner at 75
 dB and the kick time constant under 0.7 ns is 68.8 dB at ff_hot, with the chosen L = 0.55 um,
@@ -275,6 +278,10 @@ the two outputs) could cancel the term but has not been tried.
    0.746 ns and with 100 kohm 0.709 ns at the old current (60 times), 0.655 and 0.626 ns at 75
    times. Kept with 100 kohm and 70 times, which leaves room for L = 0.55 um: 0.692 ns at ss_cold,
    0.008 mV nonlinear.
+4. A longer filter resistor once the source was cut to 65 times (see the active current below):
+   100, 200 and 400 kohm give 0.720, 0.715 and 0.712 ns at ss_cold (kick bench, schematic follower,
+   `signoff sim` on commit 70d1713). The resistor's share is nearly spent, so the row needs the
+   source current that the active current row does not leave.
 
 ## Design failures
 
