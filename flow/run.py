@@ -34,8 +34,8 @@ def number(pattern, text, what):
         raise FlowError(f"{what} is not a number: {found[-1]!r}")
 
 
-def timing_slack(text):
-    slack = number(r"^slack_ns = (\S+)$", text, "slack")
+def timing_slack(text, check):
+    slack = number(rf"^{check}_ns = (\S+)$", text, f"{check} slack")
     # OpenSTA reports an unconstrained design as a huge slack
     if not abs(slack) < PERIOD_NS:
         raise FlowError(f"slack of {slack} ns is no timed path")
@@ -76,13 +76,13 @@ def run(command, log, env):
     return log.read_text()
 
 
-def timing(results, corner, check, env):
+def timing(results, corner, env):
     liberty = Path(env["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/lib" / f"sky130_fd_sc_hd__{corner}.lib"
     if not liberty.is_file():
         raise FlowError(f"Liberty not found: {liberty}")
     env = dict(env, TIMING_LIBERTY=str(liberty), TIMING_SDC=str(FLOW / f"{DESIGN}.sdc"),
-               TIMING_CHECK=check, RESULTS_DIR=str(results))
-    log = WORK / f"timing_{corner}_{check}.log"
+               RESULTS_DIR=str(results))
+    log = WORK / f"timing_{corner}.log"
     return run(["openroad", "-exit", "-no_init", "-threads", "1", str(FLOW / "timing.tcl")], log, env)
 
 
@@ -111,20 +111,19 @@ def main():
             raise FlowError(f"the flow left no {path}")
 
     # sign-off timing, one Liberty file a session
-    setup = {corner: timing(results, corner, "max", env) for corner in SETUP_CORNERS}
-    hold = timing(results, HOLD_CORNER, "min", env)
+    sessions = {corner: timing(results, corner, env) for corner in SETUP_CORNERS + (HOLD_CORNER,)}
     route_log = (logs / "5_2_route.log").read_text()
     drc = drc_count((reports / "5_route_drc.rpt").read_text(), route_log)
     antenna = antenna_count(route_log)
 
     print(f"flow run: {wall:.0f} s wall, {cpu:.0f} s CPU")
-    for corner, text in setup.items():
-        print(f"{corner}: setup slack {timing_slack(text):.3f} ns, latest output "
-              f"{output_arrival(text):.3f} ns after clk_g")
-    print(f"{HOLD_CORNER}: hold slack {timing_slack(hold):.3f} ns")
+    for corner, text in sessions.items():
+        print(f"{corner}: setup slack {timing_slack(text, 'setup'):.3f} ns, hold slack "
+              f"{timing_slack(text, 'hold'):.3f} ns, latest output {output_arrival(text):.3f} ns after clk_g")
     print(f"routing DRC {drc}, antenna {antenna}")
-    print(f"setup_slack_ns = {worse([timing_slack(text) for text in setup.values()]):.4f}")
-    print(f"hold_slack_ns = {timing_slack(hold):.4f}")
+    setup = worse([timing_slack(sessions[corner], "setup") for corner in SETUP_CORNERS])
+    print(f"setup_slack_ns = {setup:.4f}")
+    print(f"hold_slack_ns = {timing_slack(sessions[HOLD_CORNER], 'hold'):.4f}")
     print(f"violations = {drc + antenna}")
 
 

@@ -9,17 +9,15 @@ set_propagated_clock [all_clocks]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-set check $::env(TIMING_CHECK)
 check_setup -verbose
-report_checks -path_delay $check -group_path_count 5 -format full_clock_expanded -fields {slew cap} -digits 3
+report_checks -path_delay min_max -group_path_count 5 -format full_clock_expanded -fields {slew cap} -digits 3
 
-puts "slack_ns = [format %.4f [expr {[sta::worst_slack_cmd $check] * 1e9}]]"
+puts "setup_ns = [format %.4f [expr {[sta::worst_slack_cmd max] * 1e9}]]"
+puts "hold_ns = [format %.4f [expr {[sta::worst_slack_cmd min] * 1e9}]]"
 
 # latest output after the clk_g edge at the pin, for the architecture's budget
-if { $check == "max" } {
-    set ends [find_timing_paths -to [all_outputs] -path_delay max -group_path_count 1]
-    if { [llength $ends] != 1 } {
-        error "no timed path to an output"
-    }
-    puts "output_ns = [format %.4f [expr {[[lindex $ends 0] data_arrival_time] * 1e9}]]"
+set ends [find_timing_paths -to [all_outputs] -path_delay max -group_path_count 1]
+if { [llength $ends] != 1 } {
+    error "no timed path to an output"
 }
+puts "output_ns = [format %.4f [expr {[[lindex $ends 0] data_arrival_time] * 1e9}]]"

@@ -15,10 +15,10 @@ FlowError = flow_run.FlowError
 # timing figures
 
 def test_slack_keeps_its_sign_and_size():
-    text = (CASES / "timing_setup.log").read_text()
-    assert flow_run.timing_slack(text) == pytest.approx(-0.0424)
+    text = (CASES / "timing_session.log").read_text()
+    assert flow_run.timing_slack(text, "setup") == pytest.approx(-0.0424)
+    assert flow_run.timing_slack(text, "hold") == pytest.approx(0.2068)
     assert flow_run.output_arrival(text) == pytest.approx(2.4724)
-    assert flow_run.timing_slack("slack_ns = 0.2068\n") == pytest.approx(0.2068)
 
 
 def test_worse_slack_in_both_orders():
@@ -29,11 +29,13 @@ def test_worse_slack_in_both_orders():
 
 def test_missing_or_garbled_slack_fails():
     with pytest.raises(FlowError):
-        flow_run.timing_slack("worst slack max -0.04\n")
+        flow_run.timing_slack("worst slack max -0.04\n", "setup")
     with pytest.raises(FlowError):
-        flow_run.timing_slack("slack_ns = nan(ind)\n")
+        flow_run.timing_slack("hold_ns = 0.2\n", "setup")
     with pytest.raises(FlowError):
-        flow_run.timing_slack("slack_ns = 1e+30\n")
+        flow_run.timing_slack("setup_ns = nan(ind)\n", "setup")
+    with pytest.raises(FlowError):
+        flow_run.timing_slack("setup_ns = 1e+30\n", "setup")
     with pytest.raises(FlowError):
         flow_run.worse([])
 
