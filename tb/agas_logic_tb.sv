@@ -4,6 +4,7 @@
 module agas_logic_tb;
 
     localparam real PERIOD = 5.0;
+    // two synchroniser clocks and sixteen idle ones between release and slot 0
     localparam int  IDLE_FALLS = 18;
 
     logic clk = 1'b0;
@@ -64,7 +65,8 @@ module agas_logic_tb;
     always @(negedge dut.rst_n) falls_since_release = -1;
     always @(posedge dut.rst_n) falls_since_release = 0;
 
-    // expected levels half a period after each clock edge, sampled just before the next one
+    // Expected levels of each half period. They are sampled at the clock edge that ends it, which
+    // works because every phase of the model lags the clock by at least d.
     task automatic check_state(input int half);
         logic       phase_in;
         logic [7:0] steering;
