@@ -17,7 +17,7 @@ set_timing_derate -late 1.05
 
 # Latch timing of the phase driver from `signoff sim records/latch_timing.toml latch_timing --corner
 # ss_cold` (schematic). Set-up is the lead of D over the opening clk_g edge at which clk_g to Q grows
-# by 10 %, 0.07 ns for a rising D and -0.16 ns for a falling one (0.04 and -0.08 ns at ff_cold). The
+# by 10 %, 0.07 ns for a rising D and -0.16 ns for a falling one (0.04 and -0.06 ns at ff_cold). The
 # latch is shut against a falling D 0.00 ns after the closing edge, because its NMOS pass device is
 # driven through the local clk_gb inverter, and against a rising D 0.15 ns before it (0.00 and
 # -0.07 ns at ff_cold). We ask 0.05 ns for hold to cover clk_g skew between the two blocks.
