@@ -89,8 +89,9 @@ def timing(results, corner, env):
 def main():
     env = dict(os.environ)
     env.setdefault("PDK_ROOT", "/opt/pdk")
-    if "FLOW_HOME" not in env:
-        raise FlowError("FLOW_HOME is not set")
+    env.setdefault("FLOW_HOME", "/opt/orfs/flow")
+    if not (Path(env["FLOW_HOME"]) / "Makefile").is_file():
+        raise FlowError(f"no ORFS flow in {env['FLOW_HOME']}")
     shutil.rmtree(WORK, ignore_errors=True)
     WORK.mkdir(parents=True)
 
