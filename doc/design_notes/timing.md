@@ -59,7 +59,7 @@ which has Magic extract exactly the cells that the mapped netlist uses from the 
 
 signoff/agas.toml includes this file in place of the kit's sky130_fd_sc_hd.spice. signoff also writes the kit's own copy of each cell that a deck reaches into the run's cells.spice, but that comes after the header, and ngspice keeps the first definition of a subcircuit (each run log shows "redefinition of .subckt ..., ignored" for exactly the 13 cells). The bench-side kit cells (the stand-in clock gate nor2_8 and the inverters of the block benches) are not in the sequencer and still come from the kit's SPICE.
 
-The RTL was checked in Icarus with a self-checking testbench outside the project. The project's logic bench now makes these checks inside the channel model (Sequencer flow and logic bench). It compares every output with the expected frame for four frames after release, checks that no output is unknown once rst_n has fallen, finds the first slot 18 clk_g cycles after release (two for the synchroniser, sixteen idle), and forces each of the sixteen Johnson states. All checks passed, and every illegal state was back on the legal cycle within four clocks. The frame checks also passed on the mapped Verilog with the kit's cell models.
+The RTL was checked in Icarus with a self-checking testbench outside the project. It compares every output with the expected frame for four frames after release, checks that no output is unknown once rst_n has fallen, finds the first slot 18 clk_g cycles after release (two for the synchroniser, sixteen idle), and forces each of the sixteen Johnson states. All checks passed, and every illegal state was back on the legal cycle within four clocks. The frame checks also passed on the mapped Verilog with the kit's cell models. The project's logic bench now makes these checks inside the channel model (Sequencer flow and logic bench).
 
 ## Phase driver
 
