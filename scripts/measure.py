@@ -139,6 +139,25 @@ def sine_fit(time, wave, frequency):
     return float(math.hypot(a, b)), float(math.atan2(b, a)), float(offset)
 
 
+def two_tone_fit(time, wave, frequencies):
+    """Least-squares fit of two sines at known frequencies and an offset: both amplitudes and the offset."""
+    time = _vector(time, "time", least=5)
+    wave = _vector(wave, "wave", least=5)
+    if time.size != wave.size:
+        raise MeasureError("time and wave differ in length")
+    if len(frequencies) != 2 or not all(frequency > 0 for frequency in frequencies):
+        raise MeasureError("need two positive frequencies")
+    columns = []
+    for frequency in frequencies:
+        omega = 2 * math.pi * frequency
+        columns += [np.sin(omega * time), np.cos(omega * time)]
+    basis = np.column_stack(columns + [np.ones_like(time)])
+    if np.linalg.matrix_rank(basis) < 5:
+        raise MeasureError("the sampling instants cannot separate these two frequencies")
+    (a1, b1, a2, b2, offset), *_ = np.linalg.lstsq(basis, wave, rcond=None)
+    return float(math.hypot(a1, b1)), float(math.hypot(a2, b2)), float(offset)
+
+
 def db(ratio):
     if not ratio > 0:
         raise MeasureError(f"cannot take dB of {ratio}")
