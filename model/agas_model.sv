@@ -126,6 +126,7 @@ module agas_model #(
     real kelvin;
     real residual_unit;
     real residual_g;
+    real coupling_g;
     bit  noise_on;
     real tap_gain[2][8];
     real tap_offset[2][8];
@@ -136,6 +137,7 @@ module agas_model #(
     // charge on the units and on g
     real unit_v[2][8];
     real g_v[2];
+    bit  holding[8];
 
     function automatic real lookup(input string name);
         int    file;
@@ -167,12 +169,15 @@ module agas_model #(
         kelvin        = lookup("temperature") + 273.15;
         residual_unit = lookup("residual_unit");
         residual_g    = lookup("residual_g");
+        coupling_g    = lookup("coupling_g");
         noise_on      = lookup("noise") != 0.0;
         for (int side = 0; side < 2; side++) begin
             g_v[side] = vcm;
             for (int unit = 0; unit < 8; unit++)
                 unit_v[side][unit] = vcm;
         end
+        for (int unit = 0; unit < 8; unit++)
+            holding[unit] = 1'b0;
         for (int side = 0; side < 2; side++) begin
             follower_gain[side]   = lookup($sformatf("follower_gain_%s", side_name[side]));
             follower_offset[side] = lookup($sformatf("follower_offset_%s", side_name[side]));
@@ -202,10 +207,12 @@ module agas_model #(
         sampled[0] = vinp;
         sampled[1] = vinn;
         for (int unit = 0; unit < 8; unit++)
-            if (phi_t[unit] === 1'b1)
+            if (phi_t[unit] === 1'b1) begin
+                holding[unit] = 1'b1;
                 for (int side = 0; side < 2; side++)
                     unit_v[side][unit] = unit_v[side][unit] + tap_gain[side][unit] * (sampled[side] - vcm)
                                          + tap_offset[side][unit] + ktc(weight[side][unit] * c_unit);
+            end
     end
 
     // charge sharing of a bank onto g
@@ -224,14 +231,23 @@ module agas_model #(
                 for (int unit = 4 * bank; unit < 4 * bank + 4; unit++)
                     unit_v[side][unit] = g_v[side];
             end
+            for (int unit = 4 * bank; unit < 4 * bank + 4; unit++)
+                holding[unit] = 1'b0;
         end
 
-        // reset of the bank's units and of g, leaving a residual of their old charge
+        // Reset of the bank's units and of g, leaving a residual of their old charge. The step on g
+        // couples through the open sharing switches into the other bank's units that already hold
+        // a sample, but not into the one that is still tracking.
         always @(negedge phi_r[bank]) begin
             for (int side = 0; side < 2; side++) begin
-                g_v[side] = vcm + residual_g * (g_v[side] - vcm) + ktc(c_g);
+                real step;
+                step = vcm + residual_g * (g_v[side] - vcm) + ktc(c_g) - g_v[side];
+                g_v[side] = g_v[side] + step;
                 for (int unit = 4 * bank; unit < 4 * bank + 4; unit++)
                     unit_v[side][unit] = vcm + residual_unit * (unit_v[side][unit] - vcm);
+                for (int unit = 4 * (1 - bank); unit < 4 * (1 - bank) + 4; unit++)
+                    if (holding[unit] && phi_t[unit] !== 1'b1)
+                        unit_v[side][unit] = unit_v[side][unit] + coupling_g * step;
             end
         end
     end

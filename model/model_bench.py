@@ -29,9 +29,10 @@ SETTLE_OUTPUTS = 2
 
 # Outputs of the transistor run, after the two settling ones. At tt the two-tone rejection over
 # 28 outputs is 24.67 dB against the rejection bench's 24.74 dB (32 outputs: 24.72, 24: 24.63), so
-# one run of 750 ns stands in for the rejection bench's two runs of 900 ns.
+# one run of 780 ns stands in for the rejection bench's two runs of 900 ns. The last output falls
+# at 746 ns at tt, and ss_cold wakes up one clock later.
 TRANSISTOR_OUTPUTS = 28
-TRANSISTOR_STOP_S = 750e-9
+TRANSISTOR_STOP_S = 780e-9
 
 CHANNEL_DECK = """* AGAS model bench: whole channel with a pass-band and an alias-band tone at once
 .include {header}
@@ -97,12 +98,12 @@ rusage all
 CAPACITANCE_FREQUENCY = 1e6
 
 # Frames of 40 ns: bank A samples in 5 to 20.4 ns and shares in 21 to 37.8 ns, bank B samples in
-# 25 to 40.4 ns and shares in the next frame's 1 to 17.8 ns. The input holds one level a bank
-# frame, VCM, low, VCM, high, VCM, so that frames 1 and 3 give the tap gains and frames 2 and 4
-# the part of the old charge that the resets leave.
+# 25 to 40.4 ns and shares in the next frame's 1 to 17.8 ns. Each input level holds for two frames,
+# so that in the second one every unit is sampled while the other bank shares the same level, as
+# with a slow input. Frames 1 and 3 give the tap gains, frames 2 and 3 the memory of a unit.
 FRAME_S = 40e-9
-LEVELS = (VCM, 0.1, VCM, 0.6, VCM)
-CORE_STOP_S = 202e-9
+LEVELS = (0.1, 0.1, 0.6, 0.6)
+CORE_STOP_S = 162e-9
 
 CORE_DECK = """* AGAS model bench: tap gains, reset residuals and sharing of the drawn core
 .include {header}
@@ -294,38 +295,57 @@ def core_run(header, netlist, run_dir):
 
 
 def core_figures(time, waves, capacitance):
-    """Tap gains and offsets, reset residuals and g's effective capacitance from the core run."""
+    """Tap gains and offsets, the units' memories, g's reset residual and effective capacitance.
+
+    A unit remembers two things: what its own reset left of its last shared value (residual_unit),
+    and the step of g at the other bank's reset, which couples in through its open sharing switch
+    while it holds a sample (coupling_g). The unit that is still tracking then takes no step. Frames
+    2 and 3 have the same input, so their difference holds only these two terms, and a least-squares
+    fit over all sixteen units separates them."""
     def at(probe, instant):
         return float(measure.sample(time, waves[probe], [instant])[0])
 
-    # read times inside frame m: bank A's units before sharing, its shared value before the reset,
-    # and g after the reset; bank B the same one frame later and shifted by half a frame
+    # read times inside frame m: the bank's units before sharing (g is then just past the other
+    # bank's reset), its shared value before its own reset, and g after that reset; bank B is
+    # shifted by half a frame and shares in the next frame
     read = {"a": (20.85e-9, 37.5e-9, 40.85e-9), "b": (40.85e-9, 57.5e-9, 60.85e-9)}
+    other_reset = 3.35e-9
     swing = LEVELS[3] - LEVELS[1]
-    gains, offsets, unit_residuals, g_residuals, g_capacitances = {}, {}, [], [], []
+    rows, changes, records = [], [], {}
+    g_residuals, g_capacitances = [], []
     for side in "pn":
-        sign = 1 if side == "p" else -1
         g_probe = f"v(g{side})"
         for bank in "ab":
             held, shared, cleared = read[bank]
+            g_shared = {m: at(g_probe, m * FRAME_S + shared) for m in (0, 1, 2)}
+            g_cleared = {m: at(g_probe, m * FRAME_S + cleared) for m in (1, 2)}
+            g_before = {m: at(g_probe, m * FRAME_S + held) for m in (1, 2, 3)}
+            step = {m: g_before[m] - at(g_probe, m * FRAME_S + held - other_reset) for m in (1, 2, 3)}
             units = {}
             for index in range(4):
-                probe = unit_probe(side, bank, index)
-                units[index] = {m: at(probe, m * FRAME_S + held) for m in (1, 2, 3, 4)}
-                gains[(side, bank, index)] = sign * (units[index][3] - units[index][1]) / swing
-                offsets[(side, bank, index)] = (units[index][3] + units[index][1]) / 2 - VCM
-            g_shared = {m: at(g_probe, m * FRAME_S + shared) for m in (1, 3)}
-            g_cleared = {m: at(g_probe, m * FRAME_S + cleared) for m in (1, 3)}
-            # g as the units are read is g after the other bank's reset, just before this share
-            g_before = {m: at(g_probe, m * FRAME_S + held) for m in (1, 3)}
-            change = g_shared[3] - g_shared[1]
-            for index in range(4):
-                unit_residuals.append((units[index][4] - units[index][2]) / change)
-            g_residuals.append((g_cleared[3] - g_cleared[1]) / change)
-            charge = sum(capacitance[(side, bank, index)] * (units[index][3] - units[index][1] - change)
+                units[index] = {m: at(unit_probe(side, bank, index), m * FRAME_S + held) for m in (1, 2, 3)}
+                coupled = index < 3
+                rows.append([g_shared[2] - g_shared[1], (step[3] - step[2]) if coupled else 0.0])
+                changes.append(units[index][3] - units[index][2])
+                records[(side, bank, index)] = (units[index], g_shared, step, coupled)
+            change = g_shared[2] - g_shared[1]
+            g_residuals.append((g_cleared[2] - g_cleared[1]) / change)
+            charge = sum(capacitance[(side, bank, index)] * (units[index][2] - units[index][1] - change)
                          for index in range(4))
-            g_capacitances.append(charge / (change - (g_before[3] - g_before[1])))
-    return gains, offsets, float(np.mean(unit_residuals)), float(np.mean(g_residuals)), float(np.mean(g_capacitances))
+            g_capacitances.append(charge / (change - (g_before[2] - g_before[1])))
+    (unit_residual, coupling), *_ = np.linalg.lstsq(np.array(rows), np.array(changes), rcond=None)
+
+    gains, offsets = {}, {}
+    for key, (units, g_shared, step, coupled) in records.items():
+        sign = 1 if key[0] == "p" else -1
+        kappa = coupling if coupled else 0.0
+        gains[key] = sign * (units[3] - units[1] - unit_residual * (g_shared[2] - g_shared[0])
+                             - kappa * (step[3] - step[1])) / swing
+        offsets[key] = float(np.mean([
+            units[m] - VCM - sign * gains[key] * (LEVELS[m] - VCM) - unit_residual * (g_shared[m - 1] - VCM)
+            - kappa * step[m] for m in (1, 3)]))
+    return (gains, offsets, float(unit_residual), float(coupling), float(np.mean(g_residuals)),
+            float(np.mean(g_capacitances)))
 
 
 def follower_run(header, netlist, run_dir):
@@ -339,11 +359,12 @@ def follower_run(header, netlist, run_dir):
 
 # parameters and the model
 
-def parameter_lines(capacitance, gains, offsets, unit_residual, g_residual, c_g, follower_gains,
+def parameter_lines(capacitance, gains, offsets, unit_residual, coupling, g_residual, c_g, follower_gains,
                     follower_offsets, celsius, noise):
     c_unit = float(np.median(list(capacitance.values())))
     lines = [f"vcm {VCM}", f"c_unit {c_unit:.6e}", f"c_g {c_g:.6e}", f"temperature {celsius:g}",
-             f"noise {1 if noise else 0}", f"residual_unit {unit_residual:.6e}", f"residual_g {g_residual:.6e}"]
+             f"noise {1 if noise else 0}", f"residual_unit {unit_residual:.6e}", f"residual_g {g_residual:.6e}",
+             f"coupling_g {coupling:.6e}"]
     for side in "pn":
         lines += [f"follower_gain_{side} {follower_gains[side]:.6f}", f"follower_offset_{side} {follower_offsets[side]:.6f}"]
         for bank in "ab":
@@ -491,11 +512,11 @@ def block_parameters(header, netlist, run_dir, celsius, noise=False):
     netlist_text = Path(netlist).read_text()
     capacitance, seconds = unit_capacitances(header, netlist_text, run_dir)
     time, waves, core_seconds = core_run(header, netlist, run_dir)
-    gains, offsets, unit_residual, g_residual, c_g = core_figures(time, waves, capacitance)
+    gains, offsets, unit_residual, coupling, g_residual, c_g = core_figures(time, waves, capacitance)
     follower_gains, follower_offsets, follower_seconds = follower_run(header, netlist, run_dir)
     if not c_g > 0:
         raise BenchError(f"g's effective capacitance came out at {c_g:.3g} F")
-    lines = parameter_lines(capacitance, gains, offsets, unit_residual, g_residual, c_g,
+    lines = parameter_lines(capacitance, gains, offsets, unit_residual, coupling, g_residual, c_g,
                             follower_gains, follower_offsets, celsius, noise)
     parameters = run_dir / "model_parameters.txt"
     parameters.write_text("\n".join(lines) + "\n")
@@ -507,6 +528,7 @@ def block_parameters(header, netlist, run_dir, celsius, noise=False):
         "c_g_ff": c_g * 1e15,
         "residual_unit": unit_residual,
         "residual_g": g_residual,
+        "coupling_g": coupling,
         "follower_gain": (follower_gains["p"] + follower_gains["n"]) / 2,
     }
     return parameters, figures, seconds + core_seconds + follower_seconds

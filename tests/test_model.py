@@ -176,3 +176,15 @@ def test_unit_circuit_keeps_the_unit_and_turns_gates_off():
     assert out[1] == "Xpa2_0 unit_pa2 0 sky130_fd_pr__cap_mim_m3_1 l=7.85 w=15.7"
     assert out[2] == "Xpa2_1 quiet 0 unit_pa2 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15"
     assert out[3] == "Cpa2_2 quiet unit_pa2 1e-15"
+
+
+@needs_icarus
+def test_smoke_bench_of_the_model_passes(tmp_path):
+    import subprocess
+    root = Path(__file__).resolve().parent.parent
+    program = tmp_path / "smoke.vvp"
+    sources = [root / "model" / "smoke_tb.sv", root / "model" / "agas_model.sv", root / "rtl" / "agas_sequencer.sv"]
+    subprocess.run(["iverilog", "-g2012", "-o", str(program)] + [str(source) for source in sources], check=True)
+    result = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True, cwd=root)
+    assert result.returncode == 0
+    assert "smoke: PASS" in result.stdout
