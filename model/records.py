@@ -31,15 +31,19 @@ SPECTRUM_BIN = 321
 SPECTRUM_AMPLITUDE = 0.25
 HARMONICS = 5
 
-# Transistor rejection at 47.65625 MHz from CI, whole channel on the extracted core.
+# Transistor rejection at 47.65625 MHz, whole channel on the extracted core, with the run that made each
+REJECTION_BENCH = "rejection bench, two 900 ns runs, 32 outputs, clean-clone CI run of commit a82bc32"
+MODEL_BENCH = "model bench, two tones in one 780 ns run, 28 outputs, signoff sim at commit 2050be6"
 TRANSISTOR_POINTS = [
-    ("rejection bench, tt", 24.74),
-    ("rejection bench, ss_cold", 24.79),
-    ("rejection bench, ss_hot", 24.87),
-    ("rejection bench, ff_cold", 24.70),
-    ("rejection bench, ff_hot", 24.64),
+    ("rejection bench, tt", 24.74, REJECTION_BENCH),
+    ("rejection bench, ss_cold", 24.79, REJECTION_BENCH),
+    ("rejection bench, ss_hot", 24.87, REJECTION_BENCH),
+    ("rejection bench, ff_cold", 24.70, REJECTION_BENCH),
+    ("rejection bench, ff_hot", 24.64, REJECTION_BENCH),
+    ("model bench, tt", 24.673, MODEL_BENCH),
+    ("model bench, ss_cold", 24.957, MODEL_BENCH),
+    ("model bench, ff_cold", 24.800, MODEL_BENCH),
 ]
-TRANSISTOR_SOURCE = "clean-clone CI run of commit a82bc32, rejection bench (two 900 ns runs, 32 outputs)"
 
 
 def single_tone(frequency, amplitude, outputs, path):
@@ -138,20 +142,21 @@ def spectrum_figures(samples, tone_bin, harmonics=HARMONICS):
 
 
 def transistor_points(values_files):
-    """Rejection at 47.65625 MHz by run: the typed-in CI figures, or rows of signoff values.csv files."""
+    """Rejection at 47.65625 MHz by run: the typed-in figures, or the rejection rows of signoff values.csv files."""
     if not values_files:
-        return [(name, value, TRANSISTOR_SOURCE) for name, value in TRANSISTOR_POINTS]
+        return list(TRANSISTOR_POINTS)
     points = []
     for path in values_files:
-        with open(path, newline="") as handle:
-            rows = list(csv.DictReader(handle))
-        for row in rows:
-            figure = row.get("figure") or row.get("name") or ""
-            if figure.endswith("rejection_db") or figure.endswith("transistor_rejection_db"):
-                value = float(row["value"])
-                points.append((f"{figure}, {row.get('corner', '')}".strip(", "), value, str(path)))
+        try:
+            with open(path, newline="") as handle:
+                rows = list(csv.DictReader(handle))
+            for row in rows:
+                if row["row"] == "rejection":
+                    points.append((f"rejection row, {row['where']}", float(row["value"]), str(path)))
+        except (OSError, KeyError, ValueError) as error:
+            raise MeasureError(f"{path}: cannot read signoff values ({error})") from error
     if not points:
-        raise MeasureError("no rejection figure found in the values files given")
+        raise MeasureError("no rejection row found in the values files given")
     return points
 
 
@@ -202,6 +207,7 @@ def main(argv):
     parser.add_argument("parameters", type=Path, help="model_parameters.txt written by a block run")
     parser.add_argument("--values", type=Path, nargs="*", default=[], help="signoff values.csv files")
     parser.add_argument("--out", type=Path, default=ROOT)
+    parser.add_argument("--run", default=None, help="the block run that wrote the parameters")
     arguments = parser.parse_args(argv[1:])
     if not arguments.parameters.is_file():
         raise SystemExit(f"records: no parameter file {arguments.parameters}")
@@ -234,7 +240,7 @@ def main(argv):
         nulls[null] = float(curve[window].min())
     lines = [
         "# Written by model/records.py (make records) from the model with one block run's parameters.",
-        f"parameters: {arguments.parameters}",
+        f"parameters: {arguments.run or arguments.parameters}",
         "",
         "## Rejection curve (model, kT/C off)",
         f"points: {frequencies.size}, {frequencies[0] / 1e6:.6g} to {frequencies[-1] / 1e6:.6g} MHz, "

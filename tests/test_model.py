@@ -188,3 +188,36 @@ def test_smoke_bench_of_the_model_passes(tmp_path):
     result = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True, cwd=root)
     assert result.returncode == 0
     assert "smoke: PASS" in result.stdout
+
+
+# records
+
+def test_spectrum_figures_of_a_tone_with_known_noise_and_spur():
+    from model import records
+    count, tone = 4096, 321
+    index = np.arange(count)
+    rng = np.random.default_rng(1)
+    signal = np.sin(2 * math.pi * tone * index / count)
+    spur = 1e-3 * np.sin(2 * math.pi * 2 * tone * index / count)
+    noise = rng.normal(0, 1e-4, count)
+    figures = records.spectrum_figures(signal + spur + noise, tone)
+    assert figures["sfdr_db"] == pytest.approx(60.0, abs=0.5)
+    # noise of 1e-4 rms against a tone of 0.707 rms is 77 dB, the spur brings SNDR to 60 dB
+    assert figures["snr_db"] == pytest.approx(77.0, abs=0.5)
+    assert figures["sndr_db"] == pytest.approx(59.9, abs=0.5)
+
+
+def test_spectrum_figures_refuse_a_tone_outside_the_record():
+    from model import records
+    with pytest.raises(MeasureError):
+        records.spectrum_figures(np.zeros(64), 40)
+
+
+def test_values_without_a_rejection_row_fail(tmp_path):
+    from model import records
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\ngain,tt,-0.88,dB,extracted\n")
+    with pytest.raises(MeasureError):
+        records.transistor_points([path])
+    path.write_text("row,where,value,unit,netlist\nrejection,tt,24.74,dB,extracted\nrejection,ff_hot,24.64,dB,extracted\n")
+    assert [value for _, value, _ in records.transistor_points([path])] == [24.74, 24.64]
