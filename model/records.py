@@ -33,7 +33,7 @@ HARMONICS = 5
 
 # Transistor rejection at 47.65625 MHz, whole channel on the extracted core, with the run that made each
 REJECTION_BENCH = "rejection bench, two 900 ns runs, 32 outputs, clean-clone CI run of commit a82bc32"
-MODEL_BENCH = "model bench, two tones in one 780 ns run, 28 outputs, signoff sim at commit 2050be6"
+MODEL_BENCH = "model bench, two tones in one 780 ns run, 28 outputs, signoff sim at commits 2050be6 and c3eaca9"
 TRANSISTOR_POINTS = [
     ("rejection bench, tt", 24.74, REJECTION_BENCH),
     ("rejection bench, ss_cold", 24.79, REJECTION_BENCH),
@@ -42,7 +42,9 @@ TRANSISTOR_POINTS = [
     ("rejection bench, ff_hot", 24.64, REJECTION_BENCH),
     ("model bench, tt", 24.673, MODEL_BENCH),
     ("model bench, ss_cold", 24.957, MODEL_BENCH),
+    ("model bench, ss_hot", 24.745, MODEL_BENCH),
     ("model bench, ff_cold", 24.800, MODEL_BENCH),
+    ("model bench, ff_hot", 24.640, MODEL_BENCH),
 ]
 
 

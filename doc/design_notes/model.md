@@ -87,26 +87,26 @@ against 24.74 dB from the rejection bench in CI. A pass-band tone at 3.125 MHz s
 
 ## Results
 
-From `signoff sim signoff/agas.toml model --corner C` at commit 2050be6, the core extracted from its layout (capacitance only), the phase driver, bias and followers as schematics, the sequencer as extracted kit cells. Model figures are from the model with that run's parameters, kT/C off.
+From `signoff sim signoff/agas.toml model --corner C` at commit 2050be6 (ss_hot and ff_hot at c3eaca9, the same bench code), the core extracted from its layout (capacitance only), the phase driver, bias and followers as schematics, the sequencer as extracted kit cells. Model figures are from the model with that run's parameters, kT/C off.
 
-| Figure | tt | ss_cold | ff_cold |
-|---|---|---|---|
-| model rejection (dB) | 25.39 | 25.38 | 25.40 |
-| transistor rejection, two tones (dB) | 24.67 | 24.96 | 24.80 |
-| rejection bench in CI (dB) | 24.74 | 24.79 | 24.70 |
-| rejection_error_db | 0.72 | 0.42 | 0.60 |
-| model gain (dB) | -0.75 | -0.85 | -0.94 |
-| transistor gain (dB) | -0.89 | -0.78 | -0.94 |
-| tap_spread_pct | 0.09 | 0.08 | 0.12 |
-| c_unit (fF) | 548.8 | 614.1 | 486.9 |
-| c_g, effective (fF) | 165.4 | 157.0 | 156.5 |
-| residual_g | 0.014 | 0.014 | -0.002 |
-| coupling_g | 0.0047 | 0.0041 | 0.0052 |
-| analysis_s | 255 | 228 | 427 |
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| model rejection (dB) | 25.39 | 25.38 | 25.32 | 25.40 | 25.40 |
+| transistor rejection, two tones (dB) | 24.67 | 24.96 | 24.75 | 24.80 | 24.64 |
+| rejection bench in CI (dB) | 24.74 | 24.79 | 24.87 | 24.70 | 24.64 |
+| rejection_error_db | 0.72 | 0.42 | 0.58 | 0.60 | 0.76 |
+| model gain (dB) | -0.75 | -0.85 | -0.93 | -0.94 | -1.01 |
+| transistor gain (dB) | -0.89 | -0.78 | -0.84 | -0.94 | -1.06 |
+| tap_spread_pct | 0.09 | 0.08 | 0.26 | 0.12 | 0.13 |
+| c_unit (fF) | 548.8 | 614.1 | 614.5 | 486.9 | 487.0 |
+| c_g, effective (fF) | 165.4 | 157.0 | 169.8 | 156.5 | 175.2 |
+| residual_g | 0.014 | 0.014 | -0.061 | -0.002 | 0.016 |
+| coupling_g | 0.0047 | 0.0041 | 0.0039 | 0.0052 | 0.0052 |
+| analysis_s | 255 | 228 | 184 | 427 | 222 |
 
 The model_params bench gives the same model figures, at 14 to 18 s of analysis at tt (the core run takes nearly all of it).
 
-The two-tone rejection stays within 0.1 dB of the rejection bench at tt and ff_cold, and reads 0.17 dB high at ss_cold. The model reads 0.4 to 0.7 dB above the transistors at all three corners, well inside the 2 dB of model_agreement, and we have not found the cause. It is not the solver: the same two-tone deck at tt with reltol 1e-4 reads 24.77 dB for 24, 28 and 32 outputs alike (445 s of analysis for 900 ns), so the default tolerance accounts for 0.1 dB of the gap. The block runs are static, so whatever the channel does differently at 47.65625 MHz (a sampling instant that moves with the slot or the signal, for example) does not reach the parameters. The tap_gain bench's spread (0.24 % at tt) is larger than the model's 0.09 %, because it reads the units with the step from the other bank's reset still in them, which the model carries as coupling_g.
+The two-tone rejection stays within 0.1 dB of the rejection bench at tt, ff_cold and ff_hot, and reads 0.17 dB high at ss_cold and 0.12 dB low at ss_hot. The model reads 0.4 to 0.8 dB above the transistors at every corner, well inside the 2 dB of model_agreement, and we have not found the cause. It is not the solver: the same two-tone deck at tt with reltol 1e-4 reads 24.77 dB for 24, 28 and 32 outputs alike (445 s of analysis for 900 ns), so the default tolerance accounts for 0.1 dB of the gap. The block runs are static, so whatever the channel does differently at 47.65625 MHz (a sampling instant that moves with the slot or the signal, for example) does not reach the parameters. The tap_gain bench's spread (0.24 % at tt) is larger than the model's 0.09 %, because it reads the units with the step from the other bank's reset still in them, which the model carries as coupling_g.
 
 With the half-unit fault (tests/faults/half_unit.patch, `make layout`) the model_params bench reads 20.24 dB at tt against 25.39 dB, weight_spread_pct 47.7 % (287 against 549 fF) and tap_spread_pct 1.50 %, so model_rejection fails. The core configuration still passes DRC, LVS and its tap_spread row with the fault, because the unit's voltage gain hardly moves.
 
