@@ -14,7 +14,7 @@ CROSSING_CORNERS := ss_cold_high_vdd ff_hot_low_vdd ss_hot_low_rc ff_cold_high_r
 # longest first, so that the two slots stay busy
 CROSSING_BENCHES := function wakeup phases core_dc sar tap_gain bootstrap kick follower_dc
 
-.PHONY: all sequencer layout tables test pytest signoff blocks crossings sfdr-mismatch
+.PHONY: all sequencer layout tables test pytest signoff blocks crossings sfdr-mismatch records datasheet
 
 all: sequencer layout
 	@for bench in $(CHANNEL_BENCHES); do \
@@ -62,6 +62,22 @@ crossing-%:
 	    rm -rf build/crossings/$*.$$corner; \
 	    cp -r build/signoff/crossings.sim.$*/spec/$*/$$corner build/crossings/$*.$$corner || status=1; \
 	done; exit $$status
+
+# the model's rejection curve and 4096-output spectrum with the tt block-run parameters, outside CI
+records: sequencer layout
+	signoff sim $(CONFIG) model_params --corner tt
+	$(PYTHON) model/records.py build/signoff/agas.sim.model_params/spec/model_params/tt/model_parameters.txt
+
+# results tables and transistor plots of the datasheet from the build of a signoff run
+BUILD ?= build/signoff
+LABEL ?= the signoff run in $(BUILD)
+export LABEL
+
+datasheet: sequencer layout
+	$(PYTHON) scripts/results_tables.py "$$LABEL" --build $(BUILD)
+	$(PYTHON) scripts/datasheet_plots.py "$$LABEL" --build $(BUILD) --out doc/plots
+	klayout -zz -rd png=doc/plots/core_layout.png -r scripts/plot_core_layout.py
+	$(PYTHON) scripts/area_estimate.py
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -31,7 +31,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - At ss_cold the slot edges arrive 1.8 to 2.7 ns after the clock, so a steering switch is still closed when the input switch opens and defines the sample itself.
      - high
      - Slot signals come straight from flip-flops on the falling edge half a period ahead and are retimed by one latch in the phase driver, with interlocks on every order of the timing table.
-     - ordering measures and the sar_sample width in the function bench at every corner (ss_cold and ff_cold included); the flow bench is later work.
+     - ordering measures and the sar_sample width in the function bench at every corner (ss_cold and ff_cold included); the flow bench, whose SDC asks every sequencer output to settle half a period less the latch's set-up after the falling clk edge, at ss_100C_1v60 and ss_n40C_1v60 with a 5 % derate.
    * - R5
      - sar_sample fall, phi_h fall and phi_r rise on one edge leave the SAR switch no hold time at ss_cold. 4 ps of overlap costs one LSB.
      - high
@@ -56,7 +56,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - After release, bank B is shared onto g and read before it was ever sampled, while ready rises on an output that can be full-scale wrong.
      - medium
      - Bank B's hold and SAR window are suppressed in the first frame, and ready rises at bank A's first SAR instant.
-     - wakeup bench (first output with ready high against final); the logic bench that asserts ready low at the first SAR instant is later work.
+     - wakeup bench (first output with ready high against final); the logic bench, which asserts ready low at the first sar_sample fall after release and high at the next, and bank B's hold and SAR window off in the first frame.
    * - R10
      - The plan gave 26.5 ns of latency, so a bench aligned with it compares the wrong samples and fails by up to 59 mV.
      - low
@@ -70,8 +70,8 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - R12
      - Benches share no results, so the model bench and the fault reruns add about 20 whole-channel transients to the CI budget.
      - low
-     - The budget counts about 60 transients and is checked against the measured CPU time of one sfdr run.
-     - analysis_s printed by every channel bench; CPU times in the README.
+     - The budget counts about 60 transients and is checked against the measured CPU time of one sfdr run. The model bench's transistor side is one 780 ns run with two tones, and the half-unit fault is aimed at the model_params bench, which runs no whole-channel transient.
+     - analysis_s printed by every channel bench and the model bench; CPU times of every bench in the README.
 
 Review of the first cut on transistors
 --------------------------------------

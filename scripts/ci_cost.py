@@ -2,6 +2,7 @@
 
 Usage: python3 scripts/ci_cost.py [BUILD_DIR]   (BUILD_DIR defaults to build/signoff)
 """
+import re
 import sys
 from pathlib import Path
 
@@ -9,14 +10,23 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from scripts.post import analysis_seconds  # noqa: E402
 
 
+def printed_seconds(log):
+    """A command bench's own analysis_s figure, summed over its ngspice runs by the bench itself."""
+    found = re.findall(r"^analysis_s\s*=\s*([0-9.eE+-]+)\s*$", log.read_text(errors="replace"), re.MULTILINE)
+    return float(found[-1]) if found else None
+
+
 def cost(build_dir):
-    logs = sorted(Path(build_dir).rglob("run.log"))
+    # decks leave run.log, command benches command.log
+    logs = sorted(list(Path(build_dir).rglob("run.log")) + list(Path(build_dir).rglob("command.log")))
     if not logs:
-        raise SystemExit(f"ci_cost: no run.log under {build_dir}")
+        raise SystemExit(f"ci_cost: no run.log or command.log under {build_dir}")
     timed = {}
     untimed = []
     for log in logs:
-        seconds = analysis_seconds(log.parent)
+        seconds = analysis_seconds(log.parent) if log.name == "run.log" else None
+        if seconds is None:
+            seconds = printed_seconds(log)
         if seconds is None:
             untimed.append(log)
         else:

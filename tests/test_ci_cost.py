@@ -40,5 +40,24 @@ def test_untimed_run_is_named(tmp_path, capsys):
 
 
 def test_missing_folder_fails(tmp_path):
-    with pytest.raises(SystemExit, match="no run.log"):
+    with pytest.raises(SystemExit, match="no run.log or command.log"):
         ci_cost.main(["ci_cost", str(tmp_path / "absent")])
+
+
+def test_command_bench_prints_its_own_seconds(tmp_path, capsys):
+    _run(tmp_path, "spec/sfdr/tt", 400.0)
+    (tmp_path / "spec/model/tt").mkdir(parents=True)
+    (tmp_path / "spec/model/tt/command.log").write_text("rejection_error_db = 0.7\nanalysis_s = 255.5\n")
+    ci_cost.main(["ci_cost", str(tmp_path)])
+    out = capsys.readouterr().out
+    assert "ngspice_analysis_s = 655.5" in out
+    assert "untimed" not in out
+
+
+def test_garbled_printed_seconds_stay_untimed(tmp_path, capsys):
+    (tmp_path / "model").mkdir()
+    (tmp_path / "model" / "command.log").write_text("analysis_s = fast\n")
+    ci_cost.main(["ci_cost", str(tmp_path)])
+    out = capsys.readouterr().out
+    assert "ngspice_analysis_s = 0.0" in out
+    assert "untimed run: model" in out

@@ -88,7 +88,7 @@ The runs add up to 17,301 s of analysis. Command benches that print no ngspice r
 
 The noise row is an estimate from kT/C and the follower's .noise, because ngspice has no periodic noise analysis, and it takes one tap bank as schematic.
 
-The drawn core is 370.0 by 72.2 um (26,693 um2), clean in Magic and KLayout DRC, and matches its schematic in netgen LVS (core layout note). Both planted faults are caught in the same run: the steering switch on the wrong slot's phase fails function_typical, and the missing top-plate via fails LVS.
+The drawn core is 370.0 by 72.2 um (26,693 um2), clean in Magic and KLayout DRC, and matches its schematic in netgen LVS (core layout note). Four planted faults are run by signoff's faults check: the steering switch on the wrong slot's phase must fail function_typical, a unit at half area must fail model_rejection, an inverted Johnson feedback must fail logic_bench, and the missing top-plate via must fail LVS.
 
 Under four mismatch samples at tt (`make sfdr-mismatch`, schematic core of commit 8d0ebfe, outside CI) sfdr read 80.0, 66.0, 78.5 and 69.2 dB against 77.9 dB without mismatch. The two low samples lose to a spur at 25 MHz from an offset between banks A and B. The crossings of the specification's ranges are recorded in the crossings note, where every row but follower_linearity is met.
 
@@ -108,12 +108,16 @@ The benches simulate these spans:
 | kick | follower pair and SAR model |
 | follower_dc | follower pair, DC |
 | noise | .noise and .ac |
+| model | block runs of the core (162 ns), AC and DC, then one 780 ns whole-channel run with two tones, and the model in Icarus |
+| model_params | the same block runs and the model, no whole-channel run |
+| logic | the sequencer inside the real-number model, in Icarus |
+| flow | the stock OpenROAD flow on the sequencer, then OpenSTA at three Liberty corners |
 
 ## Use
 
-`make` maps the sequencer and runs the channel benches at the typical corner, printing their figures. `make blocks` runs the block benches at tt, ss_cold and ff_cold. `make test` is what CI runs: the pytest cases of the measurement code, then `signoff run` on signoff/core.toml and signoff/agas.toml, then the ngspice cost of each run (sum of analysis seconds and the slowest run), then signoff/pending. `make layout` draws the core, `make crossings` and `make sfdr-mismatch` run the records outside CI. .ci/run installs what these use and prints its own wall time.
+`make` maps the sequencer and runs the channel benches at the typical corner, printing their figures. `make blocks` runs the block benches at tt, ss_cold and ff_cold. `make test` is what CI runs: the pytest cases of the measurement code, then `signoff run` on signoff/core.toml and signoff/agas.toml, then the ngspice cost of each run (sum of analysis seconds and the slowest run), then signoff/pending. `make layout` draws the core. `make crossings`, `make sfdr-mismatch` and `make records` (the model's rejection curve and long spectrum) run the records outside CI, and `make datasheet BUILD=... LABEL=...` rewrites the results tables and the transistor plots from the build of a signoff run. .ci/run installs what these use and prints its own wall time.
 
-The project needs `signoff`, the sign-off command of this workplace, with ngspice 45, Yosys, Icarus, Magic, Netgen, KLayout, the Python package gdstk and the sky130A kit under PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` is signed off. Until the model, the logic bench and the flow exist, the run ends in SIGNOFF OPEN at best, with every open row printed from signoff/pending.
+The project needs `signoff`, the sign-off command of this workplace, with ngspice 45, Yosys, Icarus, Magic, Netgen, KLayout, OpenROAD with its stock flow under FLOW_HOME, the Python packages numpy, scipy, matplotlib and gdstk, and the sky130A kit under PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` is signed off. While a row stays in signoff/pending the run ends in SIGNOFF OPEN at best, with every open row printed.
 
 ## Documents
 
@@ -128,3 +132,8 @@ The project needs `signoff`, the sign-off command of this workplace, with ngspic
 | doc/design_notes/verification.md | solver tolerance, the function bench's input, the planted steering fault and sfdr under mismatch |
 | doc/design_notes/layout.md | the drawn core, its floor plan, ports and extraction |
 | doc/design_notes/crossings.md | each block bench at the crossings of the specification's ranges |
+| doc/design_notes/model.md | the real-number model, its parameters and its two benches |
+| doc/design_notes/sequencer_flow.md | the sequencer's OpenROAD flow, its constraints and the logic bench |
+| doc/design_notes/datasheet.md | how the results tables are generated and judged |
+| doc/datasheet.md | the datasheet |
+| records/ | records made outside CI: the model's rejection curve and long spectrum, sfdr under mismatch, the phase driver's latch timing, and the three attempts on follower_linearity |
