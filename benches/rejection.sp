@@ -1,16 +1,22 @@
-* AGAS rejection bench: 32 outputs at 0.78125 MHz and at 47.65625 MHz, sine fit, and the gain
+* AGAS rejection bench: one run with 0.78125 MHz and 47.65625 MHz at once, two-tone fit, and the gain
 .include cells/agas_channel.spice
 .include benches/fixture.spice
 
-.param frequency=0.78125meg
+* Both tones at half amplitude, so the sum stays inside 0.1 to 0.6 V a side. The fit over 28
+* outputs reads 24.67 dB at tt against 24.74 dB from two single-tone runs of 32 outputs and 900 ns
+* (model bench note), in 780 ns of the channel in place of 1800 ns.
+.param pass_frequency=0.78125meg
+.param alias_frequency=47.65625meg
 
 * supplies
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 
-* input: 1 Vpp differential, 50 ohm a side
-vinp srcp 0 sin(0.35 0.25 {frequency} 0 0 20)
-vinn srcn 0 sin(0.35 -0.25 {frequency} 0 0 20)
+* input: two tones in series a side, 50 ohm source
+vpass_p srcp tone_p sin(0.35 0.125 {pass_frequency} 0 0 20)
+valias_p tone_p 0 sin(0 0.125 {alias_frequency} 0 0 0)
+vpass_n srcn tone_n sin(0.35 -0.125 {pass_frequency} 0 0 20)
+valias_n tone_n 0 sin(0 -0.125 {alias_frequency} 0 0 0)
 rinp srcp vinp 50
 rinn srcn vinn 50
 
@@ -25,18 +31,8 @@ xfix clk vcm ibias voutp voutn capp capn sar_sample vbench 0 agas_fixture
 .control
 set num_threads=1
 save v(clk) v(srcp) v(srcn) v(sar_sample) v(capp) v(capn) v(voutp) v(voutn) v(ready) v(xdut.phi_in)
-
-* pass band
-tran 100p 900n
-wrdata wave_low.txt v(clk) v(srcp)-v(srcn) v(sar_sample) v(capp)-v(capn) v(voutp)-v(voutn) v(ready) v(xdut.phi_in)
-* reset clears the run statistics, so they are printed for each run
-rusage all
-
-* alias band, the same circuit and mismatch sample
-alterparam frequency=47.65625meg
-reset
-tran 100p 900n
-wrdata wave_high.txt v(clk) v(srcp)-v(srcn) v(sar_sample) v(capp)-v(capn) v(voutp)-v(voutn) v(ready) v(xdut.phi_in)
+tran 100p 780n
+wrdata wave.txt v(clk) v(srcp)-v(srcn) v(sar_sample) v(capp)-v(capn) v(voutp)-v(voutn) v(ready) v(xdut.phi_in)
 rusage all
 .endc
 .end

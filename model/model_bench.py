@@ -28,8 +28,8 @@ PD_RELEASE_S = 20e-9
 SETTLE_OUTPUTS = 2
 
 # Outputs of the transistor run, after the two settling ones. At tt the two-tone rejection over
-# 28 outputs is 24.67 dB against the rejection bench's 24.74 dB (32 outputs: 24.72, 24: 24.63), so
-# one run of 780 ns stands in for the rejection bench's two runs of 900 ns. The last output falls
+# 28 outputs is 24.67 dB against 24.74 dB from two single-tone runs of 900 ns (32 outputs: 24.72,
+# 24: 24.63), so one run of 780 ns stands in for them, as in the rejection bench. The last output falls
 # at 746 ns at tt, and ss_cold wakes up one clock later.
 TRANSISTOR_OUTPUTS = 28
 TRANSISTOR_STOP_S = 780e-9

@@ -134,18 +134,20 @@ def sfdr(run_dir, vdd, count=64):
     }
 
 
-def rejection(run_dir, vdd, low=0.78125e6, high=47.65625e6, count=32):
-    gains = {}
-    for name, frequency in (("low", low), ("high", high)):
-        record = Record(Path(run_dir) / f"wave_{name}.txt", vdd)
-        falls = record.outputs(count, SETTLE_OUTPUTS)
-        instants = record.sampling_instants(falls).mean(axis=1)
-        held = measure.sine_fit(instants, record.held(falls), frequency)[0]
-        source = record.source_amplitude(frequency, instants[0], instants[-1])
-        gains[name] = held / source
+def rejection(run_dir, vdd, low=0.78125e6, high=47.65625e6, count=28):
+    """Both tones of one run: each held amplitude over its source amplitude, fitted together."""
+    record = Record(Path(run_dir) / "wave.txt", vdd)
+    falls = record.outputs(count, SETTLE_OUTPUTS)
+    instants = record.sampling_instants(falls).mean(axis=1)
+    held_low, held_high, _ = measure.two_tone_fit(instants, record.held(falls), (low, high))
+    grid = np.linspace(instants[0], instants[-1], FIT_POINTS)
+    source = measure.sample(record.time, record.waves["source"], grid)
+    source_low, source_high, _ = measure.two_tone_fit(grid, source, (low, high))
+    gain_low = held_low / source_low
+    gain_high = held_high / source_high
     return {
-        "rejection_db": measure.db(gains["low"] / gains["high"]),
-        "gain_db": measure.db(gains["low"]),
+        "rejection_db": measure.db(gain_low / gain_high),
+        "gain_db": measure.db(gain_low),
     }
 
 

@@ -16,8 +16,9 @@ def _square(time, high_from, high_to):
     return np.where((time >= high_from) & (time < high_to), VDD, 0.0)
 
 
-def _channel(source, stop=700e-9, ready_at=150e-9, latency_slots=6, step=20e-12, held_error=None):
-    """An ideal decimating track-and-hold: the mean of four samples, read 30 ns after the first."""
+def _channel(source, stop=700e-9, ready_at=150e-9, latency_slots=6, step=20e-12, held_error=None, held_source=None):
+    """An ideal decimating track-and-hold: the mean of four samples, read 30 ns after the first.
+    held_source, where given, is what the units see in place of the recorded source."""
     time = np.arange(0, stop, step)
     phase = time % PERIOD
     clk = np.where(phase < PERIOD / 2, VDD, 0.0)
@@ -33,7 +34,7 @@ def _channel(source, stop=700e-9, ready_at=150e-9, latency_slots=6, step=20e-12,
     for read in read_slots:
         first = read - latency_slots
         instants = (first + np.arange(4)) * PERIOD + DRIVER
-        value = source(instants).mean()
+        value = (held_source or source)(instants).mean()
         if held_error is not None:
             value += held_error(value)
         start = read * PERIOD + DRIVER - 7.5e-9
@@ -147,27 +148,38 @@ def test_sfdr_refuses_a_run_without_the_g_node(tmp_path):
         post.sfdr(tmp_path, VDD)
 
 
-# rejection and gain: the ideal four-tap boxcar
+# rejection and gain: the ideal four-tap boxcar, both tones in one run
+
+def _two_tones(low_scale=1.0, high_scale=1.0):
+    low, high = _sine(0.125, 0.78125e6, 0.35), _sine(0.125, 47.65625e6, 0.0)
+    return lambda t: low_scale * low(t) + high_scale * high(t)
+
 
 def test_rejection_of_the_ideal_boxcar(tmp_path):
-    for name, frequency in (("low", 0.78125e6), ("high", 47.65625e6)):
-        _write(tmp_path / f"wave_{name}.txt", *_channel(_sine(0.25, frequency), stop=900e-9))
+    _write(tmp_path / "wave.txt", *_channel(_two_tones(), stop=800e-9))
     figures = post.rejection(tmp_path, VDD)
     assert figures["rejection_db"] == pytest.approx(25.35, abs=0.1)
     assert figures["gain_db"] == pytest.approx(0.0, abs=0.02)
 
 
-def test_rejection_and_gain_move_the_right_way_with_each_run(tmp_path):
-    def double(value):
-        return value
-
-    for doubled, rejection, gain in (("high", 25.35 - 6.02, 0.0), ("low", 25.35 + 6.02, 6.02)):
-        for name, frequency in (("low", 0.78125e6), ("high", 47.65625e6)):
-            error = double if name == doubled else None
-            _write(tmp_path / f"wave_{name}.txt", *_channel(_sine(0.25, frequency), stop=900e-9, held_error=error))
+def test_rejection_and_gain_move_the_right_way_with_each_tone(tmp_path):
+    for low_scale, high_scale, rejection, gain in ((1.0, 2.0, 25.35 - 6.02, 0.0), (2.0, 1.0, 25.35 + 6.02, 6.02)):
+        held = _two_tones(low_scale, high_scale)
+        _write(tmp_path / "wave.txt", *_channel(_two_tones(), stop=800e-9, held_source=held))
         figures = post.rejection(tmp_path, VDD)
         assert figures["rejection_db"] == pytest.approx(rejection, abs=0.1)
         assert figures["gain_db"] == pytest.approx(gain, abs=0.05)
+
+
+def test_rejection_needs_its_outputs(tmp_path):
+    _write(tmp_path / "wave.txt", *_channel(_two_tones(), stop=500e-9))
+    with pytest.raises(MeasureError):
+        post.rejection(tmp_path, VDD)
+
+
+def test_rejection_without_its_wave_fails(tmp_path):
+    with pytest.raises((MeasureError, OSError)):
+        post.rejection(tmp_path, VDD)
 
 
 # wake-up

@@ -98,7 +98,7 @@ The benches simulate these spans:
 |---|---|
 | function | 700 ns, whole channel |
 | sfdr | 1560 ns, whole channel, reltol 1e-4 |
-| rejection | two runs of 900 ns, whole channel |
+| rejection | one run of 780 ns with both tones, whole channel |
 | wakeup | 650 ns, whole channel, reltol 1e-4 |
 | powerdown | 450 ns, whole channel, at ff_hot |
 | core_dc | core and followers, nine levels |

@@ -49,3 +49,7 @@ Every sample holds the 60 dB limit, and two of them lose 9 to 12 dB to a spur at
 ## The steering-phase fault on the drawn core
 
 Once the core was drawn, the channel benches simulate its extracted layout, so a fault planted in the tap bank's schematic alone no longer reached them (the signoff run of c9091de reported that function_typical did not fail). The fault is now planted in the schematic and the layout alike, as a designer would draw it, so LVS still matches. The neighbouring slot's phase is not in the same routing channel, so the planted switch takes its bank's fourth phase (phi_t3 in place of phi_t1) and samples two slots late. The function bench reads 7.10 % at tt with it (extracted core, `signoff sim signoff/agas.toml function --corner tt` on a patched copy), against 0.27 % for the clean channel.
+
+## Both rejection tones in one run
+
+The first CI run with the model, logic and flow benches (clean clone of 58b4f67) took 3199 s of wall time and 22,413 s of ngspice analysis, over the 45 minutes that CI aims at. The rejection bench was the largest share, because its rows (rejection, gain and the eight mismatch samples of rejection_mismatch) took 13 runs of two 900 ns transients each. It now drives both tones at once, each at half amplitude, and fits both over 28 outputs of one 780 ns run, as the model bench's transistor side does. At tt the two-tone figure read 24.67 dB against 24.74 dB from the two single-tone runs (model bench note), well inside the 2.7 dB of margin to the 22 dB limit.
