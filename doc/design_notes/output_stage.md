@@ -267,21 +267,14 @@ the two outputs) could cancel the term but has not been tried.
 
 ### kick_tau at ss_cold (at most 0.7 ns)
 
-1. A MIM capacitor from pbias to vdd, 2.5, 5 and 10 pF: 0.720, 0.709 and 0.704 ns, with the
-   nonlinear error down to 0.024 mV. Not kept, because the 10 uA leg must then discharge 3 pC or
-   more at wake-up (over 300 ns more).
-2. Four times the leg current (40 uA, diode W = 16 um, source 15 times): 1.03 ns. The stronger
-   diode restores more charge during the dip, so pbias overshoots by 0.85 mV and the tail gets
-   longer.
-3. A resistor between the diode and pbias with more source current. With 50 kohm, 67.5 times the
-   diode and the follower at L = 0.5 um, W = 480 um: 0.672 ns at ss_cold. With 20 kohm it was
-   0.746 ns and with 100 kohm 0.709 ns at the old current (60 times), 0.655 and 0.626 ns at 75
-   times. Kept with 100 kohm and 70 times, which leaves room for L = 0.55 um: 0.692 ns at ss_cold,
-   0.008 mV nonlinear.
-4. A longer filter resistor once the source was cut to 65 times (see the active current below):
-   100, 200 and 400 kohm give 0.720, 0.715 and 0.712 ns at ss_cold (kick bench, schematic follower,
-   `signoff sim` on commit 70d1713). The resistor's share is nearly spent, so the row needs the
-   source current that the active current row does not leave.
+The three attempts are recorded in records/kick_tau/, one file each, and the row lists them as
+out of reach in signoff/agas.toml. Decoupling pbias reached 0.704 ns but cost over 300 ns of
+wake-up. The filter resistor met the row at 70 times the diode (0.692 ns with 100 kohm), and at the
+65 times that the active current row leaves, 400 kohm reaches 0.712 ns. The follower's width has a
+flat optimum near 480 um (0.718 ns). The time constant follows the follower current, and 0.7 ns
+needs about 68 times the diode, which would draw about 1.63 mA at tt against 1.6 mA. The kick still
+settles inside the window. In the CI run of a82bc32, sfdr at ss_cold read 72.9 dB on the SAR
+capacitor and 72.4 dB on the output before the SAR switch closes.
 
 ## Design failures
 
