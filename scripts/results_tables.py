@@ -23,6 +23,13 @@ BEGIN = "<!-- results_tables begin -->"
 END = "<!-- results_tables end -->"
 HEADER = ["row", "where", "value", "unit", "netlist"]
 SOURCES = {"schematic": "schematic", "layout": "extracted layout", "configured": "bench circuit alone"}
+# Command benches whose figures come from the model, the RTL or the routed flow rather than a netlist
+BENCH_SOURCES = {
+    "model": "model against the schematic with agas_core extracted",
+    "model_params": "model, parameters from block runs with agas_core extracted",
+    "logic": "RTL in the model, Icarus",
+    "flow": "routed sequencer, OpenSTA",
+}
 REASON_WORDS = 20
 # a clause such as "0.720 ns at ss_cold against 0.7 ns, since ..." repeats the table
 FIGURE_AGAINST_LIMIT = re.compile(r"^-?[0-9][^;]*? against -?[0-9.]+(?: [A-Za-z%]+)?(?:,\s*(.*))?$")
@@ -242,6 +249,8 @@ def source(row, build):
     names = {SOURCES.get(netlist, netlist) for netlist in row.netlists}
     if not names:
         return ""
+    if row.bench in BENCH_SOURCES:
+        return BENCH_SOURCES[row.bench]
     text = ", ".join(sorted(names))
     extracted = [name for name in row.config.extracted if uses_cell(build / row.config.name / "spec" / row.bench, name)]
     if extracted and "schematic" in names:
@@ -284,7 +293,8 @@ def bench_times(build, config):
     if faults.is_dir():
         for fault in sorted(path for path in faults.iterdir() if path.is_dir()):
             runs = {}
-            for log in sorted((fault / "run").rglob("run.log")):
+            logs = list((fault / "run").rglob("run.log")) + list((fault / "run").rglob("command.log"))
+            for log in sorted(logs):
                 runs[str(log.parent.relative_to(fault / "run" / "spec"))] = seconds_of(log.parent)
             if runs:
                 times[f"fault {fault.name}"] = runs
@@ -295,11 +305,13 @@ def seconds_of(run):
     seconds = analysis_seconds(run)
     if seconds is not None:
         return seconds
-    post = run / "post.log"
-    if post.is_file():
-        found = re.findall(r"^analysis_s = ([0-9.eE+-]+)$", post.read_text(errors="replace"), re.MULTILINE)
-        if found:
-            return float(found[-1])
+    # a deck's post-processing, or a command bench, prints its own sum
+    for name in ("post.log", "command.log"):
+        log = run / name
+        if log.is_file():
+            found = re.findall(r"^analysis_s = ([0-9.eE+-]+)$", log.read_text(errors="replace"), re.MULTILINE)
+            if found:
+                return float(found[-1])
     return None
 
 

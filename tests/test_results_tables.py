@@ -129,3 +129,23 @@ def test_shortened_reasons():
     assert results_tables.shorten("0.720 ns at ss_cold (kick bench) against 0.7 ns; 70 times the diode gave "
                                   "0.692 ns") == "70 times the diode gave 0.692 ns"
     assert results_tables.shorten("the model is not built yet") == "the model is not built yet"
+
+
+def test_command_bench_seconds_from_its_own_log(root):
+    (root / "signoff_run" / "chan" / "spec" / "probe" / "tt" / "command.log").write_text("figure = 1\nanalysis_s = 42\n")
+    block = _render(root)
+    assert _line(block, "probe (chan)") == "| probe (chan) | 1 | 42 | 42 (tt) | 42 |"
+    assert "The runs add up to 572 s of analysis." in block
+
+
+def test_garbled_command_seconds_stay_untimed(root):
+    (root / "signoff_run" / "chan" / "spec" / "probe" / "tt" / "command.log").write_text("analysis_s = soon\n")
+    block = _render(root)
+    assert _line(block, "probe (chan)") == "| probe (chan) | 1 | untimed | untimed | untimed |"
+
+
+def test_command_bench_names_its_source(root, monkeypatch):
+    monkeypatch.setitem(results_tables.BENCH_SOURCES, "probe", "model, parameters from block runs")
+    block = _render(root)
+    assert _line(block, "probe_current (uA)") == (
+        "| probe_current (uA) | probe (chan) | at most 20 | 12 |  | model, parameters from block runs | met |")
