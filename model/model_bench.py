@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from model import extract  # noqa: E402
-from scripts import measure  # noqa: E402
+from scripts import measure, post  # noqa: E402
 from scripts.measure import MeasureError  # noqa: E402
 
 VCM = 0.35
@@ -25,7 +25,8 @@ TONE_AMPLITUDE = 0.125
 PASS_PHASE_DEGREES = 20
 ALIAS_PHASE_DEGREES = 0
 PD_RELEASE_S = 20e-9
-SETTLE_OUTPUTS = 2
+# the model's outputs are counted as the transistor run's are
+SETTLE_OUTPUTS = post.SETTLE_OUTPUTS
 
 # Outputs of the transistor run, after the two settling ones. At tt the two-tone rejection over
 # 28 outputs is 24.67 dB against 24.74 dB from two single-tone runs of 900 ns (32 outputs: 24.72,
@@ -453,44 +454,15 @@ class ModelRecord:
         return self.sar_held[index]
 
 
-def frame_means(falls, clock_rises, phi_in_falls):
-    """Mean of the four input-switch openings behind each output, as the rejection bench takes it."""
-    frames = measure.frame_instants(falls, clock_rises)
-    index = np.searchsorted(phi_in_falls, frames)
-    if np.any(index >= phi_in_falls.size):
-        raise MeasureError("a sampling clock edge has no input-switch opening after it")
-    opened = phi_in_falls[index]
-    if np.any(opened - frames > 2.5e-9):
-        raise MeasureError("the input switch opened more than half a period after its clock edge")
-    return opened.mean(axis=1)
-
-
-def two_tone_rejection(instants, held, source_time, source, frequencies):
-    """Pass-band gain over alias-band gain in dB, each tone's held amplitude over its source amplitude,
-    and the pass-band gain in dB."""
-    held_pass, held_alias, _ = measure.two_tone_fit(instants, held, frequencies)
-    window = (source_time >= instants[0]) & (source_time <= instants[-1])
-    source_pass, source_alias, _ = measure.two_tone_fit(source_time[window], source[window], frequencies)
-    gain_pass = held_pass / source_pass
-    gain_alias = held_alias / source_alias
-    return measure.db(gain_pass / gain_alias), measure.db(gain_pass)
-
-
 def model_rejection(record_path, outputs, frequencies=(PASS_FREQUENCY, ALIAS_FREQUENCY)):
     record = ModelRecord(record_path)
     falls = record.outputs(outputs, SETTLE_OUTPUTS)
-    instants = frame_means(falls, record.clock_rises, record.phi_in_falls)
-    return two_tone_rejection(instants, record.held(falls), record.source_time, record.source, frequencies)
+    instants = post.opening_instants(falls, record.clock_rises, record.phi_in_falls).mean(axis=1)
+    return post.two_tone_rejection(instants, record.held(falls), record.source_time, record.source, frequencies)
 
 
 def transistor_rejection(wave_path, vdd, outputs, frequencies=(PASS_FREQUENCY, ALIAS_FREQUENCY)):
-    from scripts import post
-    record = post.Record(wave_path, vdd)
-    falls = record.outputs(outputs, SETTLE_OUTPUTS)
-    instants = frame_means(falls, record.clock_rises, record.phi_in_falls)
-    grid = np.linspace(instants[0], instants[-1], post.FIT_POINTS)
-    source = measure.sample(record.time, record.waves["source"], grid)
-    return two_tone_rejection(instants, record.held(falls), grid, source, frequencies)
+    return post.record_rejection(post.Record(wave_path, vdd), outputs, frequencies)
 
 
 # the bench

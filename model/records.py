@@ -15,7 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from model import model_bench as bench  # noqa: E402
-from scripts import measure  # noqa: E402
+from scripts import measure, post  # noqa: E402
 from scripts.measure import MeasureError  # noqa: E402
 
 OUTPUT_RATE = 50e6
@@ -97,7 +97,7 @@ class Model:
             raise MeasureError(f"the model stopped: {(result.stdout + result.stderr).strip()[-300:]}")
         record = bench.ModelRecord(self.record)
         falls = record.outputs(outputs, bench.SETTLE_OUTPUTS)
-        return bench.frame_means(falls, record.clock_rises, record.phi_in_falls), record.held(falls)
+        return post.opening_instants(falls, record.clock_rises, record.phi_in_falls).mean(axis=1), record.held(falls)
 
 
 def curve_frequencies(stop=SAMPLE_RATE, step=CURVE_STEP):

@@ -68,14 +68,7 @@ class Record:
 
     def sampling_instants(self, sar_falls):
         """Instants at which the input switch opened for each output's four taps."""
-        frames = measure.frame_instants(sar_falls, self.clock_rises)
-        index = np.searchsorted(self.phi_in_falls, frames)
-        if np.any(index >= self.phi_in_falls.size):
-            raise MeasureError("a sampling clock edge has no input-switch opening after it")
-        opened = self.phi_in_falls[index]
-        if np.any(opened - frames > 2.5e-9):
-            raise MeasureError("the input switch opened more than half a period after its clock edge")
-        return opened
+        return opening_instants(sar_falls, self.clock_rises, self.phi_in_falls)
 
     def ideal(self, sar_falls):
         """The mean of the four source samples behind each output."""
@@ -91,6 +84,38 @@ class Record:
     def source_amplitude(self, frequency, start, stop):
         grid = np.linspace(start, stop, FIT_POINTS)
         return measure.sine_fit(grid, measure.sample(self.time, self.waves["source"], grid), frequency)[0]
+
+
+def opening_instants(sar_falls, clock_rises, phi_in_falls):
+    """Input-switch openings behind each output's four taps, one row an output."""
+    frames = measure.frame_instants(sar_falls, clock_rises)
+    index = np.searchsorted(phi_in_falls, frames)
+    if np.any(index >= phi_in_falls.size):
+        raise MeasureError("a sampling clock edge has no input-switch opening after it")
+    opened = phi_in_falls[index]
+    if np.any(opened - frames > 2.5e-9):
+        raise MeasureError("the input switch opened more than half a period after its clock edge")
+    return opened
+
+
+def two_tone_rejection(instants, held, source_time, source, frequencies):
+    """Pass-band gain over alias-band gain in dB, each tone's held amplitude over its source amplitude,
+    and the pass-band gain in dB."""
+    held_pass, held_alias, _ = measure.two_tone_fit(instants, held, frequencies)
+    window = (source_time >= instants[0]) & (source_time <= instants[-1])
+    source_pass, source_alias, _ = measure.two_tone_fit(source_time[window], source[window], frequencies)
+    gain_pass = held_pass / source_pass
+    gain_alias = held_alias / source_alias
+    return measure.db(gain_pass / gain_alias), measure.db(gain_pass)
+
+
+def record_rejection(record, count, frequencies):
+    """Two-tone rejection and pass-band gain of a channel run, over count outputs after the settling ones."""
+    falls = record.outputs(count, SETTLE_OUTPUTS)
+    instants = record.sampling_instants(falls).mean(axis=1)
+    grid = np.linspace(instants[0], instants[-1], FIT_POINTS)
+    source = measure.sample(record.time, record.waves["source"], grid)
+    return two_tone_rejection(instants, record.held(falls), grid, source, frequencies)
 
 
 def analysis_seconds(run_dir):
@@ -136,19 +161,8 @@ def sfdr(run_dir, vdd, count=64):
 
 def rejection(run_dir, vdd, low=0.78125e6, high=47.65625e6, count=28):
     """Both tones of one run: each held amplitude over its source amplitude, fitted together."""
-    record = Record(Path(run_dir) / "wave.txt", vdd)
-    falls = record.outputs(count, SETTLE_OUTPUTS)
-    instants = record.sampling_instants(falls).mean(axis=1)
-    held_low, held_high, _ = measure.two_tone_fit(instants, record.held(falls), (low, high))
-    grid = np.linspace(instants[0], instants[-1], FIT_POINTS)
-    source = measure.sample(record.time, record.waves["source"], grid)
-    source_low, source_high, _ = measure.two_tone_fit(grid, source, (low, high))
-    gain_low = held_low / source_low
-    gain_high = held_high / source_high
-    return {
-        "rejection_db": measure.db(gain_low / gain_high),
-        "gain_db": measure.db(gain_low),
-    }
+    rejection_db, gain_db = record_rejection(Record(Path(run_dir) / "wave.txt", vdd), count, (low, high))
+    return {"rejection_db": rejection_db, "gain_db": gain_db}
 
 
 def wakeup(run_dir, vdd, tolerance=1e-3, final_outputs=3):

@@ -7,7 +7,7 @@ import pytest
 
 from model import extract
 from model import model_bench as bench
-from scripts import measure
+from scripts import measure, post
 from scripts.measure import MeasureError
 
 NOMINAL = Path(__file__).resolve().parent / "cases" / "model_parameters_nominal.txt"
@@ -61,7 +61,7 @@ def test_ideal_boxcar_rejects_the_alias_tone_by_25_4_db():
     held = samples.mean(axis=0)
     instants = starts + 1.5 * PERIOD
     source_time = np.linspace(instants[0], instants[-1], 400)
-    rejection, gain = bench.two_tone_rejection(instants, held, source_time, two_tones(source_time, 0.25, 0.25), FREQUENCIES)
+    rejection, gain = post.two_tone_rejection(instants, held, source_time, two_tones(source_time, 0.25, 0.25), FREQUENCIES)
     assert rejection == pytest.approx(25.37, abs=0.02)
     assert gain == pytest.approx(0.0, abs=0.01)
 
@@ -71,7 +71,7 @@ def test_rejection_is_pass_over_alias_not_the_reverse():
     instants = starts + 1.5 * PERIOD
     source_time = np.linspace(instants[0], instants[-1], 400)
     held = two_tones(instants, 0.25, 0.025)
-    rejection, _ = bench.two_tone_rejection(instants, held, source_time, two_tones(source_time, 0.25, 0.25), FREQUENCIES)
+    rejection, _ = post.two_tone_rejection(instants, held, source_time, two_tones(source_time, 0.25, 0.25), FREQUENCIES)
     assert rejection == pytest.approx(20.0, abs=1e-6)
 
 
