@@ -28,6 +28,8 @@ xfix clk vcm ibias voutp voutn capp capn sar_sample vbench 0 agas_fixture
 set num_threads=1
 save v(clk) v(srcp) v(srcn) v(sar_sample) v(capp) v(capn) v(voutp) v(voutn) v(ready) v(xdut.phi_in) i(vdd)
 save v(xdut.gp) v(xdut.gn)
+* the SAR switch gates and the banks' hold phases, for the hold margin at the SAR instant
+save v(xfix.xsarp.gate) v(xfix.xsarn.gate) v(xdut.phi_ha) v(xdut.phi_hb)
 tran 100p 1560n
 
 * mean vdd current over 200 clock periods while running
@@ -38,6 +40,7 @@ echo "active_current_ma = $&active_current_ma"
 * waveforms for scripts/post.py
 wrdata wave.txt v(clk) v(srcp)-v(srcn) v(sar_sample) v(capp)-v(capn) v(voutp)-v(voutn) v(ready) v(xdut.phi_in)
 wrdata stages.txt v(xdut.gp)-v(xdut.gn)
+wrdata hold.txt v(xfix.xsarp.gate)-v(capp) v(xfix.xsarn.gate)-v(capn) v(xdut.phi_ha) v(xdut.phi_hb)
 rusage all
 .endc
 .end

@@ -91,18 +91,25 @@ def frame_instants(sar_falls, clock_rises):
 
 # the ideal four-tap mean against the held outputs
 
+def line_residual(reference, value, names=("ideal", "held")):
+    """Largest residual of value after a straight line in reference fitted by least squares,
+    in the unit of value, with the fitted gain and offset."""
+    reference = _vector(reference, names[0], least=3)
+    value = _vector(value, names[1], least=3)
+    if reference.size != value.size:
+        raise MeasureError(f"{names[0]} and {names[1]} differ in count")
+    if np.ptp(reference) <= 0:
+        raise MeasureError(f"the {names[0]} values do not move, so no gain can be fitted")
+    gain, offset = np.polyfit(reference, value, 1)
+    residual = value - (gain * reference + offset)
+    return float(np.max(np.abs(residual))), float(gain), float(offset)
+
+
 def fit_error_pct(ideal, held):
     """Worst error of the held outputs against the ideal ones after a fitted gain and offset,
     in percent of full scale."""
-    ideal = _vector(ideal, "ideal", least=3)
-    held = _vector(held, "held", least=3)
-    if ideal.size != held.size:
-        raise MeasureError("ideal and held outputs differ in count")
-    if np.ptp(ideal) <= 0:
-        raise MeasureError("the ideal outputs do not move, so no gain can be fitted")
-    gain, offset = np.polyfit(ideal, held, 1)
-    residual = held - (gain * ideal + offset)
-    return float(np.max(np.abs(residual)) / abs(gain) / FULL_SCALE_V * 100), float(gain), float(offset)
+    residual, gain, offset = line_residual(ideal, held, ("ideal", "held"))
+    return residual / abs(gain) / FULL_SCALE_V * 100, gain, offset
 
 
 # spectra and fits

@@ -35,6 +35,13 @@ OPEN_LEAD_S = 0.1e-9
 # A SAR window is 7.5 ns long, so a rise further back belongs to another output.
 LONGEST_WINDOW_S = 10e-9
 
+# The sfdr deck also writes each SAR switch's gate-source voltage and both banks' hold phases:
+#   wrdata hold.txt v(xfix.xsarp.gate)-v(capp) v(xfix.xsarn.gate)-v(capn) v(xdut.phi_ha) v(xdut.phi_hb)
+HOLD_COLUMNS = ["switch_p", "switch_n", "phi_ha", "phi_hb"]
+
+# The hold ends when the held bank's phi_h starts to fall, taken where it passes 0.9 vdd.
+HOLD_END_FRACTION = 0.9
+
 
 class Record:
     """One channel run: its waveforms and the events that the figures need."""
@@ -59,6 +66,12 @@ class Record:
         if np.any(sar_falls - opens > LONGEST_WINDOW_S):
             raise MeasureError("a SAR window is longer than 10 ns")
         return opens
+
+    def window_ends(self, sar_falls):
+        """The next sar_sample rise after each SAR instant, or the end of the record."""
+        index = np.searchsorted(self.sar_rises, sar_falls)
+        later = np.append(self.sar_rises, self.time[-1])
+        return later[index]
 
     def held(self, instants):
         return measure.sample(self.time, self.waves["held"], np.asarray(instants) + READ_DELAY_S)
@@ -98,6 +111,53 @@ def opening_instants(sar_falls, clock_rises, phi_in_falls):
     return opened
 
 
+def switch_open_instants(time, gate_source, opens, ends):
+    """The instant at which a SAR switch opened in each window: the last fall of its gate-source
+    voltage through zero between the window's opening and the next one. A switch that closes again
+    before the next window, or never opens, is refused."""
+    falls = measure.crossings(time, gate_source, 0.0, -1)
+    rises = measure.crossings(time, gate_source, 0.0, +1)
+    instants = []
+    for start, end in zip(opens, ends):
+        inside = falls[(falls > start) & (falls < end)]
+        if inside.size == 0:
+            raise MeasureError(f"the SAR switch does not open in the window opened at {start * 1e9:.4g} ns")
+        if np.any((rises > inside[-1]) & (rises < end)):
+            raise MeasureError(f"the SAR switch closes again after it opened at {inside[-1] * 1e9:.4g} ns")
+        instants.append(inside[-1])
+    return np.array(instants)
+
+
+def hold_end_instants(time, phi_ha, phi_hb, opens, vdd):
+    """The start of the hold's end behind each SAR window: the first fall through 0.9 vdd, after
+    the window opened, of the phi_h that is high at the opening."""
+    level = HOLD_END_FRACTION * vdd
+    high = [measure.sample(time, phase, opens) > vdd / 2 for phase in (phi_ha, phi_hb)]
+    falls = [measure.crossings(time, phase, level, -1) for phase in (phi_ha, phi_hb)]
+    instants = []
+    for index, start in enumerate(opens):
+        banks = [bank for bank in (0, 1) if high[bank][index]]
+        if len(banks) != 1:
+            raise MeasureError(f"{len(banks)} banks hold at the SAR window opened at {start * 1e9:.4g} ns, expected one")
+        after = falls[banks[0]][falls[banks[0]] > start]
+        if after.size == 0:
+            raise MeasureError(f"phi_h{'ab'[banks[0]]} does not fall after the SAR window opened at {start * 1e9:.4g} ns")
+        instants.append(after[0])
+    return np.array(instants)
+
+
+def hold_margin(hold_path, record, sar_falls, vdd):
+    """Smallest time from the later SAR switch opening to the start of the held bank's phi_h fall,
+    over the given SAR instants, in seconds. Negative when the hold ends before a switch opens."""
+    time, waves = measure.read_wrdata(hold_path, HOLD_COLUMNS)
+    opens = record.window_opens(sar_falls)
+    ends = record.window_ends(sar_falls)
+    switch_open = np.maximum(switch_open_instants(time, waves["switch_p"], opens, ends),
+                             switch_open_instants(time, waves["switch_n"], opens, ends))
+    hold_end = hold_end_instants(time, waves["phi_ha"], waves["phi_hb"], opens, vdd)
+    return float(np.min(hold_end - switch_open))
+
+
 def two_tone_rejection(instants, held, source_time, source, frequencies):
     """Pass-band gain over alias-band gain in dB, each tone's held amplitude over its source amplitude,
     and the pass-band gain in dB."""
@@ -133,14 +193,11 @@ def function(run_dir, vdd):
     if falls.size < 8:
         raise MeasureError(f"only {falls.size} settled outputs, need 8")
     error, gain, _ = measure.fit_error_pct(record.ideal(falls), record.held(falls))
-    output = record.output(falls)
-    hold_error = np.max(np.abs(record.held(falls) - output)) / measure.LSB_V
     widths = [fall - rise for rise, fall in zip(record.sar_rises, record.sar_falls) if fall > rise]
     return {
         "fir_error_pct": error,
         "fitted_gain": gain,
         "outputs": falls.size,
-        "sar_hold_error_lsb": hold_error,
         "sar_width_min_ns": min(widths) * 1e9,
     }
 
@@ -150,11 +207,20 @@ def sfdr(run_dir, vdd, count=64):
     falls = record.outputs(count, SETTLE_OUTPUTS)
     stage_time, stages = measure.read_wrdata(Path(run_dir) / "stages.txt", STAGE_COLUMNS)
     before = record.window_opens(falls) - OPEN_LEAD_S
+    held, output = record.held(falls), record.output(falls)
+    # The SAR capacitor against the output at the SAR instant (design review R5), after the SAR
+    # model's own straight-line transfer, whose gain comes from its switch's overlap charge.
+    residual, transfer_gain, _ = measure.line_residual(output, held, ("output", "SAR capacitor"))
+    margin = hold_margin(Path(run_dir) / "hold.txt", record, falls, vdd)
     return {
-        "sfdr_db": measure.sfdr_db(record.held(falls)),
-        "sfdr_output_sar_db": measure.sfdr_db(record.output(falls)),
+        "sfdr_db": measure.sfdr_db(held),
+        "sfdr_output_sar_db": measure.sfdr_db(output),
         "sfdr_output_open_db": measure.sfdr_db(record.output(before)),
         "sfdr_g_open_db": measure.sfdr_db(measure.sample(stage_time, stages["g"], before)),
+        "sar_hold_error_lsb": residual / measure.LSB_V,
+        "sar_transfer_gain": transfer_gain,
+        "sar_hold_raw_lsb": np.max(np.abs(held - output)) / measure.LSB_V,
+        "sar_hold_margin_ns": margin * 1e9,
         "outputs": falls.size,
     }
 

@@ -16,9 +16,11 @@ def _square(time, high_from, high_to):
     return np.where((time >= high_from) & (time < high_to), VDD, 0.0)
 
 
-def _channel(source, stop=700e-9, ready_at=150e-9, latency_slots=6, step=20e-12, held_error=None, held_source=None):
+def _channel(source, stop=700e-9, ready_at=150e-9, latency_slots=6, step=20e-12, held_error=None, held_source=None,
+             cap_error=None):
     """An ideal decimating track-and-hold: the mean of four samples, read 30 ns after the first.
-    held_source, where given, is what the units see in place of the recorded source."""
+    held_source, where given, is what the units see in place of the recorded source. held_error
+    moves the output and the SAR capacitor alike, cap_error the SAR capacitor alone."""
     time = np.arange(0, stop, step)
     phase = time % PERIOD
     clk = np.where(phase < PERIOD / 2, VDD, 0.0)
@@ -38,7 +40,7 @@ def _channel(source, stop=700e-9, ready_at=150e-9, latency_slots=6, step=20e-12,
         if held_error is not None:
             value += held_error(value)
         start = read * PERIOD + DRIVER - 7.5e-9
-        held[time >= start] = value
+        held[time >= start] = value + (cap_error(value) if cap_error is not None else 0.0)
         output[time >= start - HOLD_LEAD] = value
     ready = _square(time, ready_at, stop)
     return time, {"clk": clk, "source": source(time), "sar_sample": sar, "held": held,
@@ -73,6 +75,8 @@ def test_function_of_an_ideal_channel_is_near_zero(tmp_path):
     assert figures["fir_error_pct"] < 0.02
     assert figures["fitted_gain"] == pytest.approx(1.0, abs=1e-3)
     assert figures["sar_width_min_ns"] == pytest.approx(7.5, abs=0.05)
+    # the hold at the SAR instant is judged in the sfdr bench, at its tighter tolerance
+    assert "sar_hold_error_lsb" not in figures
 
 
 def test_function_fails_a_channel_one_slot_late(tmp_path):
@@ -103,6 +107,7 @@ def test_sfdr_of_a_channel_with_a_known_third_harmonic(tmp_path):
     time, waves = _channel(_sine(0.5, 3.90625e6), stop=1.6e-6, held_error=cubic)
     _write(tmp_path / "wave.txt", time, waves)
     _write(tmp_path / "stages.txt", time, {"g": waves["output"]}, names=post.STAGE_COLUMNS)
+    _write(tmp_path / "hold.txt", time, _hold_waves(time, waves), names=post.HOLD_COLUMNS)
     figures = post.sfdr(tmp_path, VDD)
     assert figures["outputs"] == 64
     assert figures["sfdr_db"] == pytest.approx(70.0, abs=0.2)
@@ -124,6 +129,7 @@ def _stage_record(tmp_path, g_third_db=None, kick_third_db=None):
         waves["output"] = np.where(window, waves["output"] + cubic, waves["output"])
     _write(tmp_path / "wave.txt", time, waves)
     _write(tmp_path / "stages.txt", time, {"g": g}, names=post.STAGE_COLUMNS)
+    _write(tmp_path / "hold.txt", time, _hold_waves(time, waves), names=post.HOLD_COLUMNS)
     return post.sfdr(tmp_path, VDD)
 
 
@@ -145,6 +151,157 @@ def test_sfdr_refuses_a_run_without_the_g_node(tmp_path):
     time, waves = _channel(_sine(0.5, 3.90625e6), stop=1.6e-6)
     _write(tmp_path / "wave.txt", time, waves)
     with pytest.raises(MeasureError):
+        post.sfdr(tmp_path, VDD)
+
+
+# hold of the output at the SAR instant (design review R5)
+
+LSB = 1.0 / 1024
+SWITCH_EDGE = 0.1e-9  # the gate-source voltage falls from +0.9 V to -0.9 V in this time
+HOLD_EDGE = 0.4e-9  # phi_h falls from vdd to zero in this time
+
+
+def _hold_waves(time, waves, open_delay=(0.2e-9, 0.5e-9), hold_after=2.5e-9, inverted=(), dip=(), stuck=()):
+    """Gate-source voltages of both SAR switches and both banks' phi_h around the SAR windows.
+
+    Side p and side n open open_delay after each sar_sample fall. The bank of window k (A for even
+    k) is high from 5 ns before the window opens and passes 0.9 vdd on its fall hold_after past the
+    sar_sample fall; hold_after may be a dict of window index to delay, with 2.5 ns for the others.
+    Windows in inverted have side n's voltage upside down, windows in dip a dip of side p below
+    zero in mid-window, and windows in stuck their bank's phi_h high to the end."""
+    rises = post.measure.crossings(time, waves["sar_sample"], VDD / 2, +1)
+    falls = post.measure.crossings(time, waves["sar_sample"], VDD / 2, -1)
+    falls = falls[falls > rises[0]]
+    switch_t, switch_v = [[time[0]], [time[0]]], [[-0.9], [-0.9]]
+    phase_t, phase_v = [[time[0]], [time[0]]], [[0.0], [0.0]]
+    for index, (rise, fall) in enumerate(zip(rises, falls)):
+        for side in (0, 1):
+            on = rise + 0.3e-9
+            off = fall + open_delay[side]
+            points = [(on - SWITCH_EDGE / 2, -0.9), (on + SWITCH_EDGE / 2, 0.9)]
+            if side == 0 and index in dip:
+                middle = (on + fall) / 2
+                points += [(middle - SWITCH_EDGE, 0.9), (middle, -0.9), (middle + SWITCH_EDGE, 0.9)]
+            points += [(off - SWITCH_EDGE / 2, 0.9), (off + SWITCH_EDGE / 2, -0.9)]
+            for at, value in points:
+                switch_t[side].append(at)
+                switch_v[side].append(-value if side == 1 and index in inverted else value)
+        bank = index % 2
+        delay = hold_after.get(index, 2.5e-9) if isinstance(hold_after, dict) else hold_after
+        end = fall + delay
+        phase_t[bank] += [rise - 5.2e-9, rise - 5e-9]
+        phase_v[bank] += [0.0, VDD]
+        if index in stuck:
+            break
+        phase_t[bank] += [end - 0.1 * HOLD_EDGE, end + 0.9 * HOLD_EDGE]
+        phase_v[bank] += [VDD, 0.0]
+    out = {}
+    for side, name in enumerate(("switch_p", "switch_n")):
+        out[name] = np.interp(time, switch_t[side], switch_v[side])
+    for bank, name in enumerate(("phi_ha", "phi_hb")):
+        out[name] = np.interp(time, phase_t[bank], phase_v[bank])
+    return out
+
+
+def _chebyshev3(x):
+    """T3(x) = 4 x**3 - 3 x: on a coherent sine x = sin(theta) it is -sin(3 theta), orthogonal to a line."""
+    return 4 * x ** 3 - 3 * x
+
+
+# output amplitude of the four-tap mean of a 0.5 V tone at 3.90625 MHz with taps 5 ns apart
+OUTPUT_AMPLITUDE = 0.5 * abs(math.sin(4 * math.pi * 3.90625e6 * PERIOD) / (4 * math.sin(math.pi * 3.90625e6 * PERIOD)))
+
+
+def _hold_record(tmp_path, cap_error=None, names=post.HOLD_COLUMNS, **hold):
+    time, waves = _channel(_sine(0.5, 3.90625e6), stop=1.6e-6, cap_error=cap_error)
+    _write(tmp_path / "wave.txt", time, waves)
+    _write(tmp_path / "stages.txt", time, {"g": waves["output"]}, names=post.STAGE_COLUMNS)
+    _write(tmp_path / "hold.txt", time, _hold_waves(time, waves, **hold), names=names)
+    return time, waves
+
+
+def test_sar_hold_error_takes_out_the_sar_model_gain_and_keeps_a_cubic_bump(tmp_path):
+    gain, offset, bump = 0.998, 0.5 * LSB, 0.3
+
+    def cap_error(value):
+        return (gain - 1) * value + offset + bump * LSB * _chebyshev3(value / OUTPUT_AMPLITUDE)
+
+    _hold_record(tmp_path, cap_error=cap_error)
+    figures = post.sfdr(tmp_path, VDD)
+    # the 64 outputs put the third harmonic on 64 distinct phases, so its peak is within 0.12 % of 1
+    assert figures["sar_hold_error_lsb"] == pytest.approx(bump, rel=0.005)
+    assert figures["sar_transfer_gain"] == pytest.approx(gain, abs=1e-6)
+    x = np.linspace(-1, 1, 20001)
+    raw = np.max(np.abs(cap_error(x * OUTPUT_AMPLITUDE))) / LSB
+    assert figures["sar_hold_raw_lsb"] == pytest.approx(raw, rel=0.01)
+    assert figures["sar_hold_raw_lsb"] > 1.2
+
+
+def test_sar_hold_error_of_a_cap_that_follows_the_output_is_zero(tmp_path):
+    _hold_record(tmp_path)
+    figures = post.sfdr(tmp_path, VDD)
+    assert figures["sar_hold_error_lsb"] < 1e-6
+    assert figures["sar_hold_raw_lsb"] < 1e-6
+    assert figures["sar_transfer_gain"] == pytest.approx(1.0, abs=1e-9)
+
+
+def test_sar_hold_margin_is_the_held_phase_fall_after_the_later_switch(tmp_path):
+    for open_delay in ((0.2e-9, 0.5e-9), (0.5e-9, 0.2e-9)):
+        _hold_record(tmp_path, open_delay=open_delay, hold_after=2.5e-9)
+        assert post.sfdr(tmp_path, VDD)["sar_hold_margin_ns"] == pytest.approx(2.0, abs=0.005)
+
+
+def test_sar_hold_margin_is_the_smallest_over_the_outputs_in_either_bank(tmp_path):
+    for window in (30, 31):
+        _hold_record(tmp_path, hold_after={window: 1.2e-9})
+        assert post.sfdr(tmp_path, VDD)["sar_hold_margin_ns"] == pytest.approx(0.7, abs=0.005)
+
+
+def test_sar_hold_margin_is_negative_when_the_hold_ends_before_the_switch_opens(tmp_path):
+    # phi_h passes 0.9 vdd after the sar_sample fall but before the switch opens, then before the fall itself
+    for hold_after, margin in ((0.3e-9, -0.2), (-1.0e-9, -1.5)):
+        _hold_record(tmp_path, hold_after={40: hold_after})
+        assert post.sfdr(tmp_path, VDD)["sar_hold_margin_ns"] == pytest.approx(margin, abs=0.005)
+
+
+def test_sar_hold_margin_takes_the_last_fall_of_the_gate_not_a_dip_or_a_rise(tmp_path):
+    # A dip below zero in mid-window is followed by the switch closing again, so it is not the
+    # opening. Taken as one, it would hide the short hold of window 30 behind the others' 2.0 ns.
+    _hold_record(tmp_path, open_delay=(0.5e-9, 0.2e-9), hold_after={30: 1.2e-9}, dip=(30,))
+    assert post.sfdr(tmp_path, VDD)["sar_hold_margin_ns"] == pytest.approx(0.7, abs=0.005)
+    # a gate that rises through the capacitor's voltage at the SAR instant leaves the switch closed
+    _hold_record(tmp_path, inverted=(30,))
+    with pytest.raises(MeasureError, match="closes again"):
+        post.sfdr(tmp_path, VDD)
+
+
+def test_sar_hold_margin_refuses_a_held_phase_that_never_falls(tmp_path):
+    # the last used output's bank stays high from its window to the end of the record
+    time, waves = _hold_record(tmp_path)
+    used = post.Record(tmp_path / "wave.txt", VDD).outputs(64, post.SETTLE_OUTPUTS)
+    rises = post.measure.crossings(time, waves["sar_sample"], VDD / 2, +1)
+    window = int(np.searchsorted(rises, used[-1])) - 1
+    assert window < rises.size - 1
+    _hold_record(tmp_path, stuck=(window,))
+    with pytest.raises(MeasureError, match="does not fall"):
+        post.sfdr(tmp_path, VDD)
+
+
+def test_sar_hold_margin_refuses_a_switch_that_never_opens(tmp_path):
+    time, waves = _hold_record(tmp_path)
+    hold = _hold_waves(time, waves)
+    hold["switch_n"] = np.full(time.size, 0.9)
+    _write(tmp_path / "hold.txt", time, hold, names=post.HOLD_COLUMNS)
+    with pytest.raises(MeasureError, match="does not open"):
+        post.sfdr(tmp_path, VDD)
+
+
+def test_sar_hold_refuses_a_missing_or_short_hold_record(tmp_path):
+    _hold_record(tmp_path, names=post.HOLD_COLUMNS[:3])
+    with pytest.raises(MeasureError, match="columns"):
+        post.sfdr(tmp_path, VDD)
+    (tmp_path / "hold.txt").unlink()
+    with pytest.raises(MeasureError, match="hold.txt"):
         post.sfdr(tmp_path, VDD)
 
 
