@@ -36,7 +36,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - sar_sample fall, phi_h fall and phi_r rise on one edge leave the SAR switch no hold time at ss_cold. 4 ps of overlap costs one LSB.
      - high
      - sar_sample runs from t_5 + 2.5 ns to t_7, so the output holds 2.5 ns past the SAR instant.
-     - function bench, sar_hold_error_lsb (SAR capacitor against the output at the sar_sample fall) at every corner.
+     - sfdr bench at every corner: rows sar_hold_error (SAR capacitor against the output at the sar_sample fall, after the SAR model's fitted straight line) and sar_hold_margin (time from the later SAR switch opening to the held bank's phi_h fall).
    * - R6
      - At ss_cold, 250 uA into 2 pF slews for 3.6 to 4.3 ns on an upward SAR kick, leaving 3 to 5 mV at the top of the range.
      - high

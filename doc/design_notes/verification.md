@@ -26,11 +26,20 @@ The wakeup figure is the time until every held output stays within 1 mV of the f
 
 ## Hold of the output at the SAR instant
 
-The function bench prints sar_hold_error_lsb, the largest difference between the SAR capacitor 0.3 ns after the sar_sample fall and the output at the fall (design review R5). At the default tolerance it read 1.9 LSB at tt. At reltol 1e-4 the same deck reads 0.82 LSB, and the function figure itself falls from 0.28 % to 0.024 % (tt, schematic, `signoff sim signoff/agas.toml function` with the deck's reltol set to 1e-4, 363 s of analysis against 137 s).
+Design review R5 asks that the output hold past the SAR instant, so that the SAR switch has opened before the macro ends the hold. The hold ends when phi_h of the held bank falls, which injects charge onto g, and phi_r then resets g. The sfdr bench judges this with two measures over its 64 outputs, at every corner and at reltol 1e-4.
 
-Almost all of the 0.82 LSB is a linear gain. A straight-line fit of the capacitor against the output gives a slope of 0.9978 and a residual of 0.016 LSB. The same slope, 0.9973 to 0.9986, appears at every corner in the sfdr runs of the clean-clone CI run of 8d0ebfe, with residuals of 0.008 to 0.073 LSB. It is the SAR model's own sampling gain: the bootstrapped gate falls from the input plus vdd to zero, so the charge coupled through the switch's overlap capacitance follows the input. A top-plate sampling SAR front end has this gain, and it costs no linearity.
+sar_hold_error_lsb (row sar_hold_error, at most 0.1 LSB) is the largest difference between the SAR capacitor, read 0.3 ns after the sar_sample fall, and the output at the fall, after a straight line of the capacitor against the output is fitted over the same outputs. The line is the SAR model's own transfer. Its bootstrapped gate falls from about the input plus 0.9 vdd to zero, so the charge that the switch's overlap capacitance couples onto the capacitor follows the input. A top-plate sampling SAR front end has such a gain, and it costs no linearity. The bench prints the fitted slope as sar_transfer_gain and the difference before the fit as sar_hold_raw_lsb.
 
-The measure cannot tell that gain from the hazard of R5, where the output moves toward vcm before the SAR switch has opened, which is also nearly linear in the held value. The order itself (sar_sample falls 2.5 ns before phi_h falls and phi_r rises) is held by the phases bench at every corner (phase_order). The measure stays open until the SAR model samples on its bottom plates, which removes its own gain from the comparison.
+A fit cannot tell that gain from a late hold, because an output that moves toward vcm while the switch is still closed leaves an error that is also nearly linear in the held value. sar_hold_margin_ns (row sar_hold_margin, at least 0 ns) measures the timing itself. At every SAR instant it takes the switch opening, where the boosted gate falls through its capacitor's voltage (gate-source voltage zero), the later of the two sides, and the start of the hold's end, where phi_h of the bank that holds at the window opening falls through 0.9 vdd. The figure is the smallest time from the first to the second over the outputs, and it is negative when the hold ends first. A switch that does not open, or closes again before the next window, and a phi_h that does not fall, fail the bench. The deck writes the four nodes it needs in a file of their own, hold.txt.
+
+| Corner | sar_hold_error_lsb | sar_transfer_gain | sar_hold_raw_lsb | sar_hold_margin_ns | switch open after the fall (ns) | phi_h at 0.9 vdd after the fall (ns) | sfdr_db | analysis time (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.024 | 0.9979 | 0.94 | 2.16 | 0.142 to 0.146 | 2.307 to 2.320 | 71.6 | 765 |
+| ss_cold | 0.023 | 0.9979 | 1.00 | 2.03 | 0.216 to 0.218 | 2.251 to 2.273 | 72.95 | 852 |
+
+The figures are from `signoff sim signoff/agas.toml sfdr --corner tt` and the same with `--corner ss_cold`, schematic with agas_core extracted, commit 6f7a098. ss_hot, ff_cold and ff_hot were not run for this note; in the sfdr runs of the clean-clone CI run of 8d0ebfe the same fit left 0.008 to 0.073 LSB over the five corners. Most of the residual is a third harmonic of the tone, 0.016 LSB at tt and 0.007 LSB at ss_cold, 90 and 97 dB under the output. That is of the order of the SAR model's own distortion, which the sar bench reads at 90.6 dB at tt in the clean-clone CI run of 3a364aa. sfdr_db reads as in that CI run (71.6 dB at tt, 72.95 dB at ss_cold). The extra saves leave the solution alone: the same tt deck without them took the same 63,448 time points and wrote the same waveforms, at 795 s of analysis on a machine shared with other runs.
+
+The function bench printed the raw difference before commit 6f7a098. It runs at the default tolerance, where the figure read 1.9 LSB at tt against 0.82 LSB with the deck's reltol set to 1e-4 (tt, schematic, `signoff sim signoff/agas.toml function`, 137 s of analysis against 363 s), so most of it was integration error. The function figure itself fell from 0.28 % to 0.024 % in that pair of runs.
 
 ## SFDR under mismatch
 
