@@ -243,8 +243,11 @@ place of the end of the hold, gave 56.7 dB, so g has settled. A track window of 
 variant the sharing step is the largest term (-59.6 to -60.0 dBc). A cubic fit of g against the
 differential level gives +0.020 per V squared. The channel's g before the SAR window in the sfdr run
 at ss_cold of the CI run of a82bc32 bends the same way but four times less (+0.005 per V squared,
-about -70 dBc of HD3). The static bench therefore does not reproduce the channel's g at ss_cold,
-and the cause is still open.
+about -70 dBc of HD3). The static bench therefore did not reproduce the channel's g at ss_cold.
+The cause was the bench's own phases. Its kit inverters could not drive the reset lines, so the
+units and g kept part of the previous level, and the followers played no part (a linear 56 fF on g
+read the same). With the phase driver's own phases the bench agrees with the channel, and the
+sharing step falls to -95 dBc at ss_cold (sampler note, Bench phases too weak to reset).
 
 ## Attempts on the open rows
 
