@@ -169,10 +169,10 @@ Found while closing the corners
      - The follower source went from 70 to 65 times the bias diode (1.57 mA at tt), which leaves kick_tau at 0.72 ns at ss_cold, open.
      - sfdr bench, row active_current at tt; kick bench, row kick_tau.
    * - C2
-     - With the followers' gate on g in place of a 15 fF estimate, the core_dc bench reads 56.7 to 80.1 dB against 75 dB, while the channel's g node reads 69.0 to 89.3 dB in the sfdr bench.
+     - With the followers' gate on g in place of a 15 fF estimate, the core_dc bench read 56.7 to 80.1 dB against 75 dB, while the channel's g node read 69.0 to 89.3 dB in the sfdr bench.
      - medium
-     - Not found yet. The followers' gate charge depends on the level and adds its own HD3 on g.
-     - core_dc bench, row core_linearity (pending).
+     - The bench's kit inverters could not drive the reset lines at 1.62 V, so the units and g kept part of the previous level. The bench now takes its phases from the phase driver. It then showed the steering switch's charge at a 0.1 ns phi_t fall at tt and ff_cold, and the phi_t drivers now pull down with 1 um.
+     - core_dc bench, row core_linearity at every corner; sfdr bench's sfdr_g_open_db.
    * - C3
      - On the drawn core the sfdr bench reads 71.6 dB at tt against 77.9 dB on the schematic. The spur is the third harmonic, already on g, and most of it follows the wire on phi_in, whose slower edge lets the main switch's turn-off instant move with the input.
      - low

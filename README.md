@@ -107,7 +107,7 @@ The benches simulate these spans:
 | rejection | one run of 780 ns with both tones, whole channel |
 | wakeup | 650 ns, whole channel, reltol 1e-4 |
 | powerdown | 450 ns, whole channel, at ff_hot |
-| core_dc | core and followers, nine levels |
+| core_dc | core, phase driver, bias and followers, nine DC levels, reltol 1e-5 |
 | phases | sequencer and driver |
 | sar | SAR model alone |
 | tap_gain | core alone |

@@ -134,13 +134,17 @@ benches/core_dc.sp holds nine DC levels, x = 0.5 cos(pi j / 8) V differential, e
 and reads bank A at three points: unit 0 just after the input switch opens, the mean of the four
 units after the last steering switch opens, and g at the end of the hold (bank B's g too). Because
 the levels are a sampled cosine, bin 3 over bin 1 of their cosine sums is the HD3 of a full-scale
-sine through the static transfer. g carried a 15 fF estimate of the follower input in the runs
-below, so those figures are the core's own. The bench now loads g with the followers and their
-bias, whose gate charge adds its own distortion (Output stage). The phases are pulse sources with 100 ps edges through kit
-inverters, in the order that the phase driver enforces, with a 2.27 ns track window.
+sine through the static transfer. The bench loads g with the followers and their bias, whose gate
+charge adds its own distortion (Output stage), and reads g 0.1 ns before the bank's SAR window
+opens, as the sfdr bench reads its g stage. The phases come from the phase driver itself, with clk_g,
+vdd_sw and the reset from the bias block, and bench sources stand in for the sequencer's slot, hold
+and window levels. The driver's output stages decide how completely the resets act at the 1.62 V
+corners, so the phases must be the driver's own (see Bench phases too weak to reset, below).
 
-Plain ngspice runs with the kit header of each corner (scripts/kit.py), schematic, 8 um steering and
-4 um sharing switches:
+The table below is from the first cut of the bench, with pulse sources through kit inverters in
+place of the driver and a 15 fF estimate of the follower input on g (plain ngspice runs with the kit
+header of each corner, scripts/kit.py, schematic, 8 um steering and 4 um sharing switches). Those
+phases had slow edges, which hid the steering term that the driver's own edges show.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -229,6 +233,37 @@ An nfet_01v8 steering switch of 5 um (205 ohm at mid-scale, tt) has 720 ohm at s
 input. The unit was 1.5 to 4 mV short of the input at the sampling instant, and the shortfall was
 concentrated at the top of the range. A wider nfet_01v8 would have raised the injection gain. The
 lvt device of the same width settles to 0.1 mV there with the same injection.
+
+### Bench phases too weak to reset
+With its phases from kit inverters (inv_1 into inv_2) the core_dc bench read 56.7 dB at ss_cold,
+against about 70 dBc of HD3 on the channel's own g in the sfdr bench. A copy of the deck with the
+followers replaced by a linear 56 fF still read 58.8 dB, and with only the phi_r buffers on 1.98 V
+72.8 dB, which pointed at the resets. The waveforms showed it: the inv_2 rose into the reset lines'
+load in about 2 ns, so phi_ra peaked at 1.40 V inside its 2.1 ns pulse, and the units and g stayed
+up to 0.13 V short of vcm when the bank sampled again. That residual, through a reset resistance that
+depends on the level, was the "sharing" term. The phase driver drives each reset line with a 12 um
+PMOS, and with it the bench reads 70.4 dB at ss_cold with the sharing term at -95 dBc. The bench now
+takes its phases from the driver (see Static linearity).
+
+### Steering phase fell too fast
+With the driver's own phases core_dc read 69.8 dB at tt, 70.4 dB at ss_cold and 71.4 dB at ff_cold,
+and the steering increment was the largest term at tt and ff_cold. The sfdr bench agreed, with its
+third harmonic already on g at tt. The phi_t drivers pulled down with 2 um, so phi_t fell in about
+0.1 ns, and the share of the steering switch's channel charge left on the unit followed the input.
+Scratch copies of the core_dc deck on the extracted core with only the eight pull-downs changed gave:
+
+| phi_t pull-down | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| 2 um | 69.8 | 70.4 | 81.6 | 71.4 | 85.1 |
+| 1.3 um | 72.2 | | | | 93.3 |
+| 1 um | 77.1 | 78.1 | 99.2 | 84.9 | 76.0 |
+| 0.65 um | 86.6 | 85.0 | | 85.9 | 62.9 |
+
+The term changes sign between a fast and a slow fall, and at ff_hot it turns over early, so the
+sfdr bench with 0.65 um read 86.0 dB at tt but 58.4 dB at ff_hot. 1 um is the pull-down now. The
+narrower steering switch (6 um, 75.0 dB at ss_cold but 69.0 dB at tt) and a shorter bootstrap
+release delay (70.1 dB at ss_cold) did not help. ss_hot at 1 um is from `signoff sim` with the
+committed deck, the other figures from the copies, whose levels changed 2 ns into slot 0.
 
 ### Edge overshoot in the terminal-voltage figure
 The worst instantaneous terminal voltage never came below vdd plus about 0.1 V, even when every
