@@ -23,8 +23,8 @@ xbias ibias pd clk vdd vdd_sw pbias clk_g rst_n 0 agas_bias
 
 * The phases come from the phase driver itself, because its output stages set how far the resets
 * get at the 1.62 V corners. Kit inverters with fixed edges left the units and g up to 0.13 V short
-* of vcm at ss_cold. Bench sources stand in for the sequencer: its outputs are levels that the
-* driver's latches take at the rising clk edge, set half a period after the falling one.
+* of vcm at ss_cold. Bench sources stand in for the sequencer, whose outputs are levels set at the
+* falling clk edge that the driver's latches take half a period later.
 vslot0 source_s0 0 pulse(0 {vdd} 37.9n 100p 100p 4.9n 40n)
 vslot1 source_s1 0 pulse(0 {vdd} 2.9n 100p 100p 4.9n 40n)
 vslot2 source_s2 0 pulse(0 {vdd} 7.9n 100p 100p 4.9n 40n)

@@ -174,9 +174,9 @@ Found while closing the corners
      - The bench's kit inverters could not drive the reset lines at 1.62 V, so the units and g kept part of the previous level. The bench now takes its phases from the phase driver. It then showed the steering switch's charge at a 0.1 ns phi_t fall at tt and ff_cold, and the phi_t drivers now pull down with 1 um.
      - core_dc bench, row core_linearity at every corner; sfdr bench's sfdr_g_open_db.
    * - C3
-     - On the drawn core the sfdr bench reads 71.6 dB at tt against 77.9 dB on the schematic. The spur is the third harmonic, already on g, and most of it follows the wire on phi_in, whose slower edge lets the main switch's turn-off instant move with the input.
+     - On the drawn core the sfdr bench read 71.6 dB at tt against 77.9 dB on the schematic. The spur was the third harmonic, already on g, and part of it followed the wire on phi_in, whose slower edge let the main switch's turn-off instant move with the input.
      - low
-     - The switches sit beside the middle, which took phi_in from 31 to 18 fF. A phi_in buffer at each switch would take the rest. Every corner meets 60 dB (65.7 dB worst, ff_hot).
+     - The switches sit beside the middle, which took phi_in from 31 to 18 fF. Most of the rest was the steering switch's charge at a 0.1 ns phi_t fall (C2), and with the 1 um pull-downs tt reads 80.5 dB. Every corner meets 60 dB (63.4 dB worst, ff_hot, where the follower sets the figure).
      - sfdr bench at every corner on the extracted core.
    * - C4
      - Under mismatch the sfdr bench at tt gave 66.0 and 69.2 dB in two of four samples, against 77.9 dB without, from a spur at 25 MHz. An offset of 0.16 to 0.23 mV between banks A and B, already on g, is the cause.
