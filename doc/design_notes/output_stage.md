@@ -101,7 +101,7 @@ L = 0.15 um) on the bench supply connects the output to 2 pF of cap_mim_m3_1 whi
 high. Its gate is boosted from a 0.6 pF capacitor to about vin + 0.9 vdd, in the usual arrangement
 (input device, top switch with a pull-down to the bottom plate, recharge device gated by the
 boosted gate, and a protected discharge). The gate discharge is driven by one inverter from
-sar_sample, so the switch opens 0.1 to 0.2 ns after the sar_sample fall.
+sar_sample, so the switch opens about 0.14 ns (tt) to 0.22 ns (ss_cold) after the sar_sample fall, taken where its gate-source voltage falls through zero (sfdr bench, hold measures).
 
 The capacitor is reset to vmid by a transmission gate of lvt devices, because plain devices at
 vdd/2 have almost no overdrive at ss_cold. The reset is a NOR of sar_sample and a delayed copy of
