@@ -42,6 +42,17 @@ HOLD_COLUMNS = ["switch_p", "switch_n", "phi_ha", "phi_hb"]
 # The hold ends when the held bank's phi_h starts to fall, taken where it passes 0.9 vdd.
 HOLD_END_FRACTION = 0.9
 
+# The function deck also writes each switch's gate over its source plus threshold, the two input
+# switches and then the eight steering switches of the p side and of the n side:
+#   wrdata edges.txt main_p main_n steer_p0 ... steer_p7 steer_n0 ... steer_n7
+EDGE_COLUMNS = (["main_p", "main_n"] + [f"steer_p{k}" for k in range(8)] + [f"steer_n{k}" for k in range(8)])
+
+# The sampling-edge order is taken from one frame before the first output with ready high.
+FRAME_S = 40e-9
+
+# Every steering switch must open at least this often in the measured stretch.
+LEAST_EDGES = 4
+
 
 class Record:
     """One channel run: its waveforms and the events that the figures need."""
@@ -146,6 +157,54 @@ def hold_end_instants(time, phi_ha, phi_hb, opens, vdd):
     return np.array(instants)
 
 
+def sampling_edge_margins(time, main, steering, start):
+    """Order of the input switch and one steering switch at the devices, from start to the input
+    switch's last turn-on in the record. A steering turn-off (its overdrive falling through zero)
+    must fall while the input switch is off. Returns the smallest time from the input switch's
+    turn-off to the steering turn-off, the smallest time from the steering turn-off to the input
+    switch's next turn-on, and the number of steering turn-offs. A turn-off while the input switch
+    conducts is charged to the nearer of the two edges, as a negative time."""
+    main_offs = measure.crossings(time, main, 0.0, -1)
+    main_ons = measure.crossings(time, main, 0.0, +1)
+    if main_ons.size == 0:
+        raise MeasureError("the input switch never turns on")
+    steer_offs = measure.crossings(time, steering, 0.0, -1)
+    steer_offs = steer_offs[(steer_offs > start) & (steer_offs < main_ons[-1])]
+    if steer_offs.size == 0:
+        raise MeasureError(f"no steering turn-off between {start * 1e9:.4g} ns and the last input-switch turn-on")
+    after, before = [], []
+    for off in steer_offs:
+        previous = main_offs[main_offs <= off]
+        following = main_offs[main_offs > off]
+        if previous.size == 0:
+            raise MeasureError(f"the steering turn-off at {off * 1e9:.4g} ns comes before any input-switch turn-off")
+        ons = main_ons[main_ons > previous[-1]]
+        if off < ons[0] or off - ons[0] < following[0] - off:
+            after.append(off - previous[-1])
+            before.append(ons[0] - off)
+        else:
+            later = main_ons[main_ons > following[0]]
+            if later.size == 0:
+                raise MeasureError("the input switch does not turn on again after a sampling edge")
+            after.append(off - following[0])
+            before.append(later[0] - off)
+    return float(min(after)), float(min(before)), steer_offs.size
+
+
+def sampling_edge(edge_path, start):
+    """Worst order of every steering switch against its side's input switch, in seconds."""
+    time, waves = measure.read_wrdata(edge_path, EDGE_COLUMNS)
+    after, before = [], []
+    for side in "pn":
+        for k in range(8):
+            off, on, count = sampling_edge_margins(time, waves[f"main_{side}"], waves[f"steer_{side}{k}"], start)
+            if count < LEAST_EDGES:
+                raise MeasureError(f"steering switch {side}{k} opens {count} times, need {LEAST_EDGES}")
+            after.append(off)
+            before.append(on)
+    return min(after), min(before)
+
+
 def hold_margin(hold_path, record, sar_falls, vdd):
     """Smallest time from the later SAR switch opening to the start of the held bank's phi_h fall,
     over the given SAR instants, in seconds. Negative when the hold ends before a switch opens."""
@@ -194,11 +253,15 @@ def function(run_dir, vdd):
         raise MeasureError(f"only {falls.size} settled outputs, need 8")
     error, gain, _ = measure.fit_error_pct(record.ideal(falls), record.held(falls))
     widths = [fall - rise for rise, fall in zip(record.sar_rises, record.sar_falls) if fall > rise]
+    steering_after, main_after = sampling_edge(Path(run_dir) / "edges.txt", record.ready_falls[0] - FRAME_S)
     return {
         "fir_error_pct": error,
         "fitted_gain": gain,
         "outputs": falls.size,
         "sar_width_min_ns": min(widths) * 1e9,
+        "steering_after_main_ns": steering_after * 1e9,
+        "main_after_steering_ns": main_after * 1e9,
+        "sampling_edge_margin_ns": min(steering_after, main_after) * 1e9,
     }
 
 

@@ -69,9 +69,27 @@ def _two_tone(t):
 
 # function (design review R10: alignment)
 
+def _write_edges(path, time, steering_delay=0.3e-9):
+    """Switch overdrives of a channel whose steering switches open steering_delay after the input
+    switch, unit k in slot k of an eight-slot frame."""
+    phase = time % PERIOD
+    main = np.where((phase >= PERIOD / 2 + DRIVER) | (phase < DRIVER), 1.0, -1.0)
+    slot = ((time - DRIVER - steering_delay) // PERIOD) % 8
+    columns = [time, main, time, main]
+    for name in post.EDGE_COLUMNS[2:]:
+        k = int(name[-1])
+        columns += [time, np.where(slot == k, 1.0, -1.0)]
+    np.savetxt(path, np.column_stack(columns))
+
+
 def test_function_of_an_ideal_channel_is_near_zero(tmp_path):
-    _write(tmp_path / "wave.txt", *_channel(_two_tone))
+    time, waves = _channel(_two_tone)
+    _write(tmp_path / "wave.txt", time, waves)
+    _write_edges(tmp_path / "edges.txt", time)
     figures = post.function(tmp_path, VDD)
+    assert figures["steering_after_main_ns"] == pytest.approx(0.3, abs=0.03)
+    assert figures["main_after_steering_ns"] == pytest.approx(2.2, abs=0.03)
+    assert figures["sampling_edge_margin_ns"] == pytest.approx(0.3, abs=0.03)
     assert figures["fir_error_pct"] < 0.02
     assert figures["fitted_gain"] == pytest.approx(1.0, abs=1e-3)
     assert figures["sar_width_min_ns"] == pytest.approx(7.5, abs=0.05)
@@ -80,8 +98,23 @@ def test_function_of_an_ideal_channel_is_near_zero(tmp_path):
 
 
 def test_function_fails_a_channel_one_slot_late(tmp_path):
-    _write(tmp_path / "wave.txt", *_channel(_two_tone, latency_slots=5))
+    time, waves = _channel(_two_tone, latency_slots=5)
+    _write(tmp_path / "wave.txt", time, waves)
+    _write_edges(tmp_path / "edges.txt", time)
     assert post.function(tmp_path, VDD)["fir_error_pct"] > 1.0
+
+
+def test_function_fails_a_steering_switch_that_opens_before_the_input_switch(tmp_path):
+    time, waves = _channel(_two_tone)
+    _write(tmp_path / "wave.txt", time, waves)
+    _write_edges(tmp_path / "edges.txt", time, steering_delay=-0.2e-9)
+    assert post.function(tmp_path, VDD)["sampling_edge_margin_ns"] == pytest.approx(-0.2, abs=0.03)
+
+
+def test_function_refuses_a_run_without_its_edge_record(tmp_path):
+    _write(tmp_path / "wave.txt", *_channel(_two_tone))
+    with pytest.raises(MeasureError):
+        post.function(tmp_path, VDD)
 
 
 def test_function_refuses_a_missing_waveform(tmp_path):
