@@ -120,6 +120,8 @@ if $pass = 0
   linearize v(vin) v(samp) v(phi_in) v(vdd) v(xsw.boost_bottom) v(xsw.boost_top) v(xsw.delay_a) v(xsw.delay_b) v(xsw.discharge_mid) v(xsw.gate) v(xsw.hold) v(xsw.hold_late) v(xsw.top_gate) v(xsw.top_mid) v(xsw.track_late)
 else
   echo "vterm_phase_max_v = $&worst"
+  let excess = worst - vecmax(v(vdd))
+  echo "vterm_phase_excess_v = $&excess"
 end
 set pass = 1
 end

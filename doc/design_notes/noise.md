@@ -9,23 +9,25 @@ bank at the same corner, so the low cap corner gives the smallest C.
 
 ## Results
 
-From `signoff sim signoff/agas.toml noise --corner C`, schematic, every corner at 125 C.
+From the noise bench in the clean-clone CI run of project commit 1157044, schematic tap bank with the
+follower and bias on transistors, every corner at 125 C.
 
 | Corner | c_sample (fF) | c_g (fF) | ktc (uV) | greset (uV) | follower (uV) | noise_uv |
 |---|---|---|---|---|---|---|
-| tt | 549.5 | 58.1 | 70.7 | 11.2 | 107.1 | 128.8 |
-| ss_cold | 617.1 | 58.4 | 66.7 | 10.0 | 96.3 | 117.6 |
-| ss_hot | 617.1 | 58.4 | 66.7 | 10.0 | 96.3 | 117.6 |
-| ff_cold | 485.5 | 58.1 | 75.2 | 12.6 | 116.9 | 139.6 |
-| ff_hot | 485.5 | 58.1 | 75.2 | 12.6 | 116.9 | 139.6 |
+| tt | 546.5 | 108.2 | 70.9 | 15.0 | 113.2 | 134.4 |
+| ss_cold | 614.1 | 107.4 | 66.9 | 13.4 | 99.3 | 120.5 |
+| ss_hot | 614.1 | 107.4 | 66.9 | 13.4 | 99.3 | 120.5 |
+| ff_cold | 482.5 | 109.9 | 75.5 | 17.0 | 125.5 | 147.5 |
+| ff_hot | 482.5 | 109.9 | 75.5 | 17.0 | 125.5 | 147.5 |
 
-These are with 8 um steering and 4 um sharing switches. With the earlier 5 um and 2 um the total was
-127.9 uV at tt and 139.7 uV at ff, and c_g was 46 fF.
+c_g is g with both banks' sharing switches open, the two g-node resets, a 15 fF wiring estimate and
+the follower's gate (W 540 um, L 0.55 um). With the earlier 5 um steering and 2 um sharing switches and a smaller follower the total
+was 127.9 uV at tt and 139.7 uV at ff, and c_g was 46 fF.
 
 The hot and cold corners of one process give the same figure because the row is taken at 125 C at
 each of them. The follower term is above the 100 uV of the budget at tt and the fast corners, and
-the total keeps 10 uV of margin at ff. At tt the two current sources give 42 % of the follower
-term's power, the two follower devices 33 % and the SAR switches and sharing switches most of the
+the total is 2.5 uV under the 150 uV row at ff. At tt the two current sources give 42 % of the
+follower term's power, the two follower devices 33 % and the SAR switches and sharing switches most of the
 rest (per-device totals of `.noise`, scratch run of the same deck with 2 um sharing switches).
 
 ## Failures met

@@ -3,8 +3,8 @@
 Each side of the channel ends in a PMOS source follower (`agas_source_follower`) that drives the
 SAR converter's 2 pF input. The follower is a pfet_01v8_lvt at L = 0.55 um, W = 540 um in 54
 fingers, with its body tied to its source in its own n-well. Its current source is a pfet_01v8 at
-L = 0.5 um, W = 280 um, which mirrors the 4 um bias diode in `agas_bias` by 70. That gives about
-605 uA a side at tt. The source gates hang on the shared pbias node, which the bias cell feeds from
+L = 0.5 um, W = 260 um, which mirrors the 4 um bias diode in `agas_bias` by 65. That gives about
+560 uA a side at tt (1121 uA for both, sfdr bench's supply split at tt) and about 510 uA at ss_cold. The source gates hang on the shared pbias node, which the bias cell feeds from
 its diode through 100 kohm of res_high_po.
 
 The SAR converter is not part of the macro. The benches stand in for it with `sar_load` in

@@ -76,7 +76,7 @@ lengths are 0.15 um unless given.
 | xprotect, xdischarge | nfet_01v8, 3 and 3 | gate falls in 0.15 ns at the sampling edge |
 | xinv3_n, xdelay_cap | nfet_01v8, 0.42 (L 0.35) and 2 (L 1) | 0.3 to 0.5 ns delay on the release of boost_bottom only |
 | xsteer | nfet_01v8_lvt, 8 | balance of settling at ss_hot against signal-dependent injection at ff_hot (core_dc bench, see Static linearity) |
-| xshare | nfet_01v8_lvt, 4 | 480 ohm at ss_cold, 0.25 ns equalising against 7.5 ns, sized by the gain ceiling (C_g 58 fF) |
+| xshare | nfet_01v8_lvt, 4 | 480 ohm at ss_cold, 0.25 ns equalising against 7.5 ns, sized by the gain ceiling (C_g 108 fF at tt with the followers' gate, noise bench at 125 C) |
 | xreset (units) | nfet_01v8, 4 | 320 ohm at ss_cold, settled within 2 ns |
 | xreset_pa .. nb (g) | nfet_01v8, 1 | 0.1 ns into C_g, small drain on C_g |
 
@@ -122,8 +122,10 @@ benches/tap_gain.sp, rerun with 8 um steering and 4 um sharing switches (`signof
 
 The bench now runs with reltol 1e-5 (see Static linearity), and ss_hot and ff_hot were not rerun.
 Taps 1 and 2 equal tap 0 to four digits. The tap gain above one is the steering injection, +0.14 dB
-at tt and +0.24 dB at ss_cold with the wider switch. The 4 um sharing switches raise C_g from 46 to
-58 fF (noise bench, tt at 125 C), which costs 0.08 dB of share_gain. With the follower's -0.3 dB the
+at tt and +0.24 dB at ss_cold with the wider switch. The 4 um sharing switches raised C_g from 46 to
+58 fF with the follower of that time (noise bench, tt at 125 C), which cost 0.08 dB of share_gain.
+With today's follower (W 540 um, L 0.55 um) C_g is 108 fF (noise bench in the CI run of project
+commit 1157044), and share_gain above is taken with that follower on g. With the follower's -0.3 dB the
 channel lands near -0.46 dB at tt and -0.33 dB at ss_cold, so the -0.2 dB ceiling keeps 0.13 dB of
 margin. The tap weights are equal in the schematic by construction. Their spread after layout
 depends on matched wiring on the units.
