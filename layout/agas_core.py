@@ -7,8 +7,8 @@ from pathlib import Path
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from primitives import (Channel, Stub, box, grow, label, mim, mos, mos_pitch, rect, snap, square, stack_1_to_4,
-                        tap, union, via1, TRACK, VIA1, VIA2, VIA3)
+from primitives import (Channel, Stub, box, cuts, grow, label, mim, mos, mos_fingers, mos_pitch, rect, snap, square,
+                        stack_1_to_4, tap, union, via1, TRACK, VIA1, VIA2, VIA3)
 
 ROOT = Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "build" / "layout" / "agas_core.gds"
@@ -26,6 +26,27 @@ STRAP_Y = 15.7                   # top-plate strap and the via stack to met4
 STACK_X = 0.9
 COLUMNS, ROWS = 6, 4
 CHANNEL_PITCH = 0.6
+MIDDLE_Y = 2 * TILE_H            # rows 1 and 2 are mirror images about this line
+
+# samp feed under the dummy row beside each active row, in the row's own coordinates
+DROP = (-0.4, 5.5)               # the drop's met1 and upper met2, from the tile's left edge
+PLATE = (1.62, 3.45)             # the met2 plate over the steering switch's two source columns
+DROP_BOTTOM = 16.6
+DROP_VIAS = (17.4, 19.4)
+INNER_BAND = (19.6, 21.0)        # columns 2 and 3
+OUTER_BAND = (21.4, 25.9)        # columns 1 and 4, three times the inner band for the same resistance
+SPINE = (26.3, 34.0)
+CONNECTOR = 1.5                  # half width of the feed from the spine to both bands
+EXIT = (28.1, 32.1)              # the spine's met2 exit to the trunk
+EXIT_VIAS = (112.0, 115.4)       # spine to exit, clear of the g trunk beside the array
+
+# samp trunk and down-wire beside the p array, in core coordinates
+TRUNK_X = (118.2, 121.7)
+JOG_Y = (MIDDLE_Y - 1.5, MIDDLE_Y + 1.5)
+BOOT_X = 121.0
+MAIN_X = 1.5                     # main switch's diffusion in the bootstrapped switch
+MAIN_W, MAIN_FINGERS = 2.0, 8
+TOP = 17.5                       # top edge of the core above the bootstrapped switch's diffusion
 
 # Common centroid of banks A and B of one side, active rows 1 and 2, columns 1 to 4.
 # Every unit sits in a tile of its own, so its top plate sees the same wiring.
@@ -33,9 +54,9 @@ PLACEMENT = {
     (1, 1): ("a", 0), (2, 1): ("b", 1), (3, 1): ("a", 2), (4, 1): ("b", 3),
     (1, 2): ("b", 0), (2, 2): ("a", 1), (3, 2): ("b", 2), (4, 2): ("a", 3),
 }
-# g runs between two vss tracks with extra space, so that samp and the phases do not couple into the held value.
+# g runs between two vss tracks with extra space, so that the phases do not couple into the held value.
 # Each steering phase has one vss and one phase track beside it, so that the four see the same load.
-TRACKS = ["samp", "vcm", "vss_a", "t_0", "t_1", "vss_b", "t_2", "t_3", "vss_c", "phi_ha", "phi_hb", "phi_ra",
+TRACKS = ["vcm", "vss_a", "t_0", "t_1", "vss_b", "t_2", "t_3", "vss_c", "phi_ha", "phi_hb", "phi_ra",
           "phi_rb", "vss", "g", "vss_2"]
 TRACK_GAPS = {"g": 0.4, "vss_2": 0.4}
 SHIELDS = ("vss_a", "vss_b", "vss_c", "vss", "vss_2")
@@ -51,7 +72,11 @@ def row_phases(row):
 
 
 def unit_tile(cell, x0, y0, channel, bank, index, phases):
-    """Steering, sharing and reset switches under one unit, the unit and its top-plate stack."""
+    """Steering, sharing and reset switches under one unit, the unit and its top-plate stack.
+
+    The steering switch's sources leave upwards on a met2 plate that crosses the top-plate strap
+    into the dummy row, where the samp feed runs.
+    """
     phase_t = f"phi_t{index + (4 if bank == 'b' else 0)}"
     stubs = []
 
@@ -71,6 +96,9 @@ def unit_tile(cell, x0, y0, channel, bank, index, phases):
     for stub in steer_a + steer_b + share + reset:
         if stub.up:
             drains.append(stub)
+        elif stub.net == "samp":
+            rect(cell, "met1", stub.x - 0.13, stub.bottom, stub.x + 0.13, stub.top)
+            cuts(cell, "via1", stub.x - 0.13, stub.bottom, stub.x + 0.13, stub.top)
         else:
             stubs.append(stub)
     for stub in drains:
@@ -85,6 +113,12 @@ def unit_tile(cell, x0, y0, channel, bank, index, phases):
     mim(cell, x0 + CAP_X, y0 + CAP_Y, UNIT)
     rect(cell, "met4", x0 + STACK_X - 0.4, y0 + STRAP_Y - 0.2, x0 + CAP_X, y0 + STRAP_Y + 0.6)
 
+    # samp plate over the strap, then the drop into the dummy row
+    rect(cell, "met2", x0 + PLATE[0], y0 + ROW_Y - 0.1, x0 + PLATE[1], y0 + TILE_H)
+    rect(cell, "met2", x0 + DROP[0], y0 + TILE_H, x0 + DROP[1], y0 + DROP_VIAS[1])
+    rect(cell, "met1", x0 + DROP[0], y0 + DROP_BOTTOM, x0 + DROP[1], y0 + DROP_VIAS[1])
+    cuts(cell, "via1", x0 + DROP[0], y0 + DROP_VIAS[0], x0 + DROP[1], y0 + DROP_VIAS[1])
+
     for stub in stubs:
         if stub.net.startswith("phi_t"):
             stub.net = f"t_{phases.index(stub.net)}"
@@ -93,11 +127,15 @@ def unit_tile(cell, x0, y0, channel, bank, index, phases):
 
 
 def dummy_tile(cell, x0, y0):
-    """A unit with its top plate tied to the sheet below it, so that LVS drops it as shorted."""
+    """A unit with its top plate tied to the sheet below it, so that LVS drops it as shorted.
+
+    The tie pad also takes a via4 to the met5 shield, which is on vss through it.
+    """
     mim(cell, x0 + CAP_X, y0 + CAP_Y, UNIT)
-    rect(cell, "met4", x0 + 0.5, y0 + 13.6, x0 + CAP_X, y0 + 14.4)
+    rect(cell, "met4", x0 + 0.5, y0 + 12.8, x0 + CAP_X, y0 + 15.2)
     for dy in (-0.2, 0.2):
         square(cell, "via3", x0 + 0.9, y0 + 14.0 + dy, VIA3)
+    square(cell, "via4", x0 + 1.5, y0 + 14.0, 0.8)
 
 
 def reset_switch(cell, x0, y0, channel, phase):
@@ -111,65 +149,110 @@ def reset_switch(cell, x0, y0, channel, phase):
         channel.connect(stub)
 
 
-def unit_array(name, reset_column=5):
-    """One side's eight units in common centroid, a ring of dummies, and their switches.
+def samp_feed(cell):
+    """samp under the dummy row: a spine from the trunk to the middle of the four units, and two bands.
+
+    The inner band feeds columns 2 and 3 and the outer band columns 1 and 4. Both are fed at the
+    middle, and the outer one is three times as wide for three times the length, so that every
+    unit sees the same resistance from the spine.
+    """
+    drops = [snap(column * TILE_W + (DROP[0] + DROP[1]) / 2) for column in range(1, 5)]
+    middle = snap((drops[0] + drops[3]) / 2)
+    half = (DROP[1] - DROP[0]) / 2
+
+    for column, drop in enumerate(drops, start=1):
+        top = OUTER_BAND[1] if column in (1, 4) else INNER_BAND[1]
+        rect(cell, "met1", drop - half, DROP_VIAS[1] - 0.1, drop + half, top)
+    rect(cell, "met1", drops[1] - half, INNER_BAND[0], drops[2] + half, INNER_BAND[1])
+    rect(cell, "met1", drops[0] - half, OUTER_BAND[0], drops[3] + half, OUTER_BAND[1])
+    rect(cell, "met1", middle - CONNECTOR, INNER_BAND[0], middle + CONNECTOR, SPINE[1])
+
+    rect(cell, "met1", middle - CONNECTOR, SPINE[0], EXIT_VIAS[1], SPINE[1])
+    rect(cell, "met2", EXIT_VIAS[0], EXIT[0], TRUNK_X[1], EXIT[1])
+    cuts(cell, "via1", EXIT_VIAS[0], EXIT[0], EXIT_VIAS[1], EXIT[1])
+
+
+def unit_row(name, row, reset_column=5):
+    """One active row and the samp feed under the dummy row above it.
+
+    Row 2 is placed as drawn and row 1 mirrored below it, so that both rows' switches face their
+    dummy rows and the two channels meet in the middle.
+    """
+    cell = gdstk.Cell(name)
+    channel = Channel(cell, ROW_Y - 1.3, TRACKS, CHANNEL_PITCH, TRACK_GAPS)
+    islands = []
+    for column in range(COLUMNS):
+        x = column * TILE_W
+        if (column, row) in PLACEMENT:
+            bank, index = PLACEMENT[(column, row)]
+            islands.append(unit_tile(cell, x, 0, channel, bank, index, row_phases(row)))
+        else:
+            dummy_tile(cell, x, 0)
+            if column == reset_column:
+                reset_switch(cell, x, 0, channel, "phi_ra" if row == 1 else "phi_rb")
+        # plate sheet to the vss tracks, between this unit and the next tile's stack
+        for net in SHIELDS:
+            y = channel.y[net]
+            square(cell, "via2", x + CAP_X + UNIT + 0.35, y, VIA2)
+            rect(cell, "met2", x + CAP_X + UNIT + 0.165, y - 0.15, x + CAP_X + UNIT + 0.535, y + 0.15)
+            channel.reach(net, x + CAP_X + UNIT + 0.35)
+
+    # the steering phases and the shields run the whole row, so that the four phases carry the same wire
+    for net in channel.y:
+        if net.startswith("t_") or net in SHIELDS:
+            channel.reach(net, 0.6)
+        channel.reach(net, COLUMNS * TILE_W)
+    channel.draw()
+    samp_feed(cell)
+    return cell, channel, islands
+
+
+def row_y(row, y):
+    """A row's own y in core coordinates."""
+    return snap(MIDDLE_Y + y if row == 2 else MIDDLE_Y - y)
+
+
+def unit_array(name):
+    """One side's eight units in common centroid, a ring of dummies, their switches and the met5 shield.
 
     Every track runs to the right edge, which faces the middle. The n side is a mirrored copy.
     """
     cell = gdstk.Cell(name)
-    x0 = 0.0
     channels = {}
     islands = []
-    for row in range(ROWS):
-        y0 = row * TILE_H
-        active = row in (1, 2)
-        if active:
-            channels[row] = Channel(cell, y0 + ROW_Y - 1.3, TRACKS, CHANNEL_PITCH, TRACK_GAPS)
+    rows = {}
+    for row in (1, 2):
+        rows[row], channels[row], row_islands = unit_row(f"agas_unit_row_{row}", row)
+        cell.add(gdstk.Reference(rows[row], (0, MIDDLE_Y), x_reflection=(row == 1)))
+        for b in row_islands:
+            ys = sorted((row_y(row, b[1]), row_y(row, b[3])))
+            islands.append((b[0], ys[0], b[2], ys[1]))
+    for row in (0, ROWS - 1):
         for column in range(COLUMNS):
-            x = x0 + column * TILE_W
-            if (column, row) in PLACEMENT:
-                bank, index = PLACEMENT[(column, row)]
-                islands.append(unit_tile(cell, x, y0, channels[row], bank, index, row_phases(row)))
-            else:
-                dummy_tile(cell, x, y0)
-                if active and column == reset_column:
-                    reset_switch(cell, x, y0, channels[row], "phi_ra" if row == 1 else "phi_rb")
-            if active:
-                # plate sheet to both vss tracks, between this unit and the next tile's stack
-                for net in SHIELDS:
-                    y = channels[row].y[net]
-                    square(cell, "via2", x + CAP_X + UNIT + 0.35, y, VIA2)
-                    rect(cell, "met2", x + CAP_X + UNIT + 0.165, y - 0.15, x + CAP_X + UNIT + 0.535, y + 0.15)
-                    channels[row].reach(net, x + CAP_X + UNIT + 0.35)
+            dummy_tile(cell, column * TILE_W, row * TILE_H)
 
-    sheet = gdstk.rectangle((x0 + 0.2, 0.45), (x0 + COLUMNS * TILE_W - 0.3, ROWS * TILE_H - 0.4))
+    sheet = gdstk.rectangle((0.2, 0.45), (COLUMNS * TILE_W - 0.3, ROWS * TILE_H - 0.4))
     # a sheet wider than 3 um keeps 0.4 um from other met3 (m3.3cd)
     holes = [gdstk.rectangle((b[0] - 0.45, b[1] - 0.45), (b[2] + 0.45, b[3] + 0.45)) for b in islands]
     for polygon in gdstk.boolean(sheet, holes, "not", layer=70, datatype=20):
         cell.add(polygon)
-    # the steering phases and the shields run the whole row, so that the four phases carry the same wire
-    for channel in channels.values():
-        for net in channel.y:
-            if net.startswith("t_") or net in SHIELDS:
-                channel.reach(net, 0.6)
-            channel.reach(net, COLUMNS * TILE_W)
-        channel.draw()
-    return cell, channels
+    rect(cell, "met5", 0.2, 0.2, COLUMNS * TILE_W - 0.2, ROWS * TILE_H - 0.2)
+    return cell, rows, channels
 
 
 def bootstrap_switch(name):
     """agas_bootstrap_switch: one device row, a packed channel below it, the boost capacitor in the row.
 
-    vin and samp leave the channel on the left, phi_in, vdd and vss on the right. The main switch and
-    the devices on gate and boost_top sit left of the capacitor, the phase inverters right of it, so
-    that phi_in arrives at its five gates after a short wire.
+    phi_in, vdd and vss leave the channel on the right. The main switch and the devices on gate and
+    boost_top sit left of the capacitor, the phase inverters right of it, so that phi_in arrives at
+    its five gates after a short wire. The main switch's drains go up to vin on met3 and met4, and
+    its sources down to samp on met3 and met4, which the core carries on to the arrays.
     """
     cell = gdstk.Cell(name)
     stubs = []
 
     # (name, drain, gate, source, w, l)
     nmos_main = [
-        ("main", "vin", "gate", "samp", 16, 0.15),
         ("input", "vin", "gate", "boost_bottom", 2, 0.15),
         ("protect", "gate", "vdd", "discharge_mid", 3, 0.15),
         ("discharge", "discharge_mid", "hold", "vss", 3, 0.15),
@@ -214,9 +297,9 @@ def bootstrap_switch(name):
         stubs.append(stub)
         box(cell, "psdm", grow(bounds, 0.125))
 
-    def nmos_group(devices, x):
+    def nmos_group(devices, x, extra=()):
         x, boxes = row(devices, x)
-        box(cell, "nsdm", grow(union(boxes), 0.125))
+        box(cell, "nsdm", grow(union(boxes + list(extra)), 0.125))
         x += devices[-1][5] / 2 + 1.2
         substrate_tap(x, 4.0)
         return x
@@ -235,9 +318,35 @@ def bootstrap_switch(name):
         box(cell, "nwell", (well_left, bounds[1] - 0.2, bounds[2] + 0.6, bounds[3] + 0.2))
         return bounds[2] + 0.6
 
-    # full height beside the main switch, so that its far end is within 15 um of a tap (LU.2)
-    substrate_tap(0.5, 16)
-    x = nmos_group(nmos_main, 1.8)
+    substrate_tap(0.5, 4.0)
+
+    # main switch, eight 2 um fingers between two gate rails
+    sources, drains, span, rails, main_box = mos_fingers(cell, MAIN_X, 0, MAIN_W, 0.15, MAIN_FINGERS,
+                                                          ("vin", "gate", "samp"))
+    main_left, main_right = main_box[0], main_box[2]
+    for rail in rails:
+        stubs.append(Stub("gate", rail, MAIN_W + 0.525, -0.525))
+    for column in sources:
+        rect(cell, "met2", column - 0.13, -0.2, column + 0.13, span[1])
+    for column in drains:
+        rect(cell, "met2", column - 0.13, span[0], column + 0.13, MAIN_W + 0.2)
+    spines = {"samp": (-2.0, -0.2), "vin": (MAIN_W + 0.2, MAIN_W + 2.0)}
+    for low, high in spines.values():
+        rect(cell, "met2", main_left, low, main_right, high)
+        cuts(cell, "via2", main_left, low, main_right, high)
+        cuts(cell, "via3", main_left, low, main_right, high)
+    for metal in ("met3", "met4"):
+        rect(cell, metal, main_left, spines["samp"][0], main_right, spines["samp"][1])
+        rect(cell, metal, main_left, spines["vin"][0], main_right, TOP)
+
+    x = nmos_group(nmos_main, main_right + 1.19, extra=[main_box])
+
+    # the input device's drain goes up to the main switch's vin spine
+    for stub in [s for s in stubs if s.net == "vin"]:
+        stubs.remove(stub)
+        rect(cell, "met1", stub.x - 0.13, stub.bottom, stub.x + 0.13, MAIN_W + 0.6)
+        via1(cell, stub.x, MAIN_W + 0.44)
+        rect(cell, "met2", main_right, spines["vin"][0], stub.x + 0.16, spines["vin"][0] + 0.6)
     x = well(pmos_boost, "boost_top", x)
 
     # boost capacitor, 14 by 14 um, with its top-plate stack left of it and its bottom-plate contact right
@@ -266,21 +375,38 @@ def bootstrap_switch(name):
     for stub in stubs:
         low, high = spans.get(stub.net, (stub.x, stub.x))
         spans[stub.net] = (min(low, stub.x), max(high, stub.x))
-    for net in ("vin", "samp"):
-        spans[net] = (0.0, spans[net][1])
     for net in ("phi_in", "vdd", "vss"):
         spans[net] = (spans[net][0], width)
     # The nets that time the sampling edge take the top rows.
-    first = ("vin", "samp", "gate", "phi_in", "hold", "top_gate", "track_late", "hold_late", "boost_top")
-    channel = Channel.packed(cell, -1.3, spans, first=first, pitch=CHANNEL_PITCH)
+    first = ("gate", "phi_in", "hold", "top_gate", "track_late", "hold_late", "boost_top")
+    channel = Channel.packed(cell, -2.6, spans, first=first, pitch=CHANNEL_PITCH)
     for stub in stubs:
         channel.connect(stub)
-    for net in ("vin", "samp"):
-        channel.reach(net, 0.0)
     for net in ("phi_in", "vdd", "vss"):
         channel.reach(net, width)
     channel.draw()
     return cell, width, channel
+
+
+def samp_route(name, boot_x, boot_y, main_left, main_right):
+    """samp from the p-side main switch to both spines, drawn in core coordinates.
+
+    The down-wire meets the trunk only at the middle of the array, so that rows 1 and 2 are fed
+    through the same length of trunk.
+    """
+    cell = gdstk.Cell(name)
+    left, right = boot_x + main_left, boot_x + main_right
+    low, high = row_y(1, EXIT[1]), row_y(2, EXIT[1])
+    for metal in ("met3", "met4"):
+        rect(cell, metal, TRUNK_X[0], low, TRUNK_X[1], high)
+        rect(cell, metal, left, JOG_Y[0], right, boot_y - 0.2)
+        rect(cell, metal, TRUNK_X[0], JOG_Y[0], right, JOG_Y[1])
+    cuts(cell, "via3", TRUNK_X[0], JOG_Y[0], right, JOG_Y[1])
+    for row in (1, 2):
+        ys = sorted((row_y(row, EXIT[0]), row_y(row, EXIT[1])))
+        cuts(cell, "via2", TRUNK_X[0], ys[0], TRUNK_X[1], ys[1])
+        cuts(cell, "via3", TRUNK_X[0], ys[0], TRUNK_X[1], ys[1])
+    return cell
 
 
 def main():
@@ -292,32 +418,37 @@ def main():
 
     array_width = COLUMNS * TILE_W
     boot_bottom_track = min(boot_channel.y.values())
-    boot_y = snap(2 * TILE_H + ROW_Y - 1.3 + 1.0 - boot_bottom_track)
+    boot_y = snap(MIDDLE_Y + ROW_Y - 1.3 + 1.0 - boot_bottom_track)
     pitch = 0.8
 
     # Columns from left to right. The switches sit beside the middle, so phi_in, vdd and vss are short.
-    array_p = 0.0
-    connector_p = array_p + array_width + 0.3
-    boot_p_x = connector_p + 4 * pitch + 0.4
+    # The n side is the p side mirrored about the core's centre line, x to 2 * centre - x.
+    connector_p = array_width + 0.3
+    boot_p_x = BOOT_X
     middle = boot_p_x + boot_width + 0.6
     middle_nets = (["vss", "vcm", "phi_ra", "phi_rb", "phi_ha", "phi_hb"] + [f"phi_t{i}" for i in range(8)]
                    + ["phi_in", "vdd", "vss_2"])
     boot_n_x = middle + len(middle_nets) * pitch + 0.6 + boot_width
-    connector_n = boot_n_x + 0.6
-    array_n = connector_n + 4 * pitch + 0.4
-    right = array_n + array_width
+    centre = (boot_p_x + boot_n_x) / 2
+    array_n = 2 * centre - array_width
 
-    array, channels = unit_array("agas_unit_array")
+    def mirror(x):
+        return snap(2 * centre - x)
+
+    array, rows, channels = unit_array("agas_unit_array")
+    for row in rows.values():
+        library.add(row)
     library.add(array)
-    top.add(gdstk.Reference(boot, (boot_p_x, boot_y)))
-    top.add(gdstk.Reference(boot, (boot_n_x, boot_y), rotation=math.pi, x_reflection=True))
-    top.add(gdstk.Reference(array, (array_p, 0)))
-    top.add(gdstk.Reference(array, (array_n + array_width, 0), rotation=math.pi, x_reflection=True))
+    main_left, main_right = MAIN_X, MAIN_X + 0.29 + MAIN_FINGERS * 0.44
+    route = samp_route("agas_samp_route", boot_p_x, boot_y, main_left, main_right)
+    library.add(route)
+    for cell, x, y in ((boot, boot_p_x, boot_y), (array, 0, 0), (route, 0, 0)):
+        top.add(gdstk.Reference(cell, (x, y)))
+        top.add(gdstk.Reference(cell, (mirror(x), y), rotation=math.pi, x_reflection=True))
 
     trunk_x = {net: snap(middle + 0.4 + index * pitch) for index, net in enumerate(middle_nets)}
-    top_y = boot_y + 17.5
+    top_y = boot_y + TOP
     trunk_low = {}
-
     trunk_high = {}
 
     def tie(x, y, net):
@@ -325,28 +456,22 @@ def main():
         trunk_low[net] = min(trunk_low.get(net, y), y)
         trunk_high[net] = max(trunk_high.get(net, y), y)
 
-    # rows' tracks to the middle trunks and to the samp trunks
-    # Beside each array, from the array out: g, a vss shield, samp and vin. g leaves the rows here, next
-    # to its reset switches, and does not run under the bootstrapped switch.
-    for side, order, start in (("p", ["gp", "vss_p", "samp_p", "vin_p"], connector_p),
-                               ("n", ["vin_n", "samp_n", "vss_n", "gn"], connector_n)):
-        for index, net in enumerate(order):
-            trunk_x[net] = snap(start + 0.2 + index * pitch)
-    samp_x = {side: trunk_x["samp_" + side] for side in "pn"}
-    vin_x = {side: trunk_x["vin_" + side] for side in "pn"}
-    local = {"samp_p", "samp_n", "vin_p", "vin_n"}
-    for side, edge in (("p", array_p + array_width), ("n", array_n)):
+    # rows' tracks to the middle trunks
+    # Beside each array, from the array out: g and a vss shield, then the samp trunk on met3 and met4.
+    # g leaves the rows here, next to its reset switches, and does not run under the bootstrapped switch.
+    for index, net in enumerate(["g", "vss"]):
+        trunk_x[net + "_p"] = snap(connector_p + 0.2 + index * pitch)
+        trunk_x[net + "_n"] = mirror(trunk_x[net + "_p"])
+    for side, edge in (("p", array_width), ("n", array_n)):
         for row, channel in channels.items():
             phases = row_phases(row)
-            for net, y in channel.y.items():
-                if net == "samp":
-                    targets = [(samp_x[side], f"samp_{side}")]
-                else:
-                    real = phases[int(net[2])] if net.startswith("t_") else net
-                    if net == "g":
-                        real = "g" + side
-                    targets = [(trunk_x[trunk], trunk) for trunk in
-                               (("vss", "vss_2", "vss_" + side) if net in SHIELDS else (real,))]
+            for net, local_y in channel.y.items():
+                y = row_y(row, local_y)
+                real = phases[int(net[2])] if net.startswith("t_") else net
+                if net == "g":
+                    real = "g_" + side
+                targets = [(trunk_x[trunk], trunk) for trunk in
+                           (("vss", "vss_2", "vss_" + side) if net in SHIELDS else (real,))]
                 for x, trunk in targets:
                     tie(x, y, trunk)
                 far = max(x for x, _ in targets) if side == "p" else min(x for x, _ in targets)
@@ -362,33 +487,22 @@ def main():
     # the steering phases' trunks all reach down to row 1, so that both rows' phases carry the same wire
     lowest_phase = min(trunk_low[f"phi_t{i}"] for i in range(8))
     for net, x in trunk_x.items():
-        if net in local:
-            continue
         low = lowest_phase if net.startswith("phi_t") else trunk_low[net]
-        high = trunk_high[net] + 0.16 if net in ("vss_p", "vss_n") else top_y
+        high = top_y
+        if net in ("vss_p", "vss_n"):
+            # up past the row 2 spine's exit, as a shield between g and the samp trunk
+            high = row_y(2, EXIT[1]) + 1.0
         rect(top, "met1", x - 0.15, low - 0.16, x + 0.15, high)
 
-    # samp and vin from the switches: samp down to the rows, vin up to its port
-    for side, boot_left, boot_right in (("p", boot_p_x, None), ("n", None, boot_n_x)):
-        for net, xs in (("samp", samp_x), ("vin", vin_x)):
-            x = xs[side]
-            y = boot_y + boot_channel.y[net]
-            via1(top, x, y)
-            if side == "p":
-                rect(top, "met2", x - 0.2, y - TRACK / 2, boot_left + 0.2, y + TRACK / 2)
-            else:
-                rect(top, "met2", boot_right - 0.2, y - TRACK / 2, x + 0.2, y + TRACK / 2)
-            if net == "samp":
-                ys = [c.y["samp"] for c in channels.values()] + [y]
-                rect(top, "met1", x - 0.15, min(ys) - 0.16, x + 0.15, max(ys) + 0.16)
-            else:
-                rect(top, "met1", x - 0.15, y - 0.16, x + 0.15, top_y)
-
-    # ports, all on met1 at the top edge
-    places = {"vinp": vin_x["p"], "vinn": vin_x["n"]}
+    # ports at the top edge, vin on met3 and the rest on met1
+    vin_x = snap(boot_p_x + (main_left + main_right) / 2)
+    label(top, "met3", "vinp", vin_x, top_y - 0.2)
+    label(top, "met3", "vinn", mirror(vin_x), top_y - 0.2)
+    places = {"gp": trunk_x["g_p"], "gn": trunk_x["g_n"]}
     places.update({net: trunk_x[net] for net in PORTS if net in trunk_x})
     for net in PORTS:
-        label(top, "met1", net, places[net], top_y - 0.2)
+        if net in places:
+            label(top, "met1", net, places[net], top_y - 0.2)
 
     library.add(top)
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)

@@ -19,6 +19,8 @@ LAYERS = {
     "met3": (70, 20),
     "via3": (70, 44),
     "met4": (71, 20),
+    "via4": (71, 44),
+    "met5": (72, 20),
     "capm": (89, 44),
     "nsdm": (93, 44),
     "psdm": (94, 20),
@@ -36,6 +38,10 @@ MCON_PITCH = 0.36
 VIA1 = 0.15
 VIA2 = 0.2
 VIA3 = 0.2
+VIA4 = 0.8
+
+# cut size, pitch and the larger of the two metals' enclosures
+CUTS = {"via1": (VIA1, 0.32, 0.085), "via2": (VIA2, 0.4, 0.085), "via3": (VIA3, 0.4, 0.09), "via4": (VIA4, 1.6, 0.31)}
 
 # met1 stubs and met2 tracks of the routing channels
 STUB = 0.26
@@ -131,6 +137,47 @@ def mos(cell, x, y, w, l, nets, drain_up=False):
     return stubs, (left, y, right, y + w)
 
 
+def mos_fingers(cell, x, y, w, l, fingers, nets):
+    """Fingers sharing diffusion from x, with the sources at both ends.
+
+    Each gate runs into a poly bar above and below the diffusion. Both bars carry licons along
+    their length under an li strip, and a met1 rail at each end joins the two strips, so every
+    finger is driven from both of its ends. The sources and drains get met1 over their contacts
+    with via1 along it; the caller joins them on met2. Returns the source and drain columns' x,
+    the met1 span of a column, the rails' x and the diffusion's box.
+    """
+    drain, gate, source = nets
+    pitch = l + SD
+    right = x + SD + fingers * pitch
+    rect(cell, "diff", x, y, right, y + w)
+    rails = (snap(x - 0.45), snap(right + 0.45))
+    for index in range(fingers):
+        centre = x + SD + l / 2 + index * pitch
+        rect(cell, "poly", centre - l / 2, y - 0.13, centre + l / 2, y + w + 0.13)
+
+    for bar in (y - 0.38, y + w + 0.38):
+        rect(cell, "poly", rails[0] - 0.135, bar - 0.25, rails[1] + 0.135, bar + 0.25)
+        for licon_x in column_positions(rails[0] - 0.085, rails[1] + 0.085, LICON, LICON_PITCH, 0.0):
+            square(cell, "licon", licon_x, bar, LICON)
+        rect(cell, "npc", rails[0] - 0.185, bar - 0.185, rails[1] + 0.185, bar + 0.185)
+        rect(cell, "li", rails[0] - 0.165, bar - 0.165, rails[1] + 0.165, bar + 0.165)
+        for rail in rails:
+            square(cell, "mcon", rail, bar, MCON)
+
+    columns = {source: [], drain: []}
+    span = None
+    for index in range(fingers + 1):
+        column_x = snap(x + SD / 2 + index * pitch)
+        span = contact_column(cell, column_x, y, y + w)
+        rect(cell, "met1", column_x - 0.13, span[0], column_x + 0.13, span[1])
+        for via_y in column_positions(span[0], span[1], VIA1, 0.32, 0.085):
+            square(cell, "via1", column_x, via_y, VIA1)
+        columns[source if index % 2 == 0 else drain].append(column_x)
+    for rail in rails:
+        rect(cell, "met1", rail - 0.13, y - 0.38 - 0.145, rail + 0.13, y + w + 0.38 + 0.145)
+    return columns[source], columns[drain], span, rails, (x, y, right, y + w)
+
+
 def mos_pitch(l, l_next):
     return snap(l / 2 + l_next / 2 + 1.15)
 
@@ -165,6 +212,17 @@ def via_array(cell, layer, x0, y0, x1, y1, size, pitch, margin):
     for x in column_positions(x0, x1, size, pitch, margin):
         for y in column_positions(y0, y1, size, pitch, margin):
             square(cell, layer, x, y, size)
+
+
+def cuts(cell, layer, x0, y0, x1, y1):
+    """As many cuts of a via as fit in a box that both metals cover; returns their number."""
+    size, pitch, margin = CUTS[layer]
+    xs = column_positions(x0, x1, size, pitch, margin)
+    ys = column_positions(y0, y1, size, pitch, margin)
+    for x in xs:
+        for y in ys:
+            square(cell, layer, x, y, size)
+    return len(xs) * len(ys)
 
 
 def stack_1_to_4(cell, x, y, top_via=True):
