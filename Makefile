@@ -23,8 +23,14 @@ all: sequencer layout
 
 sequencer: $(SEQUENCER) $(KIT_CELLS)
 
-$(SEQUENCER): rtl/agas_sequencer.sv scripts/map_sequencer.py
-	$(PYTHON) scripts/map_sequencer.py
+# The stock OpenROAD flow routes the sequencer (about 70 s), and the benches simulate its routed netlist.
+ROUTED := build/flow/results/sky130hd/agas_sequencer/base/6_final.v
+
+$(ROUTED): rtl/agas_sequencer.sv flow/config.mk flow/agas_sequencer.sdc flow/post_cts.tcl flow/run.py
+	$(PYTHON) flow/run.py route
+
+$(SEQUENCER): $(ROUTED) scripts/map_sequencer.py
+	$(PYTHON) scripts/map_sequencer.py $(ROUTED)
 
 # the sequencer's kit cells extracted from the kit's layouts, with junction areas
 $(KIT_CELLS): $(SEQUENCER) scripts/kit_cells.py scripts/map_sequencer.py

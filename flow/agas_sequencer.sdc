@@ -1,8 +1,17 @@
 # Sequencer constraints, 200 MHz on clk_g
 current_design agas_sequencer
 
+# clk_g is clk inverted by the bias block's NOR gate and two buffers. Its rise lags the falling clk
+# edge more than its fall lags the rising one, so it is high for less than half a period. The
+# figure is the shortest of the phases bench over its five corners, at ss_cold.
 set period 5.0
-create_clock -name clk_g -period $period [get_ports clk_g]
+set clk_g_high 2.476
+create_clock -name clk_g -period $period -waveform [list 0 $clk_g_high] [get_ports clk_g]
+
+# The sequencer and the phase driver's latches share the clk_g net of the bias block's buffer, but
+# the blocks are not placed yet, so 0.05 ns of setup is kept for the skew between their clock pins.
+# Hold has its allowance in the latches' hold below.
+set_clock_uncertainty -setup 0.05 [get_clocks clk_g]
 
 # clk_g comes from the bias block's clock buffer, rst_n from its rail-good NOR. clk_g's 20 to 80 %
 # edge at the phase driver is 0.05 ns falling and 0.08 ns rising (latch_timing bench, ss_cold, schematic).

@@ -1,8 +1,7 @@
-"""Area of the AGAS macro: the drawn core as drawn, the other blocks estimated from their netlists.
+"""Area of the AGAS macro: the drawn core and the routed sequencer as built, the other blocks estimated from their netlists.
 
 Usage: python3 scripts/area_estimate.py   (after make layout and make sequencer)
 """
-import os
 import re
 import sys
 from pathlib import Path
@@ -11,9 +10,7 @@ import gdstk
 
 ROOT = Path(__file__).resolve().parent.parent
 CORE_GDS = ROOT / "build" / "layout" / "agas_core.gds"
-SEQUENCER = ROOT / "build" / "sequencer" / "agas_sequencer.spice"
-LIBERTY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib" / \
-    "sky130_fd_sc_hd__tt_025C_1v80.lib"
+ROUTED_DEF = ROOT / "build" / "flow" / "results" / "sky130hd" / "agas_sequencer" / "base" / "6_final.def"
 
 # hand-drawn blocks: (cell, copies)
 BLOCKS = [("agas_phase_driver", 1), ("agas_source_follower", 2), ("agas_bias", 1)]
@@ -28,8 +25,6 @@ RESISTOR_WIDTH_UM = 2.5
 RESISTOR_END_UM = 2.0
 # wells, taps and wiring of a hand-drawn block, as a factor on its device area
 ROUTING_FACTOR = 2.0
-# placement density of the sequencer's standard cells
-UTILIZATION = 0.6
 # wiring between the blocks and the macro's edge
 ASSEMBLY_FACTOR = 1.2
 
@@ -68,28 +63,31 @@ def block_area(cell):
     return mim + other * ROUTING_FACTOR, len(lines)
 
 
+def routed_area(text):
+    """Die area of a routed block's DEF in um2, and its number of placed cells."""
+    units = re.findall(r"^UNITS DISTANCE MICRONS (\d+) ;", text, re.MULTILINE)
+    die = re.findall(r"^DIEAREA \( (-?\d+) (-?\d+) \) \( (-?\d+) (-?\d+) \) ;", text, re.MULTILINE)
+    cells = re.findall(r"^COMPONENTS (\d+) ;", text, re.MULTILINE)
+    if len(units) != 1 or len(die) != 1 or len(cells) != 1:
+        raise SystemExit("area_estimate: the routed DEF has no single UNITS, DIEAREA and COMPONENTS line")
+    x0, y0, x1, y1 = (int(value) for value in die[0])
+    scale = int(units[0])
+    area = (x1 - x0) * (y1 - y0) / scale ** 2
+    if not area > 0:
+        raise SystemExit(f"area_estimate: the routed die area is {area} um2")
+    return area, int(cells[0])
+
+
 def sequencer_area():
-    if not SEQUENCER.is_file():
-        raise SystemExit(f"area_estimate: {SEQUENCER.relative_to(ROOT)} is missing, run make sequencer")
-    areas = {}
-    for chunk in LIBERTY.read_text().split('cell ("')[1:]:
-        name = chunk.split('"', 1)[0]
-        found = re.search(r"^\s*area\s*:\s*([0-9.]+)", chunk, re.MULTILINE)
-        if found:
-            areas[name] = found.group(1)
-    cells = re.findall(r"^[xX]\S*\s.*?(sky130_fd_sc_hd__\w+)\s*$", SEQUENCER.read_text(), re.MULTILINE)
-    if not cells:
-        raise SystemExit("area_estimate: no kit cells in the mapped sequencer")
-    missing = sorted({cell for cell in cells if cell not in areas})
-    if missing:
-        raise SystemExit(f"area_estimate: no Liberty area for {', '.join(missing)}")
-    return sum(float(areas[cell]) for cell in cells) / UTILIZATION, len(cells)
+    if not ROUTED_DEF.is_file():
+        raise SystemExit(f"area_estimate: {ROUTED_DEF.relative_to(ROOT)} is missing, run make sequencer")
+    return routed_area(ROUTED_DEF.read_text())
 
 
 def main():
     rows = [("agas_core, drawn", core_area(), "bounding box of the GDS")]
     area, count = sequencer_area()
-    rows.append(("agas_sequencer", area, f"{count} kit cells at {UTILIZATION:.0%} utilization"))
+    rows.append(("agas_sequencer, routed", area, f"die of the routed block, {count} cells with fill and taps"))
     for cell, copies in BLOCKS:
         area, count = block_area(cell)
         rows.append((f"{cell} x {copies}" if copies > 1 else cell, area * copies,

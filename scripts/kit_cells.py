@@ -81,18 +81,24 @@ def subcircuits(text):
 
 
 def transistors(elements, cell, source):
-    """Each transistor as (model, W, L, gate, {drain, source}, bulk), with its own parameters."""
+    """Each device as (model, W, L, gate, {terminals}, bulk), with its own parameters. A tie cell's
+    poly resistors have no gate or bulk."""
     found = []
     for words in elements:
         if words[0][0].upper() != "X":
             continue
         nodes = [word for word in words[1:] if "=" not in word]
         parameters = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
-        if len(nodes) != 5 or not re.fullmatch(r"sky130_fd_pr__\w+", nodes[4]):
-            raise ExtractionError(f"{source}: {cell} has an element that is not a kit transistor: {' '.join(words)}")
-        drain, gate, source_node, bulk, model = nodes
+        if len(nodes) == 5 and re.fullmatch(r"sky130_fd_pr__\w*fet\w*", nodes[4]):
+            drain, gate, source_node, bulk, model = nodes
+            terminals = (drain, source_node)
+        elif len(nodes) == 3 and re.fullmatch(r"sky130_fd_pr__res_\w+", nodes[2]):
+            gate = bulk = None
+            *terminals, model = nodes
+        else:
+            raise ExtractionError(f"{source}: {cell} has an element that is not a kit transistor or resistor: {' '.join(words)}")
         key = (model, round(value(parameters["w"]), 4), round(value(parameters["l"]), 4),
-               gate, frozenset((drain, source_node)), bulk)
+               gate, frozenset(terminals), bulk)
         found.append((key, parameters))
     return found
 
@@ -152,6 +158,8 @@ def checked_cell(cell, work, kit):
         raise ExtractionError(f"{cell}: extracted transistors differ from the kit's SPICE "
                               f"(kit only: {sorted(missing)[:3]}, layout only: {sorted(extra)[:3]})")
     for key, parameters in ours:
+        if key[3] is None:
+            continue
         absent = [name for name in JUNCTIONS if name not in parameters]
         if absent:
             raise ExtractionError(f"{cell}: a {key[0]} has no {', '.join(absent)}")
@@ -191,7 +199,7 @@ def main():
         cells = used_cells(SEQUENCER)
         kit_text = paths["spice"].read_text()
         kit = {name: entry for name, entry in subcircuits(kit_text).items() if name in cells}
-        pins = kit_subckts(paths["spice"])
+        pins = {name: pins for name, (pins, _) in kit_subckts(paths["spice"]).items()}
         for cell in cells:
             if cell not in kit:
                 raise ExtractionError(f"the kit SPICE has no .subckt {cell}")
@@ -213,7 +221,7 @@ def main():
         TARGET.unlink(missing_ok=True)
         sys.stderr.write(f"kit_cells: {error}\n")
         return 1
-    print(f"kit_cells: {len(cells)} cells, {devices} transistors and {capacitors} wiring capacitors "
+    print(f"kit_cells: {len(cells)} cells, {devices} devices and {capacitors} wiring capacitors "
           f"written to {TARGET.relative_to(ROOT)}")
     return 0
 
