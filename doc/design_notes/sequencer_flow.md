@@ -1,33 +1,54 @@
 # Sequencer flow and logic bench
 
-The sequencer (rtl/agas_sequencer.sv) is checked twice outside ngspice. The stock OpenROAD flow places and routes it for sky130hd and times the result against the phase driver's latches, and an Icarus testbench runs it inside the real-number channel model and checks every phase of the timing table frame after frame. Both are command benches that print their figures as `name = number`.
+The sequencer (rtl/agas_sequencer.sv) is built by the stock OpenROAD flow for sky130hd, and its routed netlist is the one that every SPICE bench simulates. Two command benches check it outside ngspice and print their figures as `name = number`. The flow bench times the routed block against the phase driver's latches, and an Icarus testbench runs the RTL inside the real-number channel model and checks every phase of the timing table frame after frame.
 
 ## Flow
 
-`python3 flow/run.py` runs ORFS from $FLOW_HOME with flow/config.mk, from synthesis to the final report, at 200 MHz on clk_g. Yosys reads the SystemVerilog through ORFS's slang front end (SYNTH_HDL_FRONTEND = slang). Everything the flow writes goes to build/flow/ through WORK_HOME, and the script empties that folder first. The flow repairs against CORNERS = slow fast (ss_n40C_1v60 and ff_n40C_1v95, the slower of the two slow files for this block) with a hold margin of 0.05 ns. The flow's `make lvs` fails as installed and is not called.
+`make sequencer` routes the sequencer with the stock OpenROAD flow and writes the routed netlist as the SPICE subcircuit that every channel bench simulates, so the block that is timed and the block that is simulated are one.
 
-After routing, the script opens 6_final.odb with the flow's own SPEF once for each Liberty file, in a fresh OpenROAD session each (flow/timing.tcl), with a derate of 1.05 late and 0.95 early. It prints:
+1. `python3 flow/run.py route` runs ORFS from $FLOW_HOME with flow/config.mk, from synthesis to the final report, at 200 MHz on clk_g. Yosys reads the SystemVerilog through ORFS's slang front end (SYNTH_HDL_FRONTEND = slang). Everything the flow writes goes to build/flow/ through WORK_HOME, and the script empties that folder first. It then writes build/flow/sources.sha256 with the SHA-256 of the RTL, the configuration, the SDC and flow/post_cts.tcl. A route takes about 75 s of wall time and 90 s of CPU, and OpenROAD uses two threads (NUM_CORES).
+2. `python3 scripts/map_sequencer.py build/flow/results/sky130hd/agas_sequencer/base/6_final.v` reads the routed netlist into Yosys with the kit's Liberty as a black-box library and writes build/sequencer/agas_sequencer.spice. The pins follow the RTL's port order (the routed netlist lists its ports alphabetically), VPWR and VPB go to vdd_sw, VGND and VNB to vss, and cells without devices (fill and tap) are dropped while decap cells would stay. An output that the netlist leaves open, such as the LO pin of the conb_1 tie cell that feeds the synchroniser its constant, gets a node of its own. The first line names the routed netlist and its SHA-256. The routed wiring between the cells is not written, so the SPEF serves the timing only and the SPICE benches see the cells' own wiring capacitance from the extraction below.
+3. `python3 scripts/kit_cells.py` extracts the kit cells that the netlist uses from the kit's layouts (Timing and phase driver note, Kit cells with junction areas). It accepts the tie cell's two poly resistors as well as transistors.
+
+The repair runs against CORNERS = slow fast (ss_n40C_1v60 and ff_n40C_1v95) with a setup and hold margin of 0.05 ns. The flow's `make lvs` fails as installed and is not called.
+
+The routed block has 32 cells (8 flops, 22 gates, the tie cell and one dlygate4sd3_1 that the hold repair put on the synchroniser's output, which resets the counter) on a 47.3 by 47.3 um die. It has no clock tree (see the design failure notes). The bias block's clock buffer drives the eight flops directly, as it drives the phase driver's latches, so flow/post_cts.tcl removes the three buffers that CTS builds and repairs timing again.
+
+### Flow bench
+
+`python3 flow/run.py` is the flow bench. It does not route again. It stops with a non-zero exit unless build/flow/sources.sha256 matches the present sources, the first line of build/sequencer/agas_sequencer.spice names 6_final.v with that file's own SHA-256, and the extracted kit cells cover every cell of the netlist. It then opens 6_final.odb with the flow's own SPEF once for each of four Liberty files, each in a fresh OpenROAD session (flow/timing.tcl), with a derate of 1.05 late and 0.95 early, and prints:
 
 | Figure | Meaning |
 |---|---|
 | setup_slack_ns | the worse setup slack of ss_100C_1v60 and ss_n40C_1v60, recovery and the rst_n bound included |
-| hold_slack_ns | hold slack at ff_n40C_1v95, removal included |
+| hold_slack_ns | the worse hold slack of ff_n40C_1v95 and ff_100C_1v95, removal included |
 | violations | detailed routing violations listed in 5_route_drc.rpt (checked against the router's last count in its log) plus antenna violations from the flow's check_antennas |
 
-A failed make step, a missing report, a slack that is not a number or that shows an untimed design, and a DRC report that disagrees with the router's log all stop the script with a non-zero exit. The run takes about 80 s of wall time and 95 s of CPU, and OpenROAD uses two threads (NUM_CORES).
+A session fails the bench when check_setup prints anything, or when an endpoint has a path with no setup or no hold requirement. The second check is our own loop over every endpoint, because check_setup passes an output that has a hold bound and no setup bound. Endpoints under a false path (the synchroniser's reset for hold) have no path at all and are not counted. A missing report or section, a slack that is not a number or that shows an untimed design, a corner without its session, and a DRC report that disagrees with the router's log also stop the bench. The SPEF comes from the flow's one OpenRCX corner and serves all four Liberty files.
 
 ### Constraints
 
-The sequencer's flops load on the rising edge of clk_g. Its outputs go to the phase driver's latches, which open on the next falling edge of clk_g (the rising clk edge, half a period later) and close on the rising edge after that, which is the edge that moves the sequencer again. So an output has half a period less the latch's set-up to settle, and it must not move before the latch has closed.
+The sequencer's flops load on the rising edge of clk_g. Its outputs go to the phase driver's latches, which open on the next falling edge of clk_g (the rising clk edge) and close on the rising edge after that, which is the edge that moves the sequencer again. So an output has the high time of clk_g less the latch's set-up to settle, and it must not move before the latch has closed.
 
 | Item | Constraint |
 |---|---|
-| clk_g | 5 ns, input transition 0.08 ns (the bias block's buffer at ss_cold) |
+| clk_g | 5 ns, high for 2.476 ns, input transition 0.08 ns (the bias block's buffer at ss_cold) |
+| clock uncertainty | 0.05 ns for setup, none for hold |
 | outputs, setup | output delay 0.07 ns against the falling edge of clk_g, the latch's set-up |
 | outputs, hold | output delay -0.05 ns against the rising edge of clk_g |
 | outputs, load | 12 fF, one latch and about 40 um of wire |
 | rst_n | asynchronous, into the two-flop synchroniser: a 5 ns bound, no hold check |
 | derate | 1.05 late, 0.95 early |
+
+clk_g is clk inverted by the bias block's NOR gate and two buffers. Its rise lags the falling clk edge by more than its fall lags the rising one, so it is high for less than half a period. The phases bench measures it on the bias block's own gate with the routed sequencer and the driver as its load (`signoff sim signoff/agas.toml phases --corner CORNER` on commit e7c571c, extracted core, the other blocks as schematics):
+
+| Figure (ns) | tt | ss_cold | ff_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| clk_g rise after the clk fall | 0.165 | 0.242 | 0.136 | 0.219 | 0.138 |
+| clk_g fall after the clk rise | 0.165 | 0.218 | 0.121 | 0.226 | 0.144 |
+| clk_g high time | 2.500 | 2.476 | 2.485 | 2.507 | 2.506 |
+
+The SDC takes the shortest high time, 2.476 ns at ss_cold, which costs 24 ps of the ideal half period. The clock uncertainty covers the skew of clk_g between the sequencer's clock pins and the driver's latches. Both hang on one net of the bias block's buffer, but the blocks are not placed yet, so we keep 0.05 ns for setup, the same allowance that the latches' hold figure carries for hold.
 
 Port buffers are left out (DONT_BUFFER_PORTS), because the outputs drive latches right beside the block and the buffers cost 0.16 ns at ss_n40C_1v60.
 
@@ -51,17 +72,18 @@ Note that slot3_q and slot7_q dip by up to 0.20 V at ss_cold and 0.35 V at ff_co
 
 ### Results
 
-From `python3 flow/run.py` on commit 2b241bb (the run printed by `signoff sim` through a configuration with the flow bench):
+From `python3 flow/run.py` after `make sequencer` on commit e7c571c (the same figures came out of `signoff sim signoff/agas.toml flow`):
 
 | Liberty | setup slack (ns) | hold slack (ns) | latest output after clk_g (ns) |
 |---|---|---|---|
-| ss_100C_1v60 | 0.153 | 0.670 | 2.277 |
-| ss_n40C_1v60 | 0.120 | 0.683 | 2.309 |
-| ff_n40C_1v95 | 1.690 | 0.203 | 0.741 |
+| ss_100C_1v60 | 0.406 | 0.676 | 1.950 |
+| ss_n40C_1v60 | 0.276 | 0.687 | 2.080 |
+| ff_n40C_1v95 | 1.711 | 0.216 | 0.645 |
+| ff_100C_1v95 | 1.706 | 0.228 | 0.650 |
 
-Routing left no DRC and no antenna violation. The worst setup path is a lap bit through two gates to slot[0], and the worst hold path is the synchroniser's second stage.
+So setup_slack_ns = 0.2763, hold_slack_ns = 0.2163 and violations = 0. check_setup printed nothing and no endpoint was unconstrained at any corner. The worst setup path runs from Johnson bit 2 through two gates to sar_win, and the worst hold path is the synchroniser's second stage, through the dlygate4sd3_1, to the counter's reset (removal).
 
-The architecture gives the sequencer 1.5 ns after the falling clk edge at the slow corner. In the flow's own timing the last output settles 2.31 ns after clk_g at ss_n40C_1v60 with the derate, 0.46 ns of it in the two-level clock tree and 0.87 ns in the flop, so the 1.5 ns is not met by the kit's Liberty, although the latches' own requirement of 2.43 ns is. The transistor-level phase bench gave 1.39 ns at ss_cold for the netlist that scripts/map_sequencer.py maps without a clock tree (Sequencer and phase driver, Extracted kit cells). The netlist that the flow routes is not the one that the SPICE benches simulate, because the flow adds its clock tree, resizes gates and puts a delay cell on the synchroniser's output for removal at the fast corner.
+Without the tree an output settles 2.08 ns after clk_g at ss_n40C_1v60 in the flow's own timing, against the 2.476 ns less 0.07 ns of set-up and 0.05 ns of uncertainty that the latches allow. The architecture's 1.5 ns after the falling clk edge is not met by the kit's Liberty, but at the transistor level the phases bench shows the margin directly. Its seq_margin_ns, the smallest time from any sequencer output edge of a frame to the clk_g fall that opens the latch taking it, reads 1.14 ns at ss_cold and 1.74 ns at tt on the routed netlist (Timing and phase driver note, Results).
 
 ## Logic bench
 
@@ -100,3 +122,11 @@ With pd high from time zero, the model's rst_n went low in the first time step, 
 ### A counter that never recovered stopped the bench
 
 With a plain Johnson counter in a scratch copy, the first forced illegal state never came back, and the next step waited for a frame start that the testbench only signals once it has resynchronised. The run ended at the watchdog with no figures. Every wait for a frame now has its own time limit and records a failure, so such a fault is counted and the run still finishes.
+
+### The clock tree took the active current's margin
+
+The first routed netlist in the benches had a clock tree of three clkbuf_8 for the eight flops, nine buf_4 from the timing repair, and a setup slack of 0.043 ns at ss_n40C_1v60 with the measured clk_g and the 0.05 ns uncertainty. The phases bench read 0.102 mA on the sequencer's vdd_sw at tt, against 0.055 mA for the unrouted mapping. The active current row had 1.566 mA against 1.6 mA in the last CI run, so the extra 0.047 mA would have failed it. A split of the supply in a sequencer-only deck at tt (ideal clk_g, 20 ps steps) gave 41 uA for the tree and 8 uA for the buffers. Smaller buffers did not help, because CTS built a root and two leaves for any buffer list and cluster size we tried. flow/post_cts.tcl now removes the tree after CTS and repairs again, the repair takes its buffers out, and the block went to 32 cells, 0.055 mA at tt and 0.28 ns of setup slack.
+
+### The tie cell stopped the kit-cell extraction
+
+The routed netlist feeds the synchroniser's constant from a conb_1, whose layout holds two poly resistors (res_generic_po). scripts/kit_cells.py accepted only transistors and failed the build. It now compares the resistors with the kit's SPICE by model, W, L and nets, like the transistors, and skips only the junction check for them. The writer gives the unused LO output a node of its own.

@@ -1,6 +1,6 @@
 # Sequencer and phase driver
 
-The channel's timing comes from two blocks on vdd_sw. The sequencer (rtl/agas_sequencer.sv, mapped to sky130_fd_sc_hd cells) decides which slot of the frame comes next. The phase driver (cells/agas_phase_driver.spice) turns that into the thirteen switch phases, sar_sample and ready, with every edge on a clock edge and every order of the timing table held by an interlock rather than by a delay.
+The channel's timing comes from two blocks on vdd_sw. The sequencer (rtl/agas_sequencer.sv, routed in sky130_fd_sc_hd cells) decides which slot of the frame comes next. The phase driver (cells/agas_phase_driver.spice) turns that into the thirteen switch phases, sar_sample and ready, with every edge on a clock edge and every order of the timing table held by an interlock rather than by a delay.
 
 Both blocks run on clk_g, the inverted clock from the clock gate in the bias block. The sequencer's flops load on the rising edge of clk_g, which is the falling edge of clk, and its outputs are small decodes of those flops, so each signal has settled well before the next rising clk edge, half a period later. The phase driver's latches are open while clk is high. They take each signal at that rising edge and start the phase from it, so no decode lies between a clock edge and a phase.
 
@@ -31,7 +31,7 @@ A 2-bit lap counter counts the frames since reset: 0 and 1 are idle laps (16 clo
 
 In the first frame bank B has never been sampled, so its hold and its SAR window stay off, while its reset at the end of slot 3 still runs and clears g before bank A's first hold. ready goes to the driver during slot 7 of the first frame, and the driver raises it after bank A's first SAR instant.
 
-Yosys maps it to 8 dfrtp_1 flops (two for the reset synchroniser, four for the counter, two for the laps) and 24 gates, 375 transistors (tt Liberty, lpflow and probe cells excluded). The registered one-hot decode that it replaces had 20 flops and 24 gates, 711 transistors. The outputs now change up to two gates after the flops, which the driver does not see, because its latches are closed while clk is low. Every phase bench ordering stays positive at all five corners (see Results).
+Yosys maps it to 8 dfrtp_1 flops (two for the reset synchroniser, four for the counter, two for the laps) and 24 gates, 375 transistors (tt Liberty, lpflow and probe cells excluded). The registered one-hot decode that it replaces had 20 flops and 24 gates, 711 transistors. After placement, repair and routing the block has 32 cells with 228 transistors and the tie cell's two resistors (Sequencer flow and logic bench). The outputs now change up to two gates after the flops, which the driver does not see, because its latches are closed while clk is low. Every phase bench ordering stays positive at all five corners (see Results).
 
 | Port | Direction | Description |
 |---|---|---|
@@ -43,11 +43,11 @@ Yosys maps it to 8 dfrtp_1 flops (two for the reset synchroniser, four for the c
 | ready | out | goes to the phase driver's ready_in |
 | vdd_sw, vss | supply | |
 
-The SPICE netlist is built from source by
+The SPICE netlist is built from source by `make sequencer`, which routes the block with the stock OpenROAD flow and then runs
 
-    python3 scripts/map_sequencer.py
+    python3 scripts/map_sequencer.py build/flow/results/sky130hd/agas_sequencer/base/6_final.v
 
-which writes build/sequencer/agas_sequencer.spice (one .subckt of kit cells, pins in the kit's own .subckt order, VPWR and VPB on vdd_sw, VGND and VNB on vss), the mapped Verilog and the Yosys log. It stops with a message and a non-zero exit on any cell or pin that it can't map.
+to write build/sequencer/agas_sequencer.spice from the routed netlist (one .subckt of kit cells, pins in the RTL's port order and each cell's pins in the kit's own .subckt order, VPWR and VPB on vdd_sw, VGND and VNB on vss, fill and tap cells dropped). It stops with a message and a non-zero exit on any cell or pin that it can't map, and its first line names the routed netlist with its SHA-256, which the flow bench checks.
 
 ### Kit cells with junction areas
 
@@ -55,9 +55,9 @@ The kit's SPICE for sky130_fd_sc_hd gives its transistors no ad, as, pd or ps, s
 
     python3 scripts/kit_cells.py
 
-which has Magic extract exactly the cells that the mapped netlist uses from the kit's own layouts (libs.ref/sky130_fd_sc_hd/mag, with the kit's Magic technology file) and writes them to build/kit_cells/sky130_fd_sc_hd_extracted.spice. Every transistor gets its junction areas and perimeters, and every cell keeps its own wiring capacitance (about 40 capacitors a cell, 542 for the 13 cells). The file is never committed. The script fails the build when a cell's pins differ in name or order from the kit's .subckt line, when an extracted transistor differs from the kit's SPICE in model, W, L or nets (the kit's SPICE was extracted from the same layouts, so its internal net names match), when a transistor lacks a junction area, or when the written file does not read back with the kit's pin order.
+which has Magic extract exactly the cells that the routed netlist uses from the kit's own layouts (libs.ref/sky130_fd_sc_hd/mag, with the kit's Magic technology file) and writes them to build/kit_cells/sky130_fd_sc_hd_extracted.spice. Every transistor gets its junction areas and perimeters, and every cell keeps its own wiring capacitance (about 40 capacitors a cell, 870 for the 20 cells of the routed block). The file is never committed. The script fails the build when a cell's pins differ in name or order from the kit's .subckt line, when an extracted transistor or poly resistor differs from the kit's SPICE in model, W, L or nets (the kit's SPICE was extracted from the same layouts, so its internal net names match), when a transistor lacks a junction area, or when the written file does not read back with the kit's pin order.
 
-signoff/agas.toml includes this file in place of the kit's sky130_fd_sc_hd.spice. signoff also writes the kit's own copy of each cell that a deck reaches into the run's cells.spice, but that comes after the header, and ngspice keeps the first definition of a subcircuit (each run log shows "redefinition of .subckt ..., ignored" for exactly the 13 cells). The bench-side kit cells (the stand-in clock gate nor2_8 and the inverters of the block benches) are not in the sequencer and still come from the kit's SPICE.
+signoff/agas.toml includes this file in place of the kit's sky130_fd_sc_hd.spice. signoff also writes the kit's own copy of each cell that a deck reaches into the run's cells.spice, but that comes after the header, and ngspice keeps the first definition of a subcircuit (the run logs of the unrouted mapping showed "redefinition of .subckt ..., ignored" for each of its 13 cells). The run folders of the phases bench on the routed block hold no kit cell in cells.spice, so there the extracted cells are the only copy. The bench-side kit cells (the inverters of the block benches and the SAR model) that are not in the sequencer still come from the kit's SPICE.
 
 The RTL was checked in Icarus with a self-checking testbench outside the project. It compares every output with the expected frame for four frames after release, checks that no output is unknown once rst_n has fallen, finds the first slot 18 clk_g cycles after release (two for the synchroniser, sixteen idle), and forces each of the sixteen Johnson states. All checks passed, and every illegal state was back on the legal cycle within four clocks. The frame checks also passed on the mapped Verilog with the kit's cell models. The project's logic bench now makes these checks inside the channel model (Sequencer flow and logic bench).
 
@@ -78,7 +78,7 @@ Bank B is the same with slot 3, phi_t7 and phi_ra. Because phi_t[k] can only set
 
 ### Phases with an edge on each clock edge
 
-phi_h, phi_r and sar_sample each have one edge on a rising clk and one on a falling clk. None of the falling-edge events is launched by the sequencer on that edge. Each is the AND of a signal latched at the previous rising edge (so it has been stable for half a period) and clk_g itself, and a half-period copy keeps the phase on across the next rising edge while the slot latches change. For example sar_sample rises as clk_g rises in slot 5, behind sar_win latched at t_5, and falls at t_7 when the latched sar_win goes low, with sar_late bridging t_6. The sequencer's delay after the falling edge therefore never reaches a phase, and a signal launched a period early never passes a transparent latch. The table below shows the timing table holding at all five corners (sar_sample width 7.43 to 7.58 ns against 7.5 ns, its rise 0.28 to 0.64 ns after t_5 + 2.5 ns, phi_r width 2.10 to 2.37 ns against 2.5 ns). The shortfall of phi_r at ss_cold is clk_g's slow rise (the stand-in gate's hvt PMOS) plus one more gate on its rising edge than on its falling edge, not a late signal.
+phi_h, phi_r and sar_sample each have one edge on a rising clk and one on a falling clk. None of the falling-edge events is launched by the sequencer on that edge. Each is the AND of a signal latched at the previous rising edge (so it has been stable for half a period) and clk_g itself, and a half-period copy keeps the phase on across the next rising edge while the slot latches change. For example sar_sample rises as clk_g rises in slot 5, behind sar_win latched at t_5, and falls at t_7 when the latched sar_win goes low, with sar_late bridging t_6. The sequencer's delay after the falling edge therefore never reaches a phase, and a signal launched a period early never passes a transparent latch. The timing table held at all five corners (sar_sample width 7.43 to 7.58 ns against 7.5 ns, its rise 0.28 to 0.64 ns after t_5 + 2.5 ns, phi_r width 2.10 to 2.37 ns against 2.5 ns). Those figures came from the earlier deck with a stand-in kit nor2_8 for the clock gate, whose hvt PMOS made clk_g slow to rise at ss_cold. With the bias block's own gate the sar_sample width is 7.62 to 7.81 ns and phi_r 2.45 to 2.49 ns wide (Results).
 
 ### Reset and power-up
 
@@ -99,48 +99,65 @@ The driver takes rst_n from the bias block and makes its inverse, clear, with an
 | vdd | supply | always-on, for the clear inverter only |
 | vdd_sw, vss | supply | |
 
-clk_g carries the sequencer's 8 flops and the driver's latches, clock inverter and gates. The stand-in clock gate of the phase bench draws 0.034 mA at tt, about 94 fF at 200 MHz including its own capacitance. The clock gate in the bias block must drive that. With the kit's nor2_8 in its place clk_g is slow to rise at ss_cold, which is the largest share of d on the falling-edge events.
+clk_g carries the sequencer's 8 flops (the routed block has no clock tree of its own) and the driver's latches, clock inverter and gates. The bias block's NOR gate and two buffers drive it. Their rise follows the falling clk edge by 0.14 to 0.24 ns and their fall the rising edge by 0.12 to 0.23 ns, so clk_g is high for 2.476 ns at ss_cold and 2.485 to 2.507 ns elsewhere (Results), and the flow's SDC takes the shortest.
 
 ## Results
 
-From benches/phases.sp on the schematic (mapped sequencer and phase driver as transistors), run with `signoff sim` at each corner, clock through 50 ohm with 100 ps edges, loads as labelled estimates of the core's switch gates. Orderings are signed margins, positive when met, and each row gives the worst event of its kind in one steady frame. d is measured from the clk edge at the clock gate's input to the 50 % point of the phase.
+benches/phases.sp runs the channel's timing path as it is built: the bias block makes clk_g, vdd_sw and rst_n (ibias from the fixture's kit PMOS mirror, pd released at 5 ns through 50 ohm), the routed sequencer and the phase driver sit on vdd_sw, each behind its own current probe, and the driver drives the core with the followers and the fixture's SAR models on g and sar_sample. signoff substitutes the core's extraction (capacitance only), so each phase sees the drawn core's gates and wiring. The clock comes from the fixture, through 50 ohm with 100 ps edges. The deck finds the first frame from the first phi_t0 after the rst_n release, because the release moves by a clock between corners, and measures the frame after it.
+
+The table comes from `signoff sim signoff/agas.toml phases --corner CORNER` on commit e7c571c (routed sequencer, extracted core, the other blocks as schematics). Orderings are signed margins, positive when met, and each row gives the worst event of its kind in the measured frame. d is measured from the clk edge at the bias block's input to the 50 % point of the phase.
 
 | Figure | tt | ss_cold | ff_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| phi_t[k] falls after phi_in falls (ns) | 0.33 | 0.49 | 0.24 | 0.47 | 0.25 |
-| outgoing phi_t low before phi_in rises (ns) | 2.36 | 2.43 | 2.41 | 2.29 | 2.37 |
-| incoming phi_t high before phi_in rises (ns) | 2.06 | 1.97 | 2.18 | 1.88 | 2.14 |
-| phi_t[k] rises after phi_t[k-1] falls (ns) | 0.23 | 0.36 | 0.17 | 0.31 | 0.17 |
-| phi_t0, phi_t4 rise after their bank's phi_r falls (ns) | 0.28 | 0.43 | 0.20 | 0.38 | 0.20 |
-| phi_h rises after the bank's last phi_t falls (ns) | 0.30 | 0.44 | 0.23 | 0.41 | 0.24 |
-| phi_h rises after the other bank's phi_r falls (ns) | 0.27 | 0.41 | 0.20 | 0.38 | 0.21 |
-| phi_r rises after its phi_h falls (ns) | 0.25 | 0.38 | 0.18 | 0.35 | 0.20 |
-| sar_sample falls before phi_h falls (ns) | 2.62 | 2.76 | 2.61 | 2.65 | 2.60 |
-| ord_min_ns | 0.23 | 0.36 | 0.17 | 0.31 | 0.17 |
-| d_max_ns | 0.87 | 1.26 | 0.65 | 1.22 | 0.70 |
-| d of the sampling edge, phi_in fall (ns) | 0.23 | 0.29 | 0.17 | 0.33 | 0.21 |
-| sar_sample width, bank A (ns) | 7.53 | 7.43 | 7.51 | 7.57 | 7.54 |
-| sar_sample width, bank B (ns) | 7.54 | 7.45 | 7.52 | 7.58 | 7.55 |
-| sar_sample rise after t_5 + 2.5 ns (ns) | 0.37 | 0.64 | 0.29 | 0.51 | 0.28 |
-| sar_sample fall after t_7 (ns) | 0.40 | 0.57 | 0.30 | 0.58 | 0.33 |
-| phi_ha rise after t_4 (ns) | 0.86 | 1.23 | 0.64 | 1.22 | 0.70 |
-| phi_ha fall after t_7 + 2.5 ns (ns) | 0.53 | 0.85 | 0.41 | 0.75 | 0.43 |
-| phi_ra rise after t_7 + 2.5 ns (ns) | 0.79 | 1.22 | 0.59 | 1.10 | 0.63 |
-| phi_ra fall after t_8 (ns) | 0.59 | 0.83 | 0.44 | 0.84 | 0.50 |
-| phi_h rise to sar_sample rise (ns) | 7.01 | 6.91 | 7.14 | 6.80 | 7.08 |
-| phi_r width (ns) | 2.31 | 2.10 | 2.35 | 2.24 | 2.37 |
-| phi_in track width (ns) | 2.30 | 2.06 | 2.35 | 2.23 | 2.37 |
-| ready rise after the first sar_sample fall (ns) | 0.19 | 0.29 | 0.14 | 0.27 | 0.15 |
-| rst_n release to the first phi_t0 (ns) | 90.1 | 90.4 | 89.9 | 90.3 | 89.9 |
-| first phi_t0 to ready (ns) | 35.1 | 35.0 | 35.1 | 35.1 | 35.1 |
-| sequencer vdd_sw current (mA) | 0.025 | 0.022 | 0.029 | 0.023 | 0.033 |
-| phase driver vdd_sw current (mA) | 0.165 | 0.143 | 0.181 | 0.151 | 0.219 |
+| phi_t[k] falls after phi_in falls (ns) | 0.50 | 0.70 | 0.36 | 0.73 | 0.40 |
+| outgoing phi_t low before phi_in rises (ns) | 2.00 | 1.84 | 2.15 | 1.76 | 2.08 |
+| incoming phi_t high before phi_in rises (ns) | 1.70 | 1.34 | 1.93 | 1.36 | 1.86 |
+| phi_t[k] rises after phi_t[k-1] falls (ns) | 0.29 | 0.48 | 0.21 | 0.38 | 0.20 |
+| phi_t0, phi_t4 rise after their bank's phi_r falls (ns) | 0.40 | 0.62 | 0.28 | 0.57 | 0.30 |
+| phi_h rises after the bank's last phi_t falls (ns) | 0.30 | 0.49 | 0.22 | 0.41 | 0.22 |
+| phi_h rises after the other bank's phi_r falls (ns) | 0.40 | 0.61 | 0.28 | 0.58 | 0.30 |
+| phi_r rises after its phi_h falls (ns) | 0.26 | 0.39 | 0.19 | 0.36 | 0.20 |
+| sar_sample falls before phi_h falls (ns) | 2.41 | 2.37 | 2.46 | 2.36 | 2.44 |
+| ord_min_ns | 0.260 | 0.391 | 0.191 | 0.362 | 0.202 |
+| d_max_ns (phi_t and phi_h rising) | 1.13 | 1.63 | 0.82 | 1.59 | 0.91 |
+| d of the sampling edge, phi_in fall (ns) | 0.31 | 0.40 | 0.23 | 0.43 | 0.27 |
+| sar_sample rise after t_5 + 2.5 ns (ns) | 0.36 | 0.53 | 0.29 | 0.49 | 0.31 |
+| sar_sample fall after t_7 or t_3, later bank (sar_fall_ns) | 0.565 | 0.790 | 0.414 | 0.798 | 0.471 |
+| sar_sample width, both banks (ns) | 7.70 | 7.76 | 7.62 | 7.81 | 7.66 |
+| phi_h rise to sar_sample rise (ns) | 6.74 | 6.41 | 6.98 | 6.40 | 6.89 |
+| phi_r width (ns) | 2.48 | 2.45 | 2.47 | 2.48 | 2.49 |
+| phi_in track width (ns) | 2.48 | 2.43 | 2.47 | 2.48 | 2.50 |
+| clk_g rise after the clk fall (ns) | 0.165 | 0.242 | 0.136 | 0.219 | 0.138 |
+| clk_g fall after the clk rise (ns) | 0.165 | 0.218 | 0.121 | 0.226 | 0.144 |
+| clk_g high time, shortest in the frame (ns) | 2.500 | 2.476 | 2.485 | 2.507 | 2.506 |
+| sequencer settle margin, seq_margin_ns | 1.74 | 1.14 | 1.97 | 1.29 | 1.96 |
+| ready rise after the first sar_sample fall (ns) | 0.21 | 0.33 | 0.16 | 0.29 | 0.16 |
+| rst_n release to the first phi_t0 (ns) | 88.4 | 92.3 | 88.9 | 87.6 | 88.6 |
+| first phi_t0 to ready (ns) | 35.2 | 35.3 | 35.2 | 35.3 | 35.2 |
+| sequencer vdd_sw current (mA) | 0.055 | 0.048 | 0.060 | 0.050 | 0.063 |
+| phase driver vdd_sw current (mA) | 0.171 | 0.146 | 0.188 | 0.156 | 0.226 |
+| bias block's own vdd current (mA) | 0.065 | 0.057 | 0.071 | 0.059 | 0.076 |
+| analysis time (s) | 135 | 132 | 135 | 108 | 130 |
 
-In the first frame phi_hb and sar_sample stay below 2 mV at every corner, so bank B's hold and SAR window are suppressed as intended, and phi_in stays below 1 mV through the idle laps. The interlock margins are one or two gate delays, which is what an interlock gives. Each run took 72 to 94 s of ngspice analysis time, against 146 s at tt and 147 s at ff_cold for the first cut on the same deck.
+seq_margin_ns is the smallest time from a sequencer output edge (every slot edge, both holds and sar_win in the frame) to the clk_g fall that opens the latch taking it. It is the transistor-level counterpart of the flow's setup slack, with the routed netlist and the real clk_g. The bias block's figure is its vdd current less the vdd_sw current that its header passes (clock gate and buffers, the 10 uA leg, the rail-good detector).
+
+In the first frame phi_hb stays below 19 mV and sar_sample below 1.4 mV at every corner, so bank B's hold and SAR window are suppressed as intended, and phi_in stays below 2 mV through the idle laps. phi_hb's few millivolts are coupling from the core's switching, which the estimated capacitors of the earlier deck did not have. The interlock margins are one or two gate delays, as an interlock gives, and the worst, 0.19 ns at ff_cold, is phi_r rising after its phi_h falls.
+
+Against the earlier deck (stand-in kit nor2_8 for the clock gate, the unrouted mapping, 70 fF on each phi_t and 150 fF on each phi_h and phi_r) the phases that drive the core's gates are slower. d of phi_t and phi_h rising grew from 1.26 to 1.63 ns at ss_cold and from 0.87 to 1.13 ns at tt, so the architecture's range for d (0.2 to 1.3 ns) is exceeded by the rising steering and hold edges at both ss corners. Those edges only start tracking and sharing, and every order they take part in still holds with 0.2 ns or more. The sampling edge (phi_in falling) lags clk by 0.23 to 0.43 ns. The sar_sample width grew from 7.43 to 7.58 ns to 7.62 to 7.81 ns and the phi_r width from 2.10 to 2.37 ns to 2.45 to 2.49 ns, because the bias block's clk_g rises faster than the stand-in's hvt PMOS did. Each run took 108 to 135 s of analysis, against 72 to 94 s for the earlier deck.
+
+The channel benches were run on the routed sequencer from the same build with `signoff sim signoff/agas.toml BENCH --corner CORNER` (extracted core, the other blocks as schematics). The other benches and corners were not run on it here.
+
+| Bench, corner | Routed sequencer | Last CI run (unrouted mapping) | Analysis time (s) |
+|---|---|---|---|
+| function, tt | fir_error_pct 0.289 | 0.281 | 197 |
+| function, ss_cold | fir_error_pct 0.350 | 0.352 | 197 |
+| wakeup, ss_cold | wakeup_ns 150.75, ready 5.0 mV and sar_sample 4.9 mV glitch | 150.8 | 351 |
+
+The sequencer's vdd_sw current at tt is 0.055 mA on the routed block, as on the unrouted mapping (0.053 mA with the earlier deck), so the active current row keeps its margin. The sfdr bench, which prints it, was not run on the routed block.
 
 ### Extracted kit cells
 
-The table compares the phase bench with the kit's SPICE of the sequencer's cells (no junction areas) against the cells extracted by scripts/kit_cells.py, from `signoff sim signoff/agas.toml phases --corner CORNER` on the schematic. Newton iterations come from the same generated deck rerun by hand with `rusage all` added, which prints the same figures.
+These runs were made on the earlier phase deck (stand-in clock gate, estimated loads) with the unrouted Yosys mapping of the sequencer. The table compares the phase bench with the kit's SPICE of the sequencer's cells (no junction areas) against the cells extracted by scripts/kit_cells.py, from `signoff sim signoff/agas.toml phases --corner CORNER` on the schematic. Newton iterations come from the same generated deck rerun by hand with `rusage all` added, which prints the same figures.
 
 | Figure | tt, kit | tt, extracted | ss_hot, kit | ss_hot, extracted | ff_cold, kit | ff_cold, extracted |
 |---|---|---|---|---|---|---|
@@ -181,7 +198,7 @@ The wakeup figure is taken on the bench's SAR capacitor. At ss_cold the pins set
 
 ## Reusing the measures
 
-The measure block of benches/phases.sp can go into a whole-channel deck as it is. Set t_frame to the first rising clk edge of a frame in steady operation (slot 0, at least one full frame after the first), t_first to that of the first frame, t_release to the release of rst_n, and tclk to the clock period. Inside a channel top the phase nets need their instance path, for example v(xdut.phi_t0).
+The measures of benches/phases.sp are control-block commands after the `tran`, so they can go into a whole-channel deck that runs its analysis the same way. The deck finds t_release (rst_n rising), the first phi_t0 after it and t_first (the clk edge before that phi_t0) itself, and measures the frame that starts at t_frame = t_first + 8 tclk. Inside a channel top the nets need their instance path, for example v(xdut.phi_t0), and the current probes of the sequencer and the driver have no counterpart.
 
 ## Design failure notes
 
