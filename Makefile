@@ -14,7 +14,7 @@ CROSSING_CORNERS := ss_cold_high_vdd ff_hot_low_vdd ss_hot_low_rc ff_cold_high_r
 # longest first, so that the two slots stay busy
 CROSSING_BENCHES := function wakeup phases core_dc sar tap_gain bootstrap kick follower_dc
 
-.PHONY: all sequencer layout tables test pytest signoff blocks crossings sfdr-mismatch records datasheet
+.PHONY: all sequencer layout tables test pytest signoff blocks crossings sfdr-mismatch records datasheet rejection-pair ibias-ends clock-duty vcm-range idle-states model-mismatch
 
 all: sequencer layout
 	@for bench in $(CHANNEL_BENCHES); do \
@@ -44,9 +44,39 @@ blocks: sequencer layout
 	    signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
 	done; done
 
-# sfdr under four mismatch samples at tt, a record outside CI (about 35 minutes on two cores)
+# Records outside CI. Each takes whole-channel runs of 15 to 20 minutes, RECORD_JOBS at a time.
+RECORD_JOBS ?= 2
+
+# sfdr under four mismatch samples at ff_hot and ss_cold (about 70 minutes on two cores)
 sfdr-mismatch: sequencer layout
-	signoff sim records/sfdr_mismatch.toml sfdr --corner tt -j 2 --out build/records/sfdr_mismatch
+	signoff sim records/sfdr_mismatch.toml sfdr_samples -j $(RECORD_JOBS) --out build/records/sfdr_mismatch
+
+# active_current at tt with ibias at the top of its tolerance, and sfdr at ss_cold at the bottom
+IBIAS_HIGH := 10.2u
+IBIAS_LOW := 9.8u
+ibias-ends: sequencer layout
+	signoff sim $(CONFIG) sfdr --corner tt --at ibias_current=$(IBIAS_HIGH) --out build/records/ibias_high
+	signoff sim $(CONFIG) sfdr --corner ss_cold --at ibias_current=$(IBIAS_LOW) --out build/records/ibias_low
+
+# sfdr and function at ss_hot with clk at 45/55 and 55/45 high/low (flat tops of 2.15 and 2.65 ns)
+clock-duty: sequencer layout
+	signoff sim $(CONFIG) sfdr function --corner ss_hot --at clk_flat_top=2.15n,2.65n -j $(RECORD_JOBS) --out build/records/clock_duty
+
+# sfdr at ff_hot with vcm and the input common mode 25 mV either side of 0.35 V
+vcm-range: sequencer layout
+	signoff sim $(CONFIG) sfdr --corner ff_hot --at vcm_level=0.325,0.375 -j $(RECORD_JOBS) --out build/records/vcm_range
+
+# outputs, sar_sample and ready with clk stopped for 200 ns and in power-down, at tt
+idle-states: sequencer layout
+	signoff sim records/idle_states.toml idle_states --corner tt --out build/records/idle_states
+
+# the model's own rejection under the rejection_mismatch row's eight seeds at tt
+model-mismatch: sequencer layout
+	signoff sim records/model_mismatch.toml model_params --corner tt --samples 8 -j $(RECORD_JOBS) --out build/records/model_mismatch
+
+# the rejection bench's single-tone runs against one joint two-tone run at ff_hot and ss_cold, a record outside CI
+rejection-pair: sequencer layout
+	signoff sim records/rejection_pair.toml rejection rejection_joint --corner ff_hot,ss_cold --samples 0 -j $(RECORD_JOBS) --out build/records/rejection_pair
 
 # each block's shortest bench at the crossings of the specification's ranges, two runs at a time
 crossings: sequencer layout

@@ -6,9 +6,9 @@
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 
-* input: 1 Vpp differential at 3.90625 MHz (5 cycles in 64 outputs), 50 ohm a side
-vinp srcp 0 sin(0.35 0.25 3.90625meg 0 0 7)
-vinn srcn 0 sin(0.35 -0.25 3.90625meg 0 0 7)
+* input: 1 Vpp differential at 3.90625 MHz (5 cycles in 64 outputs) about the fixture's vcm, 50 ohm a side
+vinp srcp 0 sin({vcm_level} 0.25 3.90625meg 0 0 7)
+vinn srcn 0 sin({vcm_level} -0.25 3.90625meg 0 0 7)
 rinp srcp vinp 50
 rinn srcn vinn 50
 
@@ -41,6 +41,7 @@ echo "active_current_ma = $&active_current_ma"
 wrdata wave.txt v(clk) v(srcp)-v(srcn) v(sar_sample) v(capp)-v(capn) v(voutp)-v(voutn) v(ready) v(xdut.phi_in)
 wrdata stages.txt v(xdut.gp)-v(xdut.gn)
 wrdata hold.txt v(xfix.xsarp.gate)-v(capp) v(xfix.xsarn.gate)-v(capn) v(xdut.phi_ha) v(xdut.phi_hb)
+wrdata common.txt (v(voutp)+v(voutn))/2
 rusage all
 .endc
 .end

@@ -96,7 +96,7 @@ class Model:
         if result.returncode != 0:
             raise MeasureError(f"the model stopped: {(result.stdout + result.stderr).strip()[-300:]}")
         record = bench.ModelRecord(self.record)
-        falls = record.outputs(outputs, bench.SETTLE_OUTPUTS)
+        falls = record.outputs(outputs, post.SETTLE_OUTPUTS)
         return post.opening_instants(falls, record.clock_rises, record.phi_in_falls).mean(axis=1), record.held(falls)
 
 

@@ -7,6 +7,8 @@ FULL_SCALE_V = 1.0
 LSB_V = FULL_SCALE_V / 1024
 LATENCY_SLOTS = 6
 TAPS = 4
+# the median absolute deviation of a normal scatter times this is its sigma
+NORMAL_MAD = 1.4826
 
 
 class MeasureError(ValueError):
@@ -130,6 +132,16 @@ def sfdr_db(samples):
     return float(10 * np.log10(spectrum[tone] / worst))
 
 
+def bank_offset(samples):
+    """Mean of the even samples minus the mean of the odd ones. The two banks hold alternate
+    outputs, so this is the offset between them, and a coherent tone with an even number of
+    samples adds nothing to it."""
+    samples = _vector(samples, "samples", least=4)
+    if samples.size % 2:
+        raise MeasureError(f"need an even number of samples, got {samples.size}")
+    return float(samples[0::2].mean() - samples[1::2].mean())
+
+
 def sine_fit(time, wave, frequency):
     """Three-parameter least-squares sine fit at a known frequency: amplitude, phase, offset."""
     time = _vector(time, "time", least=4)
@@ -144,6 +156,39 @@ def sine_fit(time, wave, frequency):
         raise MeasureError("the sampling instants cannot resolve this frequency")
     (a, b, offset), *_ = np.linalg.lstsq(basis, wave, rcond=None)
     return float(math.hypot(a, b)), float(math.atan2(b, a)), float(offset)
+
+
+def settled_start(instants, values, frequencies, count, band, spread):
+    """Index of the first settled value of a record of sines and the band it was held to.
+
+    This is the wake-up measure on a moving signal. The sines at the given frequencies and an offset
+    are fitted over the last count values, and a value is settled when it and every later one stay
+    within the band of that fit. The band is widened to spread times the fit's scatter where that is
+    larger, taken as the median absolute residual scaled to a normal sigma, so that an unsettled
+    output inside the fit does not widen the band."""
+    instants = _vector(instants, "instants", least=4)
+    values = _vector(values, "values", least=4)
+    if instants.size != values.size:
+        raise MeasureError("instants and values differ in count")
+    if values.size < count:
+        raise MeasureError(f"only {values.size} outputs, need {count}")
+    if not frequencies or not all(frequency > 0 for frequency in frequencies):
+        raise MeasureError("need positive frequencies")
+    columns = []
+    for frequency in frequencies:
+        omega = 2 * math.pi * frequency
+        columns += [np.sin(omega * instants), np.cos(omega * instants)]
+    basis = np.column_stack(columns + [np.ones_like(instants)])
+    if np.linalg.matrix_rank(basis[-count:]) < basis.shape[1]:
+        raise MeasureError("the last outputs cannot resolve these frequencies")
+    coefficients, *_ = np.linalg.lstsq(basis[-count:], values[-count:], rcond=None)
+    residual = values - basis @ coefficients
+    limit = max(band, spread * NORMAL_MAD * float(np.median(np.abs(residual[-count:]))))
+    outside = np.nonzero(np.abs(residual) > limit)[0]
+    start = int(outside[-1]) + 1 if outside.size else 0
+    if values.size - start < count:
+        raise MeasureError(f"only {values.size - start} settled outputs, need {count}")
+    return start, limit
 
 
 def two_tone_fit(time, wave, frequencies):

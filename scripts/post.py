@@ -20,8 +20,15 @@ COLUMNS = ["clk", "source", "sar_sample", "held", "output", "ready", "phi_in"]
 # The SAR model holds its capacitor from the sar_sample fall until its reset switch closes.
 READ_DELAY_S = 0.3e-9
 
-# Outputs with ready high that are dropped before the function measure, while the bias settles.
+# Outputs with ready high that are dropped before the function and sfdr measures, while the bias settles.
 SETTLE_OUTPUTS = 2
+
+# The rejection fits take 32 outputs a tone from the first settled one. An output is settled once it
+# stays within the wakeup row's 1 mV of the sine fitted over the run's last 32 outputs, or within four
+# times that fit's scatter, because the default reltol leaves up to 2 mV of scatter at ff_hot.
+FIT_OUTPUTS = 32
+SETTLE_BAND_V = 1e-3
+SETTLE_SPREAD = 4
 
 FIT_POINTS = 400
 
@@ -38,6 +45,10 @@ LONGEST_WINDOW_S = 10e-9
 # The sfdr deck also writes each SAR switch's gate-source voltage and both banks' hold phases:
 #   wrdata hold.txt v(xfix.xsarp.gate)-v(capp) v(xfix.xsarn.gate)-v(capn) v(xdut.phi_ha) v(xdut.phi_hb)
 HOLD_COLUMNS = ["switch_p", "switch_n", "phi_ha", "phi_hb"]
+
+# The sfdr deck also writes the output common mode, which the datasheet gives by corner:
+#   wrdata common.txt (v(voutp)+v(voutn))/2
+COMMON_COLUMNS = ["common"]
 
 # The hold ends when the held bank's phi_h starts to fall, taken where it passes 0.9 vdd.
 HOLD_END_FRACTION = 0.9
@@ -217,9 +228,25 @@ def hold_margin(hold_path, record, sar_falls, vdd):
     return float(np.min(hold_end - switch_open))
 
 
+def settled_fit(instants, held, frequencies, count=FIT_OUTPUTS):
+    """The count instants and held values from the first settled output on, and the first one's index."""
+    start, _ = measure.settled_start(instants, held, frequencies, count, SETTLE_BAND_V, SETTLE_SPREAD)
+    return instants[start:start + count], held[start:start + count], start
+
+
+def source_grid(record, instants):
+    grid = np.linspace(instants[0], instants[-1], FIT_POINTS)
+    return grid, measure.sample(record.time, record.waves["source"], grid)
+
+
+def tone_gain(instants, held, source_time, source, frequency):
+    """Held amplitude over source amplitude of one tone, each by a sine fit at its known frequency."""
+    return measure.sine_fit(instants, held, frequency)[0] / measure.sine_fit(source_time, source, frequency)[0]
+
+
 def two_tone_rejection(instants, held, source_time, source, frequencies):
-    """Pass-band gain over alias-band gain in dB, each tone's held amplitude over its source amplitude,
-    and the pass-band gain in dB."""
+    """Pass-band gain over alias-band gain in dB of one record with both tones, each tone's held
+    amplitude over its source amplitude, and the pass-band gain in dB."""
     held_pass, held_alias, _ = measure.two_tone_fit(instants, held, frequencies)
     window = (source_time >= instants[0]) & (source_time <= instants[-1])
     source_pass, source_alias, _ = measure.two_tone_fit(source_time[window], source[window], frequencies)
@@ -228,13 +255,32 @@ def two_tone_rejection(instants, held, source_time, source, frequencies):
     return measure.db(gain_pass / gain_alias), measure.db(gain_pass)
 
 
-def record_rejection(record, count, frequencies):
-    """Two-tone rejection and pass-band gain of a channel run, over count outputs after the settling ones."""
-    falls = record.outputs(count, SETTLE_OUTPUTS)
-    instants = record.sampling_instants(falls).mean(axis=1)
-    grid = np.linspace(instants[0], instants[-1], FIT_POINTS)
-    source = measure.sample(record.time, record.waves["source"], grid)
-    return two_tone_rejection(instants, record.held(falls), grid, source, frequencies)
+def record_outputs(record):
+    """Every output with ready high, as the mean of its four sampling instants, and its held value."""
+    falls = record.ready_falls
+    return record.sampling_instants(falls).mean(axis=1), record.held(falls), falls
+
+
+def record_gain(record, frequency, count=FIT_OUTPUTS):
+    """Gain of a single-tone run over count settled outputs, and the SAR instant of the first."""
+    instants, held, falls = record_outputs(record)
+    instants, held, start = settled_fit(instants, held, (frequency,), count)
+    return tone_gain(instants, held, *source_grid(record, instants), frequency), falls[start]
+
+
+def single_tone_rejection(pass_record, alias_record, frequencies, count=FIT_OUTPUTS):
+    """Rejection and pass-band gain in dB from one run of each tone, with each fit's first SAR instant."""
+    gain_pass, pass_start = record_gain(pass_record, frequencies[0], count)
+    gain_alias, alias_start = record_gain(alias_record, frequencies[1], count)
+    return measure.db(gain_pass / gain_alias), measure.db(gain_pass), pass_start, alias_start
+
+
+def joint_rejection(record, frequencies, count=FIT_OUTPUTS):
+    """Rejection and pass-band gain in dB of a run with both tones at once, over count settled outputs."""
+    instants, held, falls = record_outputs(record)
+    instants, held, start = settled_fit(instants, held, frequencies, count)
+    rejection_db, gain_db = two_tone_rejection(instants, held, *source_grid(record, instants), frequencies)
+    return rejection_db, gain_db, falls[start]
 
 
 def analysis_seconds(run_dir):
@@ -267,31 +313,49 @@ def function(run_dir, vdd):
 
 def sfdr(run_dir, vdd, count=64):
     record = Record(Path(run_dir) / "wave.txt", vdd)
+    # ready rises at bank A's first SAR instant, so with an even skip bank A holds the even outputs
     falls = record.outputs(count, SETTLE_OUTPUTS)
     stage_time, stages = measure.read_wrdata(Path(run_dir) / "stages.txt", STAGE_COLUMNS)
     before = record.window_opens(falls) - OPEN_LEAD_S
     held, output = record.held(falls), record.output(falls)
+    g_open = measure.sample(stage_time, stages["g"], before)
     # The SAR capacitor against the output at the SAR instant (design review R5), after the SAR
     # model's own straight-line transfer, whose gain comes from its switch's overlap charge.
     residual, transfer_gain, _ = measure.line_residual(output, held, ("output", "SAR capacitor"))
     margin = hold_margin(Path(run_dir) / "hold.txt", record, falls, vdd)
+    common_time, common = measure.read_wrdata(Path(run_dir) / "common.txt", COMMON_COLUMNS)
+    levels = measure.sample(common_time, common["common"], falls)
     return {
         "sfdr_db": measure.sfdr_db(held),
         "sfdr_output_sar_db": measure.sfdr_db(output),
         "sfdr_output_open_db": measure.sfdr_db(record.output(before)),
-        "sfdr_g_open_db": measure.sfdr_db(measure.sample(stage_time, stages["g"], before)),
+        "sfdr_g_open_db": measure.sfdr_db(g_open),
+        "bank_offset_mv": measure.bank_offset(held) * 1e3,
+        "bank_offset_g_mv": measure.bank_offset(g_open) * 1e3,
         "sar_hold_error_lsb": residual / measure.LSB_V,
         "sar_transfer_gain": transfer_gain,
         "sar_hold_raw_lsb": np.max(np.abs(held - output)) / measure.LSB_V,
         "sar_hold_margin_ns": margin * 1e9,
+        "output_cm_v": float(levels.mean()),
+        "output_cm_min_v": float(levels.min()),
+        "output_cm_max_v": float(levels.max()),
         "outputs": falls.size,
     }
 
 
-def rejection(run_dir, vdd, low=0.78125e6, high=47.65625e6, count=28):
-    """Both tones of one run: each held amplitude over its source amplitude, fitted together."""
-    rejection_db, gain_db = record_rejection(Record(Path(run_dir) / "wave.txt", vdd), count, (low, high))
-    return {"rejection_db": rejection_db, "gain_db": gain_db}
+def rejection(run_dir, vdd, low=0.78125e6, high=47.65625e6):
+    """One run of each tone: the held amplitude over the source amplitude of each, fitted apart."""
+    pass_record = Record(Path(run_dir) / "pass.txt", vdd)
+    alias_record = Record(Path(run_dir) / "alias.txt", vdd)
+    rejection_db, gain_db, pass_start, alias_start = single_tone_rejection(pass_record, alias_record, (low, high))
+    return {"rejection_db": rejection_db, "gain_db": gain_db,
+            "pass_fit_start_ns": pass_start * 1e9, "alias_fit_start_ns": alias_start * 1e9}
+
+
+def rejection_joint(run_dir, vdd, low=0.78125e6, high=47.65625e6):
+    """Both tones in one run, fitted together, for the recorded pair against the single-tone runs."""
+    rejection_db, gain_db, start = joint_rejection(Record(Path(run_dir) / "wave.txt", vdd), (low, high))
+    return {"joint_rejection_db": rejection_db, "joint_gain_db": gain_db, "joint_fit_start_ns": start * 1e9}
 
 
 def wakeup(run_dir, vdd, tolerance=1e-3, final_outputs=3):
@@ -319,7 +383,8 @@ def powerdown(run_dir, vdd):
     return {}
 
 
-BENCHES = {"function": function, "sfdr": sfdr, "rejection": rejection, "wakeup": wakeup, "powerdown": powerdown}
+BENCHES = {"function": function, "sfdr": sfdr, "rejection": rejection, "rejection_joint": rejection_joint,
+           "wakeup": wakeup, "powerdown": powerdown}
 
 
 def main(argv):

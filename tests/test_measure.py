@@ -104,6 +104,25 @@ def test_sfdr_refuses_nan_and_short_records():
 
 # sine fit, as in the rejection bench
 
+def test_bank_offset_of_a_coherent_tone_with_alternate_outputs_raised():
+    index = np.arange(64)
+    tone = 0.4 * np.sin(2 * math.pi * 5 * index / 64 + 0.3)
+    raised = tone + np.where(index % 2 == 0, 0.15e-3, -0.05e-3)
+    assert measure.bank_offset(raised) == pytest.approx(0.2e-3, abs=1e-12)
+    lowered = tone + np.where(index % 2 == 0, -0.05e-3, 0.15e-3)
+    assert measure.bank_offset(lowered) == pytest.approx(-0.2e-3, abs=1e-12)
+    assert measure.bank_offset(tone) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_bank_offset_refuses_an_odd_short_or_garbled_record():
+    with pytest.raises(MeasureError):
+        measure.bank_offset(np.zeros(63))
+    with pytest.raises(MeasureError):
+        measure.bank_offset([0.1, 0.2])
+    with pytest.raises(MeasureError):
+        measure.bank_offset([0.1, math.nan, 0.2, 0.3])
+
+
 def test_sine_fit_over_half_a_period():
     time = np.arange(32) * 20e-9
     wave = 0.3 * np.sin(2 * math.pi * 0.78125e6 * time + 0.4) - 0.05
@@ -144,6 +163,53 @@ def test_settle_time_is_the_first_instant_after_the_last_miss():
 def test_settle_time_refuses_a_record_that_never_settles():
     with pytest.raises(MeasureError):
         measure.settle_time([0, 1, 2], [0.0, 0.5, 0.9], 1.0, 1e-3)
+
+
+def _settling_sine(count=40, error_outputs=0, scatter=0.0):
+    instants = 170e-9 + 20e-9 * np.arange(count)
+    values = 0.4 * np.sin(2 * math.pi * 0.78125e6 * instants + 0.4) + 0.02
+    values[:error_outputs] += 5e-3 * np.linspace(1, 0.5, error_outputs)
+    values += scatter * np.where(np.arange(count) % 2, 1.0, -1.0)
+    return instants, values
+
+
+def test_settled_start_is_the_output_after_the_last_one_off_the_sine():
+    instants, values = _settling_sine(error_outputs=5)
+    start, band = measure.settled_start(instants, values, (0.78125e6,), 32, 1e-3, 4)
+    assert start == 5
+    assert band == pytest.approx(1e-3)
+
+
+def test_settled_start_of_a_settled_record_is_its_first_output():
+    instants, values = _settling_sine()
+    assert measure.settled_start(instants, values, (0.78125e6,), 32, 1e-3, 4)[0] == 0
+
+
+def test_settled_start_widens_its_band_to_the_fit_scatter():
+    # 0.5 mV of alternating scatter reads as a sigma of 0.74 mV, so the band is 2.97 mV and a 1.5 mV
+    # step is inside it
+    instants, values = _settling_sine(scatter=0.5e-3)
+    values[:3] += 1.5e-3
+    start, band = measure.settled_start(instants, values, (0.78125e6,), 32, 1e-3, 4)
+    assert band == pytest.approx(4 * 1.4826 * 0.5e-3, rel=0.02)
+    assert start == 0
+
+
+def test_settled_start_refuses_fewer_than_count_settled_outputs():
+    instants, values = _settling_sine(count=36, error_outputs=6)
+    with pytest.raises(MeasureError, match="settled outputs"):
+        measure.settled_start(instants, values, (0.78125e6,), 32, 1e-3, 4)
+    with pytest.raises(MeasureError, match="need 32"):
+        measure.settled_start(instants[:20], values[:20], (0.78125e6,), 32, 1e-3, 4)
+
+
+def test_settled_start_refuses_unequal_or_garbled_records():
+    instants, values = _settling_sine()
+    with pytest.raises(MeasureError):
+        measure.settled_start(instants, values[:-1], (0.78125e6,), 32, 1e-3, 4)
+    values[3] = math.nan
+    with pytest.raises(MeasureError):
+        measure.settled_start(instants, values, (0.78125e6,), 32, 1e-3, 4)
 
 
 def test_mean_current_of_a_pulse_train_on_an_uneven_grid():

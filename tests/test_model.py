@@ -108,10 +108,8 @@ def write_parameters(path, weights=(1.0, 1.0, 1.0, 1.0), drop=None):
     return path
 
 
-def run(tmp_path, parameters, outputs=24):
-    stimulus = tmp_path / "stimulus.txt"
-    stimulus.write_text("\n".join(bench.stimulus_lines(outputs)) + "\n")
-    return bench.model_rejection(bench.run_model(parameters, stimulus, tmp_path), outputs)
+def run(tmp_path, parameters):
+    return bench.model_rejection(parameters, tmp_path)
 
 
 @needs_icarus

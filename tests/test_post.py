@@ -54,6 +54,10 @@ def _write(path, time, waves, names=post.COLUMNS):
     np.savetxt(path, np.column_stack(columns))
 
 
+def _write_common(path, time, level=lambda t: 1.0 + 0 * t):
+    _write(path / "common.txt", time, {"common": level(time)}, names=post.COMMON_COLUMNS)
+
+
 def _sine(amplitude, frequency, phase=0.3):
     return lambda t: amplitude * np.sin(2 * math.pi * frequency * t + phase)
 
@@ -141,6 +145,7 @@ def test_sfdr_of_a_channel_with_a_known_third_harmonic(tmp_path):
     _write(tmp_path / "wave.txt", time, waves)
     _write(tmp_path / "stages.txt", time, {"g": waves["output"]}, names=post.STAGE_COLUMNS)
     _write(tmp_path / "hold.txt", time, _hold_waves(time, waves), names=post.HOLD_COLUMNS)
+    _write_common(tmp_path, time)
     figures = post.sfdr(tmp_path, VDD)
     assert figures["outputs"] == 64
     assert figures["sfdr_db"] == pytest.approx(70.0, abs=0.2)
@@ -163,6 +168,7 @@ def _stage_record(tmp_path, g_third_db=None, kick_third_db=None):
     _write(tmp_path / "wave.txt", time, waves)
     _write(tmp_path / "stages.txt", time, {"g": g}, names=post.STAGE_COLUMNS)
     _write(tmp_path / "hold.txt", time, _hold_waves(time, waves), names=post.HOLD_COLUMNS)
+    _write_common(tmp_path, time)
     return post.sfdr(tmp_path, VDD)
 
 
@@ -178,6 +184,20 @@ def test_sfdr_stages_put_a_kick_on_the_output_at_the_sar_instant_alone(tmp_path)
     assert figures["sfdr_output_sar_db"] == pytest.approx(62.0, abs=0.2)
     assert figures["sfdr_output_open_db"] > 100
     assert figures["sfdr_g_open_db"] > 100
+
+
+def test_sfdr_gives_the_output_common_mode_at_the_sar_instants(tmp_path):
+    # 0.9 V rising by 0.1 V a microsecond; the 64 outputs after two settling ones fall at
+    # 195.2 to 1455.2 ns, so the mean is read at 825.2 ns
+    time, _ = _hold_record(tmp_path)
+    _write_common(tmp_path, time, lambda t: 0.9 + 0.1e6 * t)
+    figures = post.sfdr(tmp_path, VDD)
+    assert figures["output_cm_v"] == pytest.approx(0.98252, abs=1e-4)
+    assert figures["output_cm_min_v"] == pytest.approx(0.91952, abs=1e-4)
+    assert figures["output_cm_max_v"] == pytest.approx(1.04552, abs=1e-4)
+    (tmp_path / "common.txt").unlink()
+    with pytest.raises(MeasureError, match="common.txt"):
+        post.sfdr(tmp_path, VDD)
 
 
 def test_sfdr_refuses_a_run_without_the_g_node(tmp_path):
@@ -250,6 +270,7 @@ def _hold_record(tmp_path, cap_error=None, names=post.HOLD_COLUMNS, **hold):
     _write(tmp_path / "wave.txt", time, waves)
     _write(tmp_path / "stages.txt", time, {"g": waves["output"]}, names=post.STAGE_COLUMNS)
     _write(tmp_path / "hold.txt", time, _hold_waves(time, waves, **hold), names=names)
+    _write_common(tmp_path, time)
     return time, waves
 
 
@@ -325,6 +346,7 @@ def test_sar_hold_margin_refuses_a_switch_that_never_opens(tmp_path):
     hold = _hold_waves(time, waves)
     hold["switch_n"] = np.full(time.size, 0.9)
     _write(tmp_path / "hold.txt", time, hold, names=post.HOLD_COLUMNS)
+    _write_common(tmp_path, time)
     with pytest.raises(MeasureError, match="does not open"):
         post.sfdr(tmp_path, VDD)
 
@@ -338,38 +360,87 @@ def test_sar_hold_refuses_a_missing_or_short_hold_record(tmp_path):
         post.sfdr(tmp_path, VDD)
 
 
-# rejection and gain: the ideal four-tap boxcar, both tones in one run
+# rejection and gain: the ideal four-tap boxcar, one run a tone
 
-def _two_tones(low_scale=1.0, high_scale=1.0):
-    low, high = _sine(0.125, 0.78125e6, 0.35), _sine(0.125, 47.65625e6, 0.0)
-    return lambda t: low_scale * low(t) + high_scale * high(t)
+PASS, ALIAS = 0.78125e6, 47.65625e6
+BOXCAR_DB = 25.35
+
+
+def _tone_runs(tmp_path, pass_scale=1.0, alias_scale=1.0, stop=840e-9, settle=None):
+    """pass.txt and alias.txt of an ideal channel, each tone alone at 0.5 V, the held values scaled.
+    settle, where given, adds an error to the held values of outputs read before a time."""
+    for name, frequency, phase, scale in (("pass", PASS, 0.35, pass_scale), ("alias", ALIAS, 0.0, alias_scale)):
+        tone = _sine(0.5, frequency, phase)
+        time, waves = _channel(tone, stop=stop, held_source=lambda t, tone=tone, scale=scale: scale * tone(t))
+        if settle is not None:
+            until, error = settle
+            waves["held"] = np.where(time < until, waves["held"] + error, waves["held"])
+        _write(tmp_path / f"{name}.txt", time, waves)
 
 
 def test_rejection_of_the_ideal_boxcar(tmp_path):
-    _write(tmp_path / "wave.txt", *_channel(_two_tones(), stop=800e-9))
+    _tone_runs(tmp_path)
     figures = post.rejection(tmp_path, VDD)
-    assert figures["rejection_db"] == pytest.approx(25.35, abs=0.1)
-    assert figures["gain_db"] == pytest.approx(0.0, abs=0.02)
+    assert figures["rejection_db"] == pytest.approx(BOXCAR_DB, abs=0.05)
+    assert figures["gain_db"] == pytest.approx(0.0, abs=0.01)
+    assert figures["pass_fit_start_ns"] == pytest.approx(figures["alias_fit_start_ns"])
 
 
 def test_rejection_and_gain_move_the_right_way_with_each_tone(tmp_path):
-    for low_scale, high_scale, rejection, gain in ((1.0, 2.0, 25.35 - 6.02, 0.0), (2.0, 1.0, 25.35 + 6.02, 6.02)):
-        held = _two_tones(low_scale, high_scale)
-        _write(tmp_path / "wave.txt", *_channel(_two_tones(), stop=800e-9, held_source=held))
+    for pass_scale, alias_scale, rejection, gain in ((1.0, 2.0, BOXCAR_DB - 6.02, 0.0),
+                                                     (2.0, 1.0, BOXCAR_DB + 6.02, 6.02)):
+        _tone_runs(tmp_path, pass_scale, alias_scale)
         figures = post.rejection(tmp_path, VDD)
-        assert figures["rejection_db"] == pytest.approx(rejection, abs=0.1)
-        assert figures["gain_db"] == pytest.approx(gain, abs=0.05)
+        assert figures["rejection_db"] == pytest.approx(rejection, abs=0.05)
+        assert figures["gain_db"] == pytest.approx(gain, abs=0.02)
 
 
-def test_rejection_needs_its_outputs(tmp_path):
-    _write(tmp_path / "wave.txt", *_channel(_two_tones(), stop=500e-9))
+def test_rejection_is_negative_when_the_alias_tone_passes_better(tmp_path):
+    # a pass-band gain of 0.02 is -33.98 dB, 8.63 dB below the boxcar's alias gain
+    _tone_runs(tmp_path, pass_scale=0.02)
+    assert post.rejection(tmp_path, VDD)["rejection_db"] == pytest.approx(BOXCAR_DB - 33.98, abs=0.05)
+
+
+def test_rejection_fit_starts_after_the_outputs_settle(tmp_path):
+    # 3 mV on every output read before 240 ns; the ideal channel's SAR instants fall at
+    # 155.2 + 20 n ns, so the first settled one is at 255.2 ns
+    _tone_runs(tmp_path, stop=962e-9, settle=(240e-9, 3e-3))
+    figures = post.rejection(tmp_path, VDD)
+    assert figures["pass_fit_start_ns"] == pytest.approx(255.2, abs=0.1)
+    assert figures["alias_fit_start_ns"] == pytest.approx(255.2, abs=0.1)
+    assert figures["rejection_db"] == pytest.approx(BOXCAR_DB, abs=0.05)
+
+
+def test_rejection_needs_32_settled_outputs(tmp_path):
+    _tone_runs(tmp_path, stop=760e-9)
+    with pytest.raises(MeasureError, match="need 32"):
+        post.rejection(tmp_path, VDD)
+    _tone_runs(tmp_path, settle=(240e-9, 3e-3))
+    with pytest.raises(MeasureError, match="settled outputs"):
+        post.rejection(tmp_path, VDD)
+
+
+def test_rejection_without_a_tone_run_or_with_a_garbled_one_fails(tmp_path):
     with pytest.raises(MeasureError):
         post.rejection(tmp_path, VDD)
-
-
-def test_rejection_without_its_wave_fails(tmp_path):
-    with pytest.raises((MeasureError, OSError)):
+    _tone_runs(tmp_path)
+    (tmp_path / "alias.txt").unlink()
+    with pytest.raises(MeasureError, match="alias.txt"):
         post.rejection(tmp_path, VDD)
+    _tone_runs(tmp_path)
+    lines = (tmp_path / "pass.txt").read_text().splitlines()
+    lines[len(lines) // 2] = lines[len(lines) // 2].replace("e", "x", 1)
+    (tmp_path / "pass.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="pass.txt"):
+        post.rejection(tmp_path, VDD)
+
+
+def test_joint_rejection_of_the_ideal_boxcar_with_both_tones(tmp_path):
+    both = lambda t: _sine(0.25, PASS, 0.35)(t) + _sine(0.25, ALIAS, 0.0)(t)  # noqa: E731
+    _write(tmp_path / "wave.txt", *_channel(both, stop=840e-9))
+    figures = post.rejection_joint(tmp_path, VDD)
+    assert figures["joint_rejection_db"] == pytest.approx(BOXCAR_DB, abs=0.05)
+    assert figures["joint_gain_db"] == pytest.approx(0.0, abs=0.01)
 
 
 # wake-up

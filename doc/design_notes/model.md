@@ -38,6 +38,17 @@ With d = 0.25 ns the edges land close to the phases bench at tt (schematic):
 | ready rise after the first sar_sample fall | 0.25 | 0.19 |
 | first phi_t0 to ready | 35.25 | 35.1 |
 
+d and RAIL_RAMP are typical values at every corner. The model bench does not take them from the corner's phases run, because that run costs more than the model's other block runs together. The phases bench gives these delays in the clean-clone CI run of commit 1157044 (schematic phase driver, sequencer as extracted kit cells):
+
+| Delay (ns) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| phi_in fall after t_n (d_in_fall_ns) | 0.24 | 0.29 | 0.34 | 0.18 | 0.21 |
+| phi_t[1] rise after t_1 (d_t1_rise_ns) | 0.90 | 1.32 | 1.29 | 0.66 | 0.72 |
+| phi_h[A] rise after t_4 (d_ha_rise_ns) | 0.94 | 1.35 | 1.35 | 0.69 | 0.76 |
+| sar_sample fall after t_7 (d_sar_fall_ns) | 0.41 | 0.58 | 0.58 | 0.30 | 0.33 |
+
+Rejection does not depend on d. Every tap is sampled on a phi_in fall, the model reads its source at that instant, and the fit takes each output's time as the mean of its four phi_in falls, so a longer d moves every instant alike. The steering, sharing and reset edges only have to keep their order, which the interlocks do in the model as in the driver. RAIL_RAMP only moves the wake-up, which no model figure uses. The model's wake-up and SAR timing therefore stand for tt and not for the corner.
+
 model/smoke_tb.sv checks the wake-up order, the orders of the timing table at every event, the sar_sample width and a held DC level, and prints `smoke: PASS` (a pytest case runs it).
 
 ## Sampling core
@@ -73,21 +84,15 @@ The core run drives the extracted core with pulse phases through bench inverters
 
 ## Model bench
 
-`python3 model/model_bench.py model` is the command bench `model`. After the block runs and the model it runs the whole channel (cells/agas_channel.spice with the bench fixture, as the rejection bench) with both tones at once, 0.78125 MHz and 47.65625 MHz at 0.125 V a side each, so the sum spans the rejection bench's range. Both sides fit the held outputs against the mean of their four sampling instants with a five-parameter fit at the two known frequencies, and the source the same way. Rejection is the pass-band gain over the alias-band gain. The bench prints rejection_error_db, both rejections and gains, the block-run figures and analysis_s, the ngspice analysis seconds of all its runs. The model runs without kT/C noise here, because the transistors' devices are silent in transient.
+`python3 model/model_bench.py model` is the command bench `model`. After the block runs and the model it runs the whole channel (cells/agas_channel.spice with the bench fixture) as the rejection bench does, in two runs of 840 ns with one tone each, 0.78125 MHz and then 47.65625 MHz at 1 Vpp differential. The model runs the same two stimuli. Both sides fit the held outputs of each run against the mean of their four sampling instants with a three-parameter sine fit at the known frequency, over 32 outputs from the first settled one, and fit the source the same way. Rejection is the pass-band gain over the alias-band gain. The bench prints rejection_error_db, both rejections and gains, the block-run figures and analysis_s, the ngspice analysis seconds of all its runs. The model runs without kT/C noise here, because the transistors' devices are silent in transient.
 
-The transistor run keeps 28 outputs after two settling ones and stops at 780 ns. One run of the same deck to 900 ns at tt gave these two-tone rejections by the number of outputs:
-
-| Outputs | 8 | 12 | 16 | 20 | 24 | 28 | 32 |
-|---|---|---|---|---|---|---|---|
-| rejection (dB) | 24.57 | 25.01 | 24.95 | 24.66 | 24.63 | 24.67 | 24.72 |
-
-against 24.74 dB from the rejection bench in CI. A pass-band tone at 3.125 MHz settled no sooner (24.66 dB at 24 outputs, 24.57 dB at 32).
+An output counts as settled once it and every later output stay within 1 mV (the wakeup row's band) of the sine fitted over the run's last 32 outputs, or within four times that fit's scatter where the scatter is larger. The fit fails when fewer than 32 settled outputs are left. Until the single-tone runs, the transistor side fitted both tones of one 780 ns run over 28 outputs after two settling ones. A joint fit cannot tell the pass tone's third harmonic (2.34375 MHz) from the alias tone's image at the output (50 - 47.65625 MHz), and the recorded pair in the verification note put the joint figure 0.07 to 0.21 dB away from the single-tone one, so the model bench follows the rejection bench.
 
 `python3 model/model_bench.py params` is the command bench `model_params`: the block runs and the model alone, printing model_rejection_db and tap_spread_pct (the largest spread of the four tap gains of one bank and side, over their mean).
 
 ## Results
 
-From `signoff sim signoff/agas.toml model --corner C` at commit 2050be6 (ss_hot and ff_hot at c3eaca9, the same bench code), the core extracted from its layout (capacitance only), the phase driver, bias and followers as schematics, the sequencer as extracted kit cells. Model figures are from the model with that run's parameters, kT/C off.
+The table is from the joint two-tone bench of that time, `signoff sim signoff/agas.toml model --corner C` at commit 2050be6 (ss_hot and ff_hot at c3eaca9, the same bench code), with the core extracted from its layout (capacitance only), the phase driver, bias and followers as schematics, the sequencer as extracted kit cells. Model figures are from the model with that run's parameters, kT/C off.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
