@@ -74,9 +74,9 @@ idle-states: sequencer layout
 model-mismatch: sequencer layout
 	signoff sim records/model_mismatch.toml model_params --corner tt --samples 8 -j $(RECORD_JOBS) --out build/records/model_mismatch
 
-# the rejection bench's single-tone runs against one joint two-tone run at ff_hot and ss_cold, a record outside CI
+# the rejection bench's joint two-tone run against one single-tone run a tone at ff_hot and ss_cold
 rejection-pair: sequencer layout
-	signoff sim records/rejection_pair.toml rejection rejection_joint --corner ff_hot,ss_cold --samples 0 -j $(RECORD_JOBS) --out build/records/rejection_pair
+	signoff sim records/rejection_pair.toml rejection rejection_single --corner ff_hot,ss_cold --samples 0 -j $(RECORD_JOBS) --out build/records/rejection_pair
 
 # each block's shortest bench at the crossings of the specification's ranges, two runs at a time
 crossings: sequencer layout

@@ -70,7 +70,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - R12
      - Benches share no results, so the model bench and the fault reruns add about 20 whole-channel transients to the CI budget.
      - low
-     - The budget counts about 60 transients and is checked against the measured CPU time of one sfdr run. The model bench's transistor side is two 840 ns runs of one tone each, and the half-unit fault is aimed at the model_params bench, which runs no whole-channel transient.
+     - The budget counts about 60 transients and is checked against the measured CPU time of one sfdr run. The model bench's transistor side is one 840 ns run with two tones, and the half-unit fault is aimed at the model_params bench, which runs no whole-channel transient.
      - analysis_s printed by every channel bench and the model bench; CPU times of every bench in the README.
 
 Review of the first cut on transistors

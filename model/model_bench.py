@@ -20,36 +20,33 @@ from scripts.measure import MeasureError  # noqa: E402
 VCM = 0.35
 PASS_FREQUENCY = 0.78125e6
 ALIAS_FREQUENCY = 47.65625e6
-# each tone alone at the rejection bench's 1 Vpp differential
-TONE_AMPLITUDE = 0.25
+# each tone at half the rejection bench's 1 Vpp differential, so the sum spans the same range
+TONE_AMPLITUDE = 0.125
 PASS_PHASE_DEGREES = 20
 ALIAS_PHASE_DEGREES = 0
 PD_RELEASE_S = 20e-9
-# the model's outputs are counted as the transistor runs' are
+# the model's outputs are counted as the transistor run's are
 FIT_OUTPUTS = post.FIT_OUTPUTS
 MODEL_SPARE_OUTPUTS = 3
 
-# The transistor side is the rejection bench's pair of single-tone runs, 32 settled outputs each,
-# and stops with the rejection deck at 840 ns.
+# The transistor side is the rejection bench's run: both tones for 840 ns, 32 settled outputs.
 TRANSISTOR_STOP_S = 840e-9
 
-CHANNEL_DECK = """* AGAS model bench: whole channel with a pass-band tone and then an alias-band tone alone
+CHANNEL_DECK = """* AGAS model bench: whole channel with a pass-band and an alias-band tone at once
 .include {header}
 .include {netlist}
 .include {root}/benches/sar_load.spice
 {channel}
 {fixture}
-.param pass_amplitude={amplitude}
-.param alias_amplitude=0
 
 vdd vdd 0 {{vdd}}
 vbench vbench 0 {{vdd}}
 
-* both tone sources in series a side, one of them at zero, 50 ohm source
-vpass_p srcp tone_p sin({vcm} {{pass_amplitude}} {pass_frequency} 0 0 {pass_phase})
-valias_p tone_p 0 sin(0 {{alias_amplitude}} {alias_frequency} 0 0 {alias_phase})
-vpass_n srcn tone_n sin({vcm} {{-pass_amplitude}} {pass_frequency} 0 0 {pass_phase})
-valias_n tone_n 0 sin(0 {{-alias_amplitude}} {alias_frequency} 0 0 {alias_phase})
+* two tones in series a side, 50 ohm source
+vpass_p srcp tone_p sin({vcm} {amplitude} {pass_frequency} 0 0 {pass_phase})
+valias_p tone_p 0 sin(0 {amplitude} {alias_frequency} 0 0 {alias_phase})
+vpass_n srcn tone_n sin({vcm} -{amplitude} {pass_frequency} 0 0 {pass_phase})
+valias_n tone_n 0 sin(0 -{amplitude} {alias_frequency} 0 0 {alias_phase})
 rinp srcp vinp 50
 rinn srcn vinn 50
 
@@ -63,13 +60,7 @@ xfix clk vcm ibias voutp voutn capp capn sar_sample vbench 0 agas_fixture
 set num_threads=1
 save v(clk) v(srcp) v(srcn) v(sar_sample) v(capp) v(capn) v(voutp) v(voutn) v(ready) v(xdut.phi_in)
 tran 100p {stop}
-wrdata pass.txt v(clk) v(srcp)-v(srcn) v(sar_sample) v(capp)-v(capn) v(voutp)-v(voutn) v(ready) v(xdut.phi_in)
-rusage all
-alterparam pass_amplitude=0
-alterparam alias_amplitude={amplitude}
-reset
-tran 100p {stop}
-wrdata alias.txt v(clk) v(srcp)-v(srcn) v(sar_sample) v(capp)-v(capn) v(voutp)-v(voutn) v(ready) v(xdut.phi_in)
+wrdata wave.txt v(clk) v(srcp)-v(srcn) v(sar_sample) v(capp)-v(capn) v(voutp)-v(voutn) v(ready) v(xdut.phi_in)
 rusage all
 .endc
 .end
@@ -394,11 +385,10 @@ def tap_spread_pct(gains):
     return worst
 
 
-def stimulus_lines(outputs, pass_frequency=PASS_FREQUENCY, pass_amplitude=TONE_AMPLITUDE,
-                   alias_amplitude=0.0):
-    return [f"vcm {VCM}", f"pass_frequency {pass_frequency:.8g}", f"pass_amplitude {pass_amplitude}",
+def stimulus_lines(outputs, pass_frequency=PASS_FREQUENCY):
+    return [f"vcm {VCM}", f"pass_frequency {pass_frequency:.8g}", f"pass_amplitude {TONE_AMPLITUDE}",
             f"pass_phase_degrees {PASS_PHASE_DEGREES}", f"alias_frequency {ALIAS_FREQUENCY:.8g}",
-            f"alias_amplitude {alias_amplitude}", f"alias_phase_degrees {ALIAS_PHASE_DEGREES}",
+            f"alias_amplitude {TONE_AMPLITUDE}", f"alias_phase_degrees {ALIAS_PHASE_DEGREES}",
             f"pd_release {PD_RELEASE_S:.6g}", f"outputs {outputs + MODEL_SPARE_OUTPUTS}"]
 
 
@@ -461,32 +451,19 @@ class ModelRecord:
         return self.sar_held[index]
 
 
-def model_gain(record_path, frequency, outputs=FIT_OUTPUTS):
-    record = ModelRecord(record_path)
+def model_rejection(parameters, run_dir, outputs=FIT_OUTPUTS, seed=1, frequencies=(PASS_FREQUENCY, ALIAS_FREQUENCY)):
+    """The model's rejection and pass-band gain in dB, both tones fitted together over 32 settled outputs."""
+    stimulus = run_dir / "stimulus.txt"
+    stimulus.write_text("\n".join(stimulus_lines(outputs)) + "\n")
+    record = ModelRecord(run_model(parameters, stimulus, run_dir, seed))
     falls = record.ready_falls
     instants = post.opening_instants(falls, record.clock_rises, record.phi_in_falls).mean(axis=1)
-    instants, held, _ = post.settled_fit(instants, record.held(falls), (frequency,), outputs)
-    window = (record.source_time >= instants[0]) & (record.source_time <= instants[-1])
-    return post.tone_gain(instants, held, record.source_time[window], record.source[window], frequency)
+    instants, held, _ = post.settled_fit(instants, record.held(falls), frequencies, outputs)
+    return post.two_tone_rejection(instants, held, record.source_time, record.source, frequencies)
 
 
-def model_rejection(parameters, run_dir, outputs=FIT_OUTPUTS, seed=1):
-    """The model's rejection and pass-band gain in dB from one run of each tone."""
-    gains = []
-    for name, frequency, tones in (("pass", PASS_FREQUENCY, (TONE_AMPLITUDE, 0.0)),
-                                   ("alias", ALIAS_FREQUENCY, (0.0, TONE_AMPLITUDE))):
-        folder = run_dir / f"model_{name}"
-        folder.mkdir(exist_ok=True)
-        stimulus = folder / "stimulus.txt"
-        stimulus.write_text("\n".join(stimulus_lines(outputs, pass_amplitude=tones[0], alias_amplitude=tones[1])) + "\n")
-        gains.append(model_gain(run_model(parameters, stimulus, folder, seed), frequency, outputs))
-    return measure.db(gains[0] / gains[1]), measure.db(gains[0])
-
-
-def transistor_rejection(run_dir, vdd, outputs=FIT_OUTPUTS):
-    rejection_db, gain_db, _, _ = post.single_tone_rejection(
-        post.Record(run_dir / "pass.txt", vdd), post.Record(run_dir / "alias.txt", vdd),
-        (PASS_FREQUENCY, ALIAS_FREQUENCY), outputs)
+def transistor_rejection(wave_path, vdd, frequencies=(PASS_FREQUENCY, ALIAS_FREQUENCY)):
+    rejection_db, gain_db, _ = post.joint_rejection(post.Record(wave_path, vdd), frequencies)
     return rejection_db, gain_db
 
 
@@ -543,7 +520,7 @@ def main(argv):
         if argv[1] == "model":
             log = run_spice(channel_deck(header, netlist), run_dir / "channel.sp")
             seconds += analysis_seconds(log)
-            transistor_db, transistor_gain_db = transistor_rejection(run_dir, vdd)
+            transistor_db, transistor_gain_db = transistor_rejection(run_dir / "wave.txt", vdd)
             figures["transistor_rejection_db"] = transistor_db
             figures["transistor_gain_db"] = transistor_gain_db
             figures["rejection_error_db"] = abs(model_db - transistor_db)

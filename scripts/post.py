@@ -23,7 +23,7 @@ READ_DELAY_S = 0.3e-9
 # Outputs with ready high that are dropped before the function and sfdr measures, while the bias settles.
 SETTLE_OUTPUTS = 2
 
-# The rejection fits take 32 outputs a tone from the first settled one. An output is settled once it
+# The rejection fits take 32 outputs from the first settled one. An output is settled once it
 # stays within the wakeup row's 1 mV of the sine fitted over the run's last 32 outputs, or within four
 # times that fit's scatter, because the default reltol leaves up to 2 mV of scatter at ff_hot.
 FIT_OUTPUTS = 32
@@ -344,18 +344,18 @@ def sfdr(run_dir, vdd, count=64):
 
 
 def rejection(run_dir, vdd, low=0.78125e6, high=47.65625e6):
-    """One run of each tone: the held amplitude over the source amplitude of each, fitted apart."""
+    """Both tones of one run: each held amplitude over its source amplitude, fitted together."""
+    rejection_db, gain_db, start = joint_rejection(Record(Path(run_dir) / "wave.txt", vdd), (low, high))
+    return {"rejection_db": rejection_db, "gain_db": gain_db, "fit_start_ns": start * 1e9}
+
+
+def rejection_single(run_dir, vdd, low=0.78125e6, high=47.65625e6):
+    """One run of each tone, fitted apart, for the recorded pair against the joint run."""
     pass_record = Record(Path(run_dir) / "pass.txt", vdd)
     alias_record = Record(Path(run_dir) / "alias.txt", vdd)
     rejection_db, gain_db, pass_start, alias_start = single_tone_rejection(pass_record, alias_record, (low, high))
-    return {"rejection_db": rejection_db, "gain_db": gain_db,
+    return {"single_rejection_db": rejection_db, "single_gain_db": gain_db,
             "pass_fit_start_ns": pass_start * 1e9, "alias_fit_start_ns": alias_start * 1e9}
-
-
-def rejection_joint(run_dir, vdd, low=0.78125e6, high=47.65625e6):
-    """Both tones in one run, fitted together, for the recorded pair against the single-tone runs."""
-    rejection_db, gain_db, start = joint_rejection(Record(Path(run_dir) / "wave.txt", vdd), (low, high))
-    return {"joint_rejection_db": rejection_db, "joint_gain_db": gain_db, "joint_fit_start_ns": start * 1e9}
 
 
 def wakeup(run_dir, vdd, tolerance=1e-3, final_outputs=3):
@@ -383,7 +383,7 @@ def powerdown(run_dir, vdd):
     return {}
 
 
-BENCHES = {"function": function, "sfdr": sfdr, "rejection": rejection, "rejection_joint": rejection_joint,
+BENCHES = {"function": function, "sfdr": sfdr, "rejection": rejection, "rejection_single": rejection_single,
            "wakeup": wakeup, "powerdown": powerdown}
 
 

@@ -360,36 +360,48 @@ def test_sar_hold_refuses_a_missing_or_short_hold_record(tmp_path):
         post.sfdr(tmp_path, VDD)
 
 
-# rejection and gain: the ideal four-tap boxcar, one run a tone
+# rejection and gain: the ideal four-tap boxcar, both tones in one run and one run a tone
 
 PASS, ALIAS = 0.78125e6, 47.65625e6
 BOXCAR_DB = 25.35
 
 
-def _tone_runs(tmp_path, pass_scale=1.0, alias_scale=1.0, stop=840e-9, settle=None):
-    """pass.txt and alias.txt of an ideal channel, each tone alone at 0.5 V, the held values scaled.
+def _settled(time, waves, settle):
+    if settle is not None:
+        until, error = settle
+        waves["held"] = np.where(time < until, waves["held"] + error, waves["held"])
+
+
+def _joint_run(tmp_path, pass_scale=1.0, alias_scale=1.0, stop=840e-9, settle=None):
+    """wave.txt of an ideal channel with both tones at 0.25 V, each tone's held value scaled.
     settle, where given, adds an error to the held values of outputs read before a time."""
+    low, high = _sine(0.25, PASS, 0.35), _sine(0.25, ALIAS, 0.0)
+    time, waves = _channel(lambda t: low(t) + high(t), stop=stop,
+                           held_source=lambda t: pass_scale * low(t) + alias_scale * high(t))
+    _settled(time, waves, settle)
+    _write(tmp_path / "wave.txt", time, waves)
+
+
+def _tone_runs(tmp_path, pass_scale=1.0, alias_scale=1.0, stop=840e-9, settle=None):
+    """pass.txt and alias.txt of an ideal channel, each tone alone at 0.5 V, the held values scaled."""
     for name, frequency, phase, scale in (("pass", PASS, 0.35, pass_scale), ("alias", ALIAS, 0.0, alias_scale)):
         tone = _sine(0.5, frequency, phase)
         time, waves = _channel(tone, stop=stop, held_source=lambda t, tone=tone, scale=scale: scale * tone(t))
-        if settle is not None:
-            until, error = settle
-            waves["held"] = np.where(time < until, waves["held"] + error, waves["held"])
+        _settled(time, waves, settle)
         _write(tmp_path / f"{name}.txt", time, waves)
 
 
 def test_rejection_of_the_ideal_boxcar(tmp_path):
-    _tone_runs(tmp_path)
+    _joint_run(tmp_path)
     figures = post.rejection(tmp_path, VDD)
     assert figures["rejection_db"] == pytest.approx(BOXCAR_DB, abs=0.05)
     assert figures["gain_db"] == pytest.approx(0.0, abs=0.01)
-    assert figures["pass_fit_start_ns"] == pytest.approx(figures["alias_fit_start_ns"])
 
 
 def test_rejection_and_gain_move_the_right_way_with_each_tone(tmp_path):
     for pass_scale, alias_scale, rejection, gain in ((1.0, 2.0, BOXCAR_DB - 6.02, 0.0),
                                                      (2.0, 1.0, BOXCAR_DB + 6.02, 6.02)):
-        _tone_runs(tmp_path, pass_scale, alias_scale)
+        _joint_run(tmp_path, pass_scale, alias_scale)
         figures = post.rejection(tmp_path, VDD)
         assert figures["rejection_db"] == pytest.approx(rejection, abs=0.05)
         assert figures["gain_db"] == pytest.approx(gain, abs=0.02)
@@ -397,50 +409,65 @@ def test_rejection_and_gain_move_the_right_way_with_each_tone(tmp_path):
 
 def test_rejection_is_negative_when_the_alias_tone_passes_better(tmp_path):
     # a pass-band gain of 0.02 is -33.98 dB, 8.63 dB below the boxcar's alias gain
-    _tone_runs(tmp_path, pass_scale=0.02)
+    _joint_run(tmp_path, pass_scale=0.02)
     assert post.rejection(tmp_path, VDD)["rejection_db"] == pytest.approx(BOXCAR_DB - 33.98, abs=0.05)
 
 
 def test_rejection_fit_starts_after_the_outputs_settle(tmp_path):
     # 3 mV on every output read before 240 ns; the ideal channel's SAR instants fall at
     # 155.2 + 20 n ns, so the first settled one is at 255.2 ns
-    _tone_runs(tmp_path, stop=962e-9, settle=(240e-9, 3e-3))
+    _joint_run(tmp_path, stop=962e-9, settle=(240e-9, 3e-3))
     figures = post.rejection(tmp_path, VDD)
-    assert figures["pass_fit_start_ns"] == pytest.approx(255.2, abs=0.1)
-    assert figures["alias_fit_start_ns"] == pytest.approx(255.2, abs=0.1)
+    assert figures["fit_start_ns"] == pytest.approx(255.2, abs=0.1)
     assert figures["rejection_db"] == pytest.approx(BOXCAR_DB, abs=0.05)
 
 
 def test_rejection_needs_32_settled_outputs(tmp_path):
-    _tone_runs(tmp_path, stop=760e-9)
+    _joint_run(tmp_path, stop=760e-9)
     with pytest.raises(MeasureError, match="need 32"):
         post.rejection(tmp_path, VDD)
-    _tone_runs(tmp_path, settle=(240e-9, 3e-3))
+    _joint_run(tmp_path, settle=(240e-9, 3e-3))
     with pytest.raises(MeasureError, match="settled outputs"):
         post.rejection(tmp_path, VDD)
 
 
-def test_rejection_without_a_tone_run_or_with_a_garbled_one_fails(tmp_path):
-    with pytest.raises(MeasureError):
+def test_rejection_without_its_wave_or_with_a_garbled_one_fails(tmp_path):
+    with pytest.raises(MeasureError, match="wave.txt"):
         post.rejection(tmp_path, VDD)
+    _joint_run(tmp_path)
+    lines = (tmp_path / "wave.txt").read_text().splitlines()
+    lines[len(lines) // 2] = lines[len(lines) // 2].replace("e", "x", 1)
+    (tmp_path / "wave.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="wave.txt"):
+        post.rejection(tmp_path, VDD)
+
+
+def test_single_tone_rejection_of_the_ideal_boxcar_and_of_a_doubled_tone(tmp_path):
+    _tone_runs(tmp_path)
+    figures = post.rejection_single(tmp_path, VDD)
+    assert figures["single_rejection_db"] == pytest.approx(BOXCAR_DB, abs=0.05)
+    assert figures["single_gain_db"] == pytest.approx(0.0, abs=0.01)
+    _tone_runs(tmp_path, alias_scale=2.0)
+    assert post.rejection_single(tmp_path, VDD)["single_rejection_db"] == pytest.approx(BOXCAR_DB - 6.02, abs=0.05)
+    _tone_runs(tmp_path, pass_scale=0.02)
+    assert post.rejection_single(tmp_path, VDD)["single_rejection_db"] == pytest.approx(BOXCAR_DB - 33.98, abs=0.05)
+
+
+def test_single_tone_fits_start_after_the_outputs_settle_and_need_32(tmp_path):
+    _tone_runs(tmp_path, stop=962e-9, settle=(240e-9, 3e-3))
+    figures = post.rejection_single(tmp_path, VDD)
+    assert figures["pass_fit_start_ns"] == pytest.approx(255.2, abs=0.1)
+    assert figures["alias_fit_start_ns"] == pytest.approx(255.2, abs=0.1)
+    _tone_runs(tmp_path, settle=(240e-9, 3e-3))
+    with pytest.raises(MeasureError, match="settled outputs"):
+        post.rejection_single(tmp_path, VDD)
+
+
+def test_single_tone_rejection_without_a_tone_run_fails(tmp_path):
     _tone_runs(tmp_path)
     (tmp_path / "alias.txt").unlink()
     with pytest.raises(MeasureError, match="alias.txt"):
-        post.rejection(tmp_path, VDD)
-    _tone_runs(tmp_path)
-    lines = (tmp_path / "pass.txt").read_text().splitlines()
-    lines[len(lines) // 2] = lines[len(lines) // 2].replace("e", "x", 1)
-    (tmp_path / "pass.txt").write_text("\n".join(lines) + "\n")
-    with pytest.raises(MeasureError, match="pass.txt"):
-        post.rejection(tmp_path, VDD)
-
-
-def test_joint_rejection_of_the_ideal_boxcar_with_both_tones(tmp_path):
-    both = lambda t: _sine(0.25, PASS, 0.35)(t) + _sine(0.25, ALIAS, 0.0)(t)  # noqa: E731
-    _write(tmp_path / "wave.txt", *_channel(both, stop=840e-9))
-    figures = post.rejection_joint(tmp_path, VDD)
-    assert figures["joint_rejection_db"] == pytest.approx(BOXCAR_DB, abs=0.05)
-    assert figures["joint_gain_db"] == pytest.approx(0.0, abs=0.01)
+        post.rejection_single(tmp_path, VDD)
 
 
 # wake-up

@@ -100,7 +100,7 @@ The benches simulate these spans:
 |---|---|
 | function | 700 ns, whole channel |
 | sfdr | 1560 ns, whole channel, reltol 1e-4 |
-| rejection | two runs of 840 ns, one tone each, whole channel |
+| rejection | one run of 840 ns with both tones, whole channel |
 | wakeup | 650 ns, whole channel, reltol 1e-4 |
 | powerdown | 450 ns, whole channel, at ff_hot |
 | core_dc | core, phase driver, bias and followers, nine DC levels, reltol 1e-5 |
@@ -110,7 +110,7 @@ The benches simulate these spans:
 | kick | follower pair and SAR model |
 | follower_dc | follower pair, DC |
 | noise | .noise and .ac |
-| model | block runs of the core (162 ns), AC and DC, then two 840 ns whole-channel runs of one tone each, and the model in Icarus |
+| model | block runs of the core (162 ns), AC and DC, then one 840 ns whole-channel run with two tones, and the model in Icarus |
 | model_params | the same block runs and the model, no whole-channel run |
 | logic | the sequencer inside the real-number model, in Icarus |
 | flow | the stock OpenROAD flow on the sequencer, then OpenSTA at three Liberty corners |

@@ -84,9 +84,9 @@ The core run drives the extracted core with pulse phases through bench inverters
 
 ## Model bench
 
-`python3 model/model_bench.py model` is the command bench `model`. After the block runs and the model it runs the whole channel (cells/agas_channel.spice with the bench fixture) as the rejection bench does, in two runs of 840 ns with one tone each, 0.78125 MHz and then 47.65625 MHz at 1 Vpp differential. The model runs the same two stimuli. Both sides fit the held outputs of each run against the mean of their four sampling instants with a three-parameter sine fit at the known frequency, over 32 outputs from the first settled one, and fit the source the same way. Rejection is the pass-band gain over the alias-band gain. The bench prints rejection_error_db, both rejections and gains, the block-run figures and analysis_s, the ngspice analysis seconds of all its runs. The model runs without kT/C noise here, because the transistors' devices are silent in transient.
+`python3 model/model_bench.py model` is the command bench `model`. After the block runs and the model it runs the whole channel (cells/agas_channel.spice with the bench fixture) as the rejection bench does, with both tones at once for 840 ns, 0.78125 MHz and 47.65625 MHz at 0.125 V a side each, so the sum spans the rejection bench's range. The model runs the same stimulus. Both sides fit the held outputs against the mean of their four sampling instants with a five-parameter fit at the two known frequencies, over 32 outputs from the first settled one, and fit the source the same way. Rejection is the pass-band gain over the alias-band gain. The bench prints rejection_error_db, both rejections and gains, the block-run figures and analysis_s, the ngspice analysis seconds of all its runs. The model runs without kT/C noise here, because the transistors' devices are silent in transient.
 
-An output counts as settled once it and every later output stay within 1 mV (the wakeup row's band) of the sine fitted over the run's last 32 outputs, or within four times that fit's scatter where the scatter is larger. The fit fails when fewer than 32 settled outputs are left. Until the single-tone runs, the transistor side fitted both tones of one 780 ns run over 28 outputs after two settling ones. A joint fit cannot tell the pass tone's third harmonic (2.34375 MHz) from the alias tone's image at the output (50 - 47.65625 MHz), and the recorded pair in the verification note put the joint figure 0.07 to 0.21 dB away from the single-tone one, so the model bench follows the rejection bench.
+An output counts as settled once it and every later output stay within 1 mV (the wakeup row's band) of the fit over the run's last 32 outputs, or within four times that fit's scatter where the scatter is larger. The fit fails when fewer than 32 settled outputs are left. The joint fit cannot tell the pass tone's third harmonic (2.34375 MHz) from the alias tone's image at the output (50 - 47.65625 MHz), so it stands only as long as the recorded pair against single-tone runs agrees within 0.05 dB (verification note, rejection in one run). Until that pair was recorded, the transistor side fitted 28 outputs of a 780 ns run after two settling ones.
 
 `python3 model/model_bench.py params` is the command bench `model_params`: the block runs and the model alone, printing model_rejection_db and tap_spread_pct (the largest spread of the four tap gains of one bank and side, over their mean).
 

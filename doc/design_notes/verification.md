@@ -59,6 +59,29 @@ Every sample holds the 60 dB limit, and two of them lose 9 to 12 dB to a spur at
 
 Once the core was drawn, the channel benches simulate its extracted layout, so a fault planted in the tap bank's schematic alone no longer reached them (the signoff run of c9091de reported that function_typical did not fail). The fault is now planted in the schematic and the layout alike, as a designer would draw it, so LVS still matches. The neighbouring slot's phase is not in the same routing channel, so the planted switch takes its bank's fourth phase (phi_t3 in place of phi_t1) and samples two slots late. The function bench reads 7.10 % at tt with it (extracted core, `signoff sim signoff/agas.toml function --corner tt` on a patched copy), against 0.27 % for the clean channel.
 
-## Both rejection tones in one run
+## Rejection in one run
 
-The first CI run with the model, logic and flow benches (clean clone of 58b4f67) took 3199 s of wall time and 22,413 s of ngspice analysis, over the 45 minutes that CI aims at. The rejection bench was the largest share, because its rows (rejection, gain and the eight mismatch samples of rejection_mismatch) took 13 runs of two 900 ns transients each. It now drives both tones at once, each at half amplitude, and fits both over 28 outputs of one 780 ns run, as the model bench's transistor side does. At tt the two-tone figure read 24.67 dB against 24.74 dB from the two single-tone runs (model bench note), well inside the 2.7 dB of margin to the 22 dB limit.
+The rejection, rejection_mismatch and gain rows are defined by a sine fit over 32 output samples. The rejection bench drives both tones at once, each at half amplitude, for 840 ns and fits both together over 32 outputs from the first settled one. An output counts as settled once it and every later output stay within 1 mV (the wakeup row's band) of the fit over the run's last 32 outputs, or within four times that fit's scatter where the default reltol leaves more (up to 2 mV at ff_hot). Fewer than 32 settled outputs fail the bench. The run leaves two outputs in hand at ss_cold, whose first output with ready high falls at 170.9 ns against 165.5 ns at ff_hot.
+
+A joint fit has a blind spot. 3 x 0.78125 MHz = 2.34375 MHz = 50 - 47.65625 MHz, so the pass tone's third harmonic lands on the alias tone's image at the 50 MS/s output and adds to the alias amplitude. One joint run therefore stands only while it agrees within 0.05 dB with single-tone runs at the same corner, both over 32 outputs. `make rejection-pair` runs the rejection bench and benches/rejection_single.sp (one 840 ns run of each tone alone at 1 Vpp differential, fitted apart) at ff_hot and ss_cold. On the merged core of commit 74e8791 (bench code of commit 4aa2219, where the two decks were named rejection_joint and rejection, extracted core, other blocks as schematics) it gave:
+
+| Corner | joint rejection (dB) | single-tone rejection (dB) | difference (dB) | joint gain (dB) | single-tone gain (dB) | first fitted output (ns) |
+|---|---|---|---|---|---|---|
+| ff_hot | 24.442 | 24.437 | 0.005 | -1.048 | -1.054 | 165.5 |
+| ss_cold | 24.715 | 24.669 | 0.046 | -0.809 | -0.810 | 170.9 |
+
+Both corners agree within 0.05 dB, so the bench keeps one joint run, and the model bench's transistor and model sides do the same. The margin is thin at ss_cold, and the pair moves with the core. Exploratory runs of 1000 ns on the core before commit 74e8791 put the joint figure 0.065 dB high at ff_hot (24.673 against 24.608 dB) and 0.205 dB high at ss_cold (24.920 against 24.715 dB), with single-tone figures that moved by no more than 0.02 dB whichever of the first nine outputs the fit started on. The pair should be recorded again whenever the core or the followers change, and the bench turned into two single-tone runs (the rejection_single deck's form) if it misses.
+
+In none of these runs did an output after ready rise outside the band. At ss_cold the fits start at the first output with ready high (170.9 ns), the residual of every earlier output stayed within 0.7 mV of the sine fitted after it, and the single-tone figure did not move by more than 0.02 dB over starts from 171 to 331 ns. We found no settling after ready in these runs. A fit over fewer outputs, extrapolated back to the first ones, shows an apparent drift instead (up to 4.7 mV at the first output at tt with the fit over the last 20 outputs of the CI run of commit 1157044), which may be what an earlier count of outputs read as settling.
+
+### Cost
+
+The joint run now spans 840 ns against 780 ns, 8 % more per run. In the pair above the joint run took 191 s of analysis at ff_hot and 186 s at ss_cold, and the single-tone deck took 399 s and 393 s for its two runs, 2.1 times as much. Two ways to win time back on this machine did not pass their check (ff_hot, core before commit 74e8791, single-tone runs of 1000 ns):
+
+| Change | analysis time | effect on the figures |
+|---|---|---|
+| maximum step 250 ps in place of 100 ps | 224 and 236 s against 212 and 217 s | more Newton iterations at the clock edges |
+| maximum step 500 ps | 283 and 278 s | as above |
+| reltol 2e-3 (ss_cold, 840 ns, merged core) | 310 s against 397 s of wall time | rejection 24.933 against 24.669 dB, a move of 0.26 dB against a tenth of the 2.67 dB margin |
+
+The one-run bench costs 8 % more per run than before, about 220 s over the rejection bench's 13 runs and 90 s over the model bench's five in the CI run of commit 1157044 (2,754 s and 1,137 s).
