@@ -1,10 +1,11 @@
-* AGAS rejection bench: one run with 0.78125 MHz and 47.65625 MHz at once, two-tone fit, and the gain
+* AGAS rejection bench: 0.78125 MHz and 47.65625 MHz in one run, two-tone fit, and the gain
 .include cells/agas_channel.spice
 .include benches/fixture.spice
 
-* Both tones at half amplitude, so the sum stays inside 0.1 to 0.6 V a side. The fit over 28
-* outputs reads 24.67 dB at tt against 24.74 dB from two single-tone runs of 32 outputs and 900 ns
-* (model bench note), in 780 ns of the channel in place of 1800 ns.
+* Both tones at half amplitude, so the sum stays inside 0.1 to 0.6 V a side, fitted together over 32
+* settled outputs. The pass tone's third harmonic lands on the alias tone's image at the 50 MS/s
+* output, where a joint fit cannot tell them apart. Against single-tone runs of the same length the
+* joint figure read 0.005 dB high at ff_hot and 0.046 dB high at ss_cold (make rejection-pair).
 .param pass_frequency=0.78125meg
 .param alias_frequency=47.65625meg
 
@@ -28,10 +29,12 @@ rpd pd_source pd 50
 xdut vinp vinn voutp voutn vcm ibias clk pd sar_sample ready vdd 0 agas_channel
 xfix clk vcm ibias voutp voutn capp capn sar_sample vbench 0 agas_fixture
 
+* The last of 34 outputs falls near 831 ns at ss_cold, so the run keeps two outputs in hand for the
+* settling measure in scripts/post.py.
 .control
 set num_threads=1
 save v(clk) v(srcp) v(srcn) v(sar_sample) v(capp) v(capn) v(voutp) v(voutn) v(ready) v(xdut.phi_in)
-tran 100p 780n
+tran 100p 840n
 wrdata wave.txt v(clk) v(srcp)-v(srcn) v(sar_sample) v(capp)-v(capn) v(voutp)-v(voutn) v(ready) v(xdut.phi_in)
 rusage all
 .endc

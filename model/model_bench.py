@@ -26,14 +26,11 @@ PASS_PHASE_DEGREES = 20
 ALIAS_PHASE_DEGREES = 0
 PD_RELEASE_S = 20e-9
 # the model's outputs are counted as the transistor run's are
-SETTLE_OUTPUTS = post.SETTLE_OUTPUTS
+FIT_OUTPUTS = post.FIT_OUTPUTS
+MODEL_SPARE_OUTPUTS = 3
 
-# Outputs of the transistor run, after the two settling ones. At tt the two-tone rejection over
-# 28 outputs is 24.67 dB against 24.74 dB from two single-tone runs of 900 ns (32 outputs: 24.72,
-# 24: 24.63), so one run of 780 ns stands in for them, as in the rejection bench. The last output falls
-# at 746 ns at tt, and ss_cold wakes up one clock later.
-TRANSISTOR_OUTPUTS = 28
-TRANSISTOR_STOP_S = 780e-9
+# The transistor side is the rejection bench's run: both tones for 840 ns, 32 settled outputs.
+TRANSISTOR_STOP_S = 840e-9
 
 CHANNEL_DECK = """* AGAS model bench: whole channel with a pass-band and an alias-band tone at once
 .include {header}
@@ -392,7 +389,7 @@ def stimulus_lines(outputs, pass_frequency=PASS_FREQUENCY):
     return [f"vcm {VCM}", f"pass_frequency {pass_frequency:.8g}", f"pass_amplitude {TONE_AMPLITUDE}",
             f"pass_phase_degrees {PASS_PHASE_DEGREES}", f"alias_frequency {ALIAS_FREQUENCY:.8g}",
             f"alias_amplitude {TONE_AMPLITUDE}", f"alias_phase_degrees {ALIAS_PHASE_DEGREES}",
-            f"pd_release {PD_RELEASE_S:.6g}", f"outputs {outputs + SETTLE_OUTPUTS + 1}"]
+            f"pd_release {PD_RELEASE_S:.6g}", f"outputs {outputs + MODEL_SPARE_OUTPUTS}"]
 
 
 def run_model(parameters, stimulus, run_dir, seed=1):
@@ -454,15 +451,20 @@ class ModelRecord:
         return self.sar_held[index]
 
 
-def model_rejection(record_path, outputs, frequencies=(PASS_FREQUENCY, ALIAS_FREQUENCY)):
-    record = ModelRecord(record_path)
-    falls = record.outputs(outputs, SETTLE_OUTPUTS)
+def model_rejection(parameters, run_dir, outputs=FIT_OUTPUTS, seed=1, frequencies=(PASS_FREQUENCY, ALIAS_FREQUENCY)):
+    """The model's rejection and pass-band gain in dB, both tones fitted together over 32 settled outputs."""
+    stimulus = run_dir / "stimulus.txt"
+    stimulus.write_text("\n".join(stimulus_lines(outputs)) + "\n")
+    record = ModelRecord(run_model(parameters, stimulus, run_dir, seed))
+    falls = record.ready_falls
     instants = post.opening_instants(falls, record.clock_rises, record.phi_in_falls).mean(axis=1)
-    return post.two_tone_rejection(instants, record.held(falls), record.source_time, record.source, frequencies)
+    instants, held, _ = post.settled_fit(instants, record.held(falls), frequencies, outputs)
+    return post.two_tone_rejection(instants, held, record.source_time, record.source, frequencies)
 
 
-def transistor_rejection(wave_path, vdd, outputs, frequencies=(PASS_FREQUENCY, ALIAS_FREQUENCY)):
-    return post.record_rejection(post.Record(wave_path, vdd), outputs, frequencies)
+def transistor_rejection(wave_path, vdd, frequencies=(PASS_FREQUENCY, ALIAS_FREQUENCY)):
+    rejection_db, gain_db, _ = post.joint_rejection(post.Record(wave_path, vdd), frequencies)
+    return rejection_db, gain_db
 
 
 # the bench
@@ -512,16 +514,13 @@ def main(argv):
     try:
         header, netlist, run_dir, celsius, vdd = environment()
         parameters, figures, seconds = block_parameters(header, netlist, run_dir, celsius)
-        stimulus = run_dir / "stimulus.txt"
-        stimulus.write_text("\n".join(stimulus_lines(TRANSISTOR_OUTPUTS)) + "\n")
-        record = run_model(parameters, stimulus, run_dir)
-        model_db, model_gain_db = model_rejection(record, TRANSISTOR_OUTPUTS)
+        model_db, model_gain_db = model_rejection(parameters, run_dir)
         figures["model_rejection_db"] = model_db
         figures["model_gain_db"] = model_gain_db
         if argv[1] == "model":
             log = run_spice(channel_deck(header, netlist), run_dir / "channel.sp")
             seconds += analysis_seconds(log)
-            transistor_db, transistor_gain_db = transistor_rejection(run_dir / "wave.txt", vdd, TRANSISTOR_OUTPUTS)
+            transistor_db, transistor_gain_db = transistor_rejection(run_dir / "wave.txt", vdd)
             figures["transistor_rejection_db"] = transistor_db
             figures["transistor_gain_db"] = transistor_gain_db
             figures["rejection_error_db"] = abs(model_db - transistor_db)
