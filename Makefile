@@ -14,7 +14,7 @@ CROSSING_CORNERS := ss_cold_high_vdd ff_hot_low_vdd ss_hot_low_rc ff_cold_high_r
 # longest first, so that the two slots stay busy
 CROSSING_BENCHES := function wakeup phases core_dc sar tap_gain bootstrap kick follower_dc
 
-.PHONY: all sequencer layout tables test pytest signoff blocks crossings sfdr-mismatch records datasheet
+.PHONY: all sequencer layout tables test pytest signoff blocks crossings sfdr-mismatch records datasheet rc-record
 
 all: sequencer layout
 	@for bench in $(CHANNEL_BENCHES); do \
@@ -47,6 +47,26 @@ blocks: sequencer layout
 # sfdr under four mismatch samples at tt, a record outside CI (about 35 minutes on two cores)
 sfdr-mismatch: sequencer layout
 	signoff sim records/sfdr_mismatch.toml sfdr --corner tt -j 2 --out build/records/sfdr_mismatch
+
+# sfdr and core_dc on the core extracted with wire resistance and with capacitance only, two runs at a
+# time, a record outside CI (about 75 minutes); the figures go to records/rc_extraction.csv
+RC_RECORD := build/records/rc_extraction
+rc-record: sequencer layout
+	@set -o pipefail; rm -rf $(RC_RECORD); mkdir -p $(RC_RECORD); status=0; \
+	signoff sim records/rc_extraction.toml sfdr --corner ss_hot,ff_hot -j 2 --out $(RC_RECORD)/rc_sfdr || status=1; \
+	signoff sim records/rc_extraction.toml core_dc --corner ss_cold --out $(RC_RECORD)/rc_core_dc & rc_core_dc=$$!; \
+	signoff sim $(CONFIG) sfdr --corner ss_hot --out $(RC_RECORD)/c_sfdr_ss_hot || status=1; \
+	wait $$rc_core_dc || status=1; \
+	signoff sim $(CONFIG) sfdr --corner ff_hot --out $(RC_RECORD)/c_sfdr_ff_hot & c_sfdr=$$!; \
+	signoff sim $(CONFIG) core_dc --corner ss_cold --out $(RC_RECORD)/c_core_dc || status=1; \
+	wait $$c_sfdr || status=1; \
+	{ echo "# written by make rc-record from the drawing of $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- layout cells || echo ' with local changes')"; \
+	  echo "configuration,row,where,value,unit,netlist"; \
+	  for run in rc_sfdr rc_core_dc c_sfdr_ss_hot c_sfdr_ff_hot c_core_dc; do \
+	    case $$run in rc_*) config=records/rc_extraction.toml;; *) config=$(CONFIG);; esac; \
+	    tail -n +2 $(RC_RECORD)/$$run/spec/values.csv | sed "s|^|$$config,|" || status=1; \
+	  done; } > records/rc_extraction.csv; \
+	cat records/rc_extraction.csv; exit $$status
 
 # each block's shortest bench at the crossings of the specification's ranges, two runs at a time
 crossings: sequencer layout

@@ -28,17 +28,12 @@ COLUMNS, ROWS = 6, 4
 CHANNEL_PITCH = 0.6
 MIDDLE_Y = 2 * TILE_H            # rows 1 and 2 are mirror images about this line
 
-# samp feed under the dummy row beside each active row, in the row's own coordinates
-DROP = (-0.4, 5.5)               # the drop's met1 and upper met2, from the tile's left edge
+# samp feed across the dummy row beside each active row, in the row's own coordinates
 PLATE = (1.62, 3.45)             # the met2 plate over the steering switch's two source columns
-DROP_BOTTOM = 16.6
-DROP_VIAS = (17.4, 19.4)
-INNER_BAND = (19.6, 21.0)        # columns 2 and 3
-OUTER_BAND = (21.4, 25.9)        # columns 1 and 4, three times the inner band for the same resistance
-SPINE = (26.3, 34.0)
-CONNECTOR = 1.5                  # half width of the feed from the spine to both bands
-EXIT = (28.1, 32.1)              # the spine's met2 exit to the trunk
-EXIT_VIAS = (112.0, 115.4)       # spine to exit, clear of the g trunk beside the array
+OUTER_DROP = 2.1                 # drops to columns 1 and 4, wider for their longer run along the bus
+BUS = (35.1, 39.1)               # met3 and met4 beyond the array's edge, 1.34 um from the MIM (capm.11)
+SPINE = (39.5, 43.5)
+CONNECTOR = 1.5                  # half width of the join between spine and bus
 
 # samp trunk and down-wire beside the p array, in core coordinates
 TRUNK_X = (118.2, 121.7)
@@ -113,11 +108,8 @@ def unit_tile(cell, x0, y0, channel, bank, index, phases):
     mim(cell, x0 + CAP_X, y0 + CAP_Y, UNIT)
     rect(cell, "met4", x0 + STACK_X - 0.4, y0 + STRAP_Y - 0.2, x0 + CAP_X, y0 + STRAP_Y + 0.6)
 
-    # samp plate over the strap, then the drop into the dummy row
+    # samp plate over the strap to the tile's edge, where the drop across the dummy row starts
     rect(cell, "met2", x0 + PLATE[0], y0 + ROW_Y - 0.1, x0 + PLATE[1], y0 + TILE_H)
-    rect(cell, "met2", x0 + DROP[0], y0 + TILE_H, x0 + DROP[1], y0 + DROP_VIAS[1])
-    rect(cell, "met1", x0 + DROP[0], y0 + DROP_BOTTOM, x0 + DROP[1], y0 + DROP_VIAS[1])
-    cuts(cell, "via1", x0 + DROP[0], y0 + DROP_VIAS[0], x0 + DROP[1], y0 + DROP_VIAS[1])
 
     for stub in stubs:
         if stub.net.startswith("phi_t"):
@@ -150,30 +142,28 @@ def reset_switch(cell, x0, y0, channel, phase):
 
 
 def samp_feed(cell):
-    """samp under the dummy row: a spine from the trunk to the middle of the four units, and two bands.
+    """samp across the dummy row: a met2 drop from each unit's plate to a bus beyond the array's edge.
 
-    The inner band feeds columns 2 and 3 and the outer band columns 1 and 4. Both are fed at the
-    middle, and the outer one is three times as wide for three times the length, so that every
-    unit sees the same resistance from the spine.
+    The bus and the spine that feeds it at the middle of the four units are on met4 alone, which
+    adds the least capacitance to samp. The outer drops are wider by as much as their
+    longer run along the bus, so that every unit sees the same resistance from the spine.
     """
-    drops = [snap(column * TILE_W + (DROP[0] + DROP[1]) / 2) for column in range(1, 5)]
-    middle = snap((drops[0] + drops[3]) / 2)
-    half = (DROP[1] - DROP[0]) / 2
+    centres = [snap(column * TILE_W + (PLATE[0] + PLATE[1]) / 2) for column in range(1, 5)]
+    middle = snap((centres[0] + centres[3]) / 2)
+    widths = [OUTER_DROP, PLATE[1] - PLATE[0], PLATE[1] - PLATE[0], OUTER_DROP]
+    for centre, width in zip(centres, widths):
+        rect(cell, "met2", centre - width / 2, TILE_H, centre + width / 2, BUS[1])
+        rect(cell, "met3", centre - width / 2, BUS[0], centre + width / 2, BUS[1])
+        cuts(cell, "via2", centre - width / 2, BUS[0], centre + width / 2, BUS[1])
+        cuts(cell, "via3", centre - width / 2, BUS[0], centre + width / 2, BUS[1])
 
-    for column, drop in enumerate(drops, start=1):
-        top = OUTER_BAND[1] if column in (1, 4) else INNER_BAND[1]
-        rect(cell, "met1", drop - half, DROP_VIAS[1] - 0.1, drop + half, top)
-    rect(cell, "met1", drops[1] - half, INNER_BAND[0], drops[2] + half, INNER_BAND[1])
-    rect(cell, "met1", drops[0] - half, OUTER_BAND[0], drops[3] + half, OUTER_BAND[1])
-    rect(cell, "met1", middle - CONNECTOR, INNER_BAND[0], middle + CONNECTOR, SPINE[1])
-
-    rect(cell, "met1", middle - CONNECTOR, SPINE[0], EXIT_VIAS[1], SPINE[1])
-    rect(cell, "met2", EXIT_VIAS[0], EXIT[0], TRUNK_X[1], EXIT[1])
-    cuts(cell, "via1", EXIT_VIAS[0], EXIT[0], EXIT_VIAS[1], EXIT[1])
+    rect(cell, "met4", centres[0] - OUTER_DROP / 2, BUS[0], centres[3] + OUTER_DROP / 2, BUS[1])
+    rect(cell, "met4", middle - CONNECTOR, BUS[0], middle + CONNECTOR, SPINE[1])
+    rect(cell, "met4", middle - CONNECTOR, SPINE[0], TRUNK_X[1], SPINE[1])
 
 
 def unit_row(name, row, reset_column=5):
-    """One active row and the samp feed under the dummy row above it.
+    """One active row and the samp feed across the dummy row above it.
 
     Row 2 is placed as drawn and row 1 mirrored below it, so that both rows' switches face their
     dummy rows and the two channels meet in the middle.
@@ -388,24 +378,23 @@ def bootstrap_switch(name):
     return cell, width, channel
 
 
-def samp_route(name, boot_x, boot_y, main_left, main_right):
-    """samp from the p-side main switch to both spines, drawn in core coordinates.
+def samp_route(name, boot_x, boot_y, main_left, main_right, top):
+    """samp from the p-side main switch to both spines on met4, drawn in core coordinates.
 
     The down-wire meets the trunk only at the middle of the array, so that rows 1 and 2 are fed
     through the same length of trunk.
     """
     cell = gdstk.Cell(name)
     left, right = boot_x + main_left, boot_x + main_right
-    low, high = row_y(1, EXIT[1]), row_y(2, EXIT[1])
+    low, high = row_y(1, SPINE[1]), row_y(2, SPINE[1])
+    rect(cell, "met4", TRUNK_X[0], low, TRUNK_X[1], high)
+    rect(cell, "met4", left, JOG_Y[0], right, boot_y - 0.2)
+    rect(cell, "met4", TRUNK_X[0], JOG_Y[0], right, JOG_Y[1])
+
+    # vin on to the top edge, which the feed beyond row 2 has moved up
     for metal in ("met3", "met4"):
-        rect(cell, metal, TRUNK_X[0], low, TRUNK_X[1], high)
-        rect(cell, metal, left, JOG_Y[0], right, boot_y - 0.2)
-        rect(cell, metal, TRUNK_X[0], JOG_Y[0], right, JOG_Y[1])
-    cuts(cell, "via3", TRUNK_X[0], JOG_Y[0], right, JOG_Y[1])
-    for row in (1, 2):
-        ys = sorted((row_y(row, EXIT[0]), row_y(row, EXIT[1])))
-        cuts(cell, "via2", TRUNK_X[0], ys[0], TRUNK_X[1], ys[1])
-        cuts(cell, "via3", TRUNK_X[0], ys[0], TRUNK_X[1], ys[1])
+        rect(cell, metal, left, boot_y + TOP - 0.5, right, top)
+    cuts(cell, "via3", left, top - 2.0, right, top)
     return cell
 
 
@@ -440,14 +429,14 @@ def main():
         library.add(row)
     library.add(array)
     main_left, main_right = MAIN_X, MAIN_X + 0.29 + MAIN_FINGERS * 0.44
-    route = samp_route("agas_samp_route", boot_p_x, boot_y, main_left, main_right)
+    top_y = snap(max(boot_y + TOP, row_y(2, SPINE[1]) + 0.6))
+    route = samp_route("agas_samp_route", boot_p_x, boot_y, main_left, main_right, top_y)
     library.add(route)
     for cell, x, y in ((boot, boot_p_x, boot_y), (array, 0, 0), (route, 0, 0)):
         top.add(gdstk.Reference(cell, (x, y)))
         top.add(gdstk.Reference(cell, (mirror(x), y), rotation=math.pi, x_reflection=True))
 
     trunk_x = {net: snap(middle + 0.4 + index * pitch) for index, net in enumerate(middle_nets)}
-    top_y = boot_y + TOP
     trunk_low = {}
     trunk_high = {}
 
@@ -490,8 +479,8 @@ def main():
         low = lowest_phase if net.startswith("phi_t") else trunk_low[net]
         high = top_y
         if net in ("vss_p", "vss_n"):
-            # up past the row 2 spine's exit, as a shield between g and the samp trunk
-            high = row_y(2, EXIT[1]) + 1.0
+            # up to the row 2 spine, as a shield between g and the samp trunk
+            high = row_y(2, SPINE[0]) - 1.0
         rect(top, "met1", x - 0.15, low - 0.16, x + 0.15, high)
 
     # ports at the top edge, vin on met3 and the rest on met1
