@@ -272,3 +272,24 @@ The worst instantaneous terminal voltage never came below vdd plus about 0.1 V, 
 boosted path was clean, because logic nodes overshoot the rail on edges. The bench therefore prints
 the settled figure (vterm_phase_max_v) beside the instantaneous one, so that the two effects can
 be told apart.
+
+### The wide samp feed cost core linearity
+The redrawn core feeds samp through a met4 bus and matched met2 drops, 4.8 ohm on every tap path
+(Core layout note), where the first cut's tracks had 55 to 107 ohm in series. core_dc at ss_cold
+fell from 78.6 to 66.5 dB on the C-only extraction, and the channel's sfdr from 77.2 to 66.7 dB at
+ss_cold (`signoff sim`, extracted core, drawing of commit 33bab63). At tt the drawing of commit
+74e8791, with its feed under the dummy rows and 200 fF on samp, read 67.4 dB against 80.5 dB. The unit's own term (unit_hd3_dbc) took the loss, while the settling error fell from 4.96 to
+1.3 mV. The first cut extracted with wire resistance read 78.0 dB (core_dc, ss_cold, the RC
+configuration on commit 8b3456c), so the tracks' resistance had not been hiding the loss. What
+changed is samp's capacitance, 156 fF against 69 fF, which the steering switch opens against.
+The phi_t fall that balances the steering switch's charge moves with it:
+
+| phi_t pull-down | core_dc at ss_cold (dB) |
+|---|---|
+| 0.8 um | 69.4 |
+| 1 um (drawn) | 66.5 |
+| 1.3 um | 64.8 |
+
+A slower fall helps at ss_cold, but the earlier sweep showed ff_hot turning over below 1 um, so the
+pull-down stays at 1 um and core_linearity stands open in the pending list. Every sfdr run on the
+redrawn core still meets 60 dB.
