@@ -16,7 +16,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - With pd high the ibias diode stays biased, so the NMOS leg feeding the PMOS diode sinks 10 to 50 uA through the pull-up that holds the PMOS gates at vdd, 5 to 25 times the 2 uA row.
      - high
      - A series NMOS opens the leg in power-down. ibias comes from a bench source outside the macro's vdd, and the vdd pin alone is measured.
-     - powerdown bench at ff_hot (vdd pin current, which bounds the leg current); bias block bench (leg current); wakeup bench at every corner for the leg's restart.
+     - powerdown bench at ff_hot, row pd_current (vdd pin current, printed by branch, which bounds the leg current); wakeup bench at every corner for the leg's restart. There is no bench of the bias block alone.
    * - R2
      - At ff_hot with the bench clock running, a latch clock gate as the first stage costs 3.4 uA at 200 MHz, and each synchroniser flip-flop on the free clock 5 uA more.
      - high
@@ -31,7 +31,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - At ss_cold the slot edges arrive 1.8 to 2.7 ns after the clock, so a steering switch is still closed when the input switch opens and defines the sample itself.
      - high
      - Slot signals come straight from flip-flops on the falling edge half a period ahead and are retimed by one latch in the phase driver, with interlocks on every order of the timing table.
-     - ordering measures and the sar_sample width in the function bench at every corner (ss_cold and ff_cold included); the flow bench, whose SDC asks every sequencer output to settle half a period less the latch's set-up after the falling clk edge, at ss_100C_1v60 and ss_n40C_1v60 with a 5 % derate.
+     - phases bench at every corner, row phase_order (every order of the timing table at the driver); function bench at every corner, row sampling_edge (each steering switch opens while its side's input switch is off, taken at the devices on the extracted core) and the sar_sample width it prints; the flow bench, rows flow_setup and flow_hold.
    * - R5
      - sar_sample fall, phi_h fall and phi_r rise on one edge leave the SAR switch no hold time at ss_cold. 4 ps of overlap costs one LSB.
      - high
@@ -40,13 +40,13 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - R6
      - At ss_cold, 250 uA into 2 pF slews for 3.6 to 4.3 ns on an upward SAR kick, leaving 3 to 5 mV at the top of the range.
      - high
-     - The follower runs at 350 uA with a time constant of 0.7 ns or less with the SAR switch, the nonlinear part of the error at the SAR instant stays under 0.12 mV, and the SAR switch is 100 ohm or less.
-     - kick bench of the follower alone at ss_cold, tt and ff_cold; sfdr bench at ss_cold and ss_hot.
+     - The follower runs at about 510 uA a side at ss_cold (R15), the nonlinear part of the error at the SAR instant stays under 0.12 mV, and the bench's SAR switch is 100 ohm or less. The time constant with the SAR switch is 0.72 ns at ss_cold against a 0.7 ns budget.
+     - kick bench at every corner, row kick_nonlinear, and at ss_cold row kick_tau (open, out of reach after three recorded attempts); sar bench, row sar_model_ron; sfdr bench at every corner, whose sfdr_output_sar_db shows the kick settled.
    * - R7
      - A 50 ohm steering NMOS injects a charge that grows as the input falls and raises the tap gain by 0.5 to 1.0 dB, taking the channel gain near the 0 dB ceiling.
      - medium
-     - Steering switches near 200 ohm, the injection term booked in the gain budget, a net target of -0.5 dB.
-     - gain row at every corner; tap_gain bench (each tap's gain) at ss_cold, tt and ff_cold.
+     - Steering switches of 8 um lvt, set by settling at ss_hot against injection at ff_hot (R16), with the injection term booked in the gain budget. The channel gain is -0.78 to -1.09 dB.
+     - rejection bench, row gain at every corner; tap_gain bench, row tap_spread at every corner (each tap's gain).
    * - R8
      - The noise budget took a current-source ratio gm_cs/gm of 0.3, which the 0.27 V of headroom at ss_cold forbids, and left out the g-node reset term.
      - medium
@@ -66,7 +66,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - The main switch's gate-to-bulk voltage reaches vin + vdd, 2.6 V at ff_cold, so the rule that no device sees more than vdd could not hold.
      - low
      - The rule bounds gate-source, gate-drain and drain-source voltages by the corner's vdd and excludes the main switch's gate-to-bulk while its channel is formed.
-     - bootstrap bench (worst terminal voltage) at ff_cold, ss_cold and tt.
+     - bootstrap bench at every corner, rows bootstrap_stress (worst terminal voltage over vdd with settled phases) and bootstrap_ron, on the schematic switch driven by kit inverters. On the drawn core the stress is not measured: open.
    * - R12
      - Benches share no results, so the model bench and the fault reruns add about 20 whole-channel transients to the CI budget.
      - low
@@ -106,7 +106,7 @@ The first cut was run whole at every corner, and the findings below were measure
      - The g node read -62 dBc at ss_hot. Two causes were found. Most of it was the default reltol of 1e-3, which leaves up to 2.6 mV of integration error on a held value, and the rest was the unit not settling through its 5 um steering switch in the track window at ss_hot.
      - high
      - The sfdr deck runs at reltol 1e-4 and the core_dc deck at 1e-5. The steering switches are 8 um, and the sharing switches 4 um.
-     - core_dc bench, row core_linearity at every corner; sfdr bench's sfdr_g_open_db.
+     - core_dc bench, row core_linearity at every corner (met since the phase driver change of C2); sfdr bench's sfdr_g_open_db.
    * - R17
      - The follower pair alone gave -59.6 dBc at ff_hot, because its output conductance changes over the range at L 0.35 um.
      - medium
@@ -183,3 +183,78 @@ Found while closing the corners
      - low
      - Not fixed. Every sample meets 60 dB.
      - make sfdr-mismatch, outside CI (records/sfdr_mismatch.toml).
+
+Review of the signed figures
+----------------------------
+
+Once every locked row was met, the cells, decks, layout, model and flow were read against that run to find figures that did not yet stand for the block as it would be built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R22
+     - The channel tracks were 0.16 um met2, so the series wiring from samp to the units was about 107, 85, 77 and 55 ohm to units A0 to A3, against a main switch of 60 ohm at ss_cold and 92 ohm at ss_hot, and the capacitance-only extraction saw none of it.
+     - high
+     - samp runs from the main switch to a met4 bus and spine beyond each array's edges and drops to every steering switch through matched met2, 4.8 ohm on every tap path, and vin runs on met3 and met4. The wide feed carries 156 fF where the first cut's tracks carried 69 fF, and core_linearity at ss_cold fell from 78.6 to 66.5 dB with it, while the first cut extracted with wire resistance read 78.0 dB. The row stands open (sampler note).
+     - scripts/path_resistance.py on a netlist extracted with wire resistance gives each tap path's series resistance (Core layout note); make rc-record runs sfdr at ss_hot and ff_hot and core_dc at ss_cold on the core extracted with resistance beside the C-only runs; core_dc bench, row core_linearity (open).
+   * - R23
+     - The main switch was one 16 um finger with its gate contacted at one end, about 5.1 kohm of poly along 28 fF of gate, so the far end lagged by 50 to 70 ps.
+     - medium
+     - The main switch is eight 2 um fingers sharing diffusion, with its gate contacted at both ends.
+     - signoff/core.toml, DRC and LVS; make rc-record; function bench, row sampling_edge at every corner.
+   * - R24
+     - The interlocks were checked only at the driver, into estimated loads below the drawn core's, and the device-level order was measured once, at tt.
+     - medium
+     - The phases bench drives the extracted core with the followers on g, and takes clk_g, vdd_sw and rst_n from the bias block. The function bench reads, on the extracted core, each switch's gate over its source plus a threshold taken from a copy of the device that follows that source, and times every steering switch's turn-off against its side's input-switch edges. The smallest margin over the corners is 0.14 ns (ff_cold, before the routed sequencer).
+     - phases bench at every corner, row phase_order; function bench at every corner, row sampling_edge.
+   * - R25
+     - The benches simulated the unrouted Yosys mapping while the flow timed the routed block against an ideal 5 ns clk_g, with hold at one fast corner and check_setup warnings unread.
+     - medium
+     - `make sequencer` runs the stock flow, and the routed netlist is written as the kit's extracted cells for every channel bench. The flow takes out the clock tree after CTS, because its three buffers drew 41 uA at tt and added 0.46 ns to every output, so the bias block's buffer drives the eight flops as it drives the driver's latches. The SDC takes clk_g's measured high time (2.476 ns, ss_cold) and 0.05 ns of setup uncertainty. Setup is the worst of both slow Liberty corners and hold of both fast ones, and a check_setup warning or an endpoint without a setup or hold check fails the flow bench.
+     - flow bench, rows flow_setup, flow_hold and flow_violations; phases, function and wakeup benches on the routed netlist, whose first line names the 6_final.v it was written from.
+   * - R26
+     - Rejection was fitted over 28 outputs of one two-tone run, and the pass tone's third harmonic lands on the alias tone's image at 50 MS/s.
+     - medium
+     - The rejection bench runs both tones for 840 ns and fits them together over 32 outputs from the first settled one, and fails with fewer. A recorded pair at ff_hot and ss_cold agrees with single-tone runs within 0.05 dB (0.005 and 0.046 dB), so one joint run stands, and the model bench does the same. The pair is recorded again whenever the core or the followers change.
+     - rejection bench, rows rejection, rejection_mismatch and gain; model bench, row model_agreement; make rejection-pair (verification note).
+   * - R27
+     - The held top plates were on the top drawn layer, so a met5 route over a unit would couple about 4.4 fF, three LSB for a 1.8 V edge.
+     - medium
+     - A met5 sheet on vss covers both unit arrays, and the datasheet names the layers that the macro uses and blocks.
+     - signoff/core.toml, DRC and LVS with the sheet; the datasheet's Layers section.
+   * - R28
+     - core_linearity read 56.7 dB at ss_cold while the channel's g node read far better, and the pending row blamed the followers' gate charge.
+     - medium
+     - The bench's kit inverters could not drive the reset lines at 1.62 V. core_dc now takes its phases from the phase driver, and the phi_t pull-downs are 1 um (C2).
+     - core_dc bench, row core_linearity at every corner.
+   * - R29
+     - The channel drew 1.567 mA at tt against 1.6 mA, and the followers' 1.12 mA scales one to one with ibias, so a 2.1 % error in ibias failed the row.
+     - medium
+     - The datasheet states the ibias tolerance that the rows allow, and the ends of it are recorded.
+     - make ibias-ends (active_current at tt at the upper end, sfdr at ss_cold at the lower end), records/.
+   * - R30
+     - This table named a bias block bench that did not exist, ordering measures that the function bench did not make, and coverage without saying where it was open, and notes were stale.
+     - medium
+     - Every row above names what runs today and says open where it is open. The noise, output stage and sampler notes give the follower, its current and C_g as they are.
+     - this table against signoff/agas.toml.
+   * - R31
+     - The datasheet gave no duty cycle, input load, source impedance, common-mode ranges, power-down output state, clk to sar_sample delay or layer use.
+     - medium
+     - The datasheet's Integration section gives the clock duty cycle, the input load and source impedance, the vcm tolerance and input common-mode range, the output common mode at each corner, the idle states and the clk to sar_sample delay, each with the run that made it.
+     - make clock-duty, make vcm-range and make idle-states (records/); sfdr bench's output_cm_v at every corner; phases bench's sar_fall_ns at every corner.
+   * - R32
+     - The model's driver delay and rail ramp were the typical corner's at every corner, and no model figure used the mismatch set.
+     - low
+     - d and the rail ramp stay typical in the model, and the model note says so with the phases bench's delays at every corner. Rejection does not depend on them, because every tap is read at its own phi_in fall.
+     - model note; make model-mismatch for the model's rejection under the mismatch set.
+   * - R33
+     - SFDR under mismatch had been run only at tt, where one sample lost 12 dB to a 25 MHz spur, and ff_hot had 5.7 dB of margin without mismatch.
+     - medium
+     - Four mismatch samples run at ff_hot and ss_cold on the extracted core, and the sfdr bench prints the offset between banks A and B.
+     - make sfdr-mismatch (records/sfdr_mismatch.toml), figures in the verification note.
