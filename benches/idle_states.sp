@@ -45,20 +45,23 @@ xdut vinp vinn voutp voutn vcm ibias clk pd sar_sample ready vdd 0 agas_channel
 set num_threads=1
 save v(clk) v(pd) v(sar_sample) v(ready) v(voutp) v(voutn) v(capp) v(capn) i(vdd)
 tran 100p 1300n
+let out_diff = v(voutp)-v(voutn)
+let out_cm = (v(voutp)+v(voutn))/2
+let cap_diff = v(capp)-v(capn)
 
 * running, before the clock stops
-meas tran run_out_v find v(voutp)-v(voutn) at=395n
-meas tran run_cm_v find (v(voutp)+v(voutn))/2 at=395n
-meas tran run_cap_v find v(capp)-v(capn) at=395n
+meas tran run_out_v find out_diff at=395n
+meas tran run_cm_v find out_cm at=395n
+meas tran run_cap_v find cap_diff at=395n
 
 * clock stopped: levels 5 ns in and 5 ns before the restart
 meas tran stop_ready_start_v find v(ready) at=407n
 meas tran stop_sar_start_v find v(sar_sample) at=407n
-meas tran stop_out_start_v find v(voutp)-v(voutn) at=407n
+meas tran stop_out_start_v find out_diff at=407n
 meas tran stop_ready_end_v find v(ready) at=597n
 meas tran stop_sar_end_v find v(sar_sample) at=597n
-meas tran stop_out_end_v find v(voutp)-v(voutn) at=597n
-meas tran stop_cm_end_v find (v(voutp)+v(voutn))/2 at=597n
+meas tran stop_out_end_v find out_diff at=597n
+meas tran stop_cm_end_v find out_cm at=597n
 meas tran stop_ready_min_v min v(ready) from=403n to=602n
 meas tran stop_ready_max_v max v(ready) from=403n to=602n
 meas tran stop_current avg i(vdd) from=420n to=600n
@@ -68,13 +71,13 @@ echo "stop_current_ma = $&stop_current_ma"
 * after the restart: the first SAR instant and the output there
 meas tran restart_sar_fall when v(sar_sample)=0.9 fall=1 td=603n
 meas tran restart_ready_v find v(ready) at=restart_sar_fall
-meas tran restart_out_v find v(voutp)-v(voutn) at=restart_sar_fall
+meas tran restart_out_v find out_diff at=restart_sar_fall
 meas tran restart_ready_min_v min v(ready) from=603n to=700n
 let restart_sar_ns = (restart_sar_fall - 602.7e-9) * 1e9
 echo "restart_to_sar_fall_ns = $&restart_sar_ns"
 
 * running again, then power-down from 800 ns
-meas tran rerun_out_v find v(voutp)-v(voutn) at=795n
+meas tran rerun_out_v find out_diff at=795n
 meas tran pd_ready_v find v(ready) at=990n
 meas tran pd_sar_v find v(sar_sample) at=990n
 meas tran pd_sar_max_v max v(sar_sample) from=801n to=1000n
@@ -91,7 +94,7 @@ echo "pd_to_ready_fall_ns = $&pd_ready_fall_ns"
 meas tran wake_ready_rise when v(ready)=0.9 rise=1 td=1000n
 let wake_ready_ns = (wake_ready_rise - 1000e-9) * 1e9
 echo "release_to_ready_ns = $&wake_ready_ns"
-meas tran wake_out_v find v(voutp)-v(voutn) at=1295n
+meas tran wake_out_v find out_diff at=1295n
 
 wrdata idle_states.txt v(clk) v(pd) v(sar_sample) v(ready) v(voutp) v(voutn) v(capp) v(capn)
 rusage all
