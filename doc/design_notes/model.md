@@ -119,6 +119,8 @@ The model has no distortion. Its 4096-output spectrum (records) reads SFDR 97.0 
 
 ## Records
 
+`make model-mismatch` runs model_params at tt under the rejection_mismatch row's eight seeds (records/model_mismatch.md). At commit 29fff08 the model read 25.386 to 25.416 dB against 25.399 dB without mismatch, with the unit weights spread by 0.07 to 0.14 %. The block decks hold other devices than the channel deck, so a seed draws other values there than in the transistor sample of the same seed.
+
 `make records` runs model_params at tt and then model/records.py with its parameter file. It writes records/model_records.txt, doc/plots/rejection_curve.png (256 single-tone points from 0.39 to 199.6 MHz, 128 outputs each, with the transistor rejections at 47.65625 MHz) and doc/plots/model_spectrum.png (4096 outputs at 3.918 MHz, the odd coherent neighbour of 3.90625 MHz, with kT/C noise).
 
 ## Failures met
