@@ -104,7 +104,7 @@ The benches simulate these spans:
 | wakeup | 650 ns, whole channel, reltol 1e-4 |
 | powerdown | 450 ns, whole channel, at ff_hot |
 | core_dc | core, phase driver, bias and followers, nine DC levels, reltol 1e-5 |
-| phases | sequencer and driver |
+| phases | bias block, routed sequencer, phase driver and the extracted core with the followers on g, 205 ns |
 | sar | SAR model alone |
 | tap_gain | core alone |
 | kick | follower pair and SAR model |
@@ -117,7 +117,7 @@ The benches simulate these spans:
 
 ## Use
 
-`make` routes the sequencer and runs the channel benches at the typical corner, printing their figures. `make blocks` runs the block benches at tt, ss_cold and ff_cold. `make test` is what CI runs: the pytest cases of the measurement code, then `signoff run` on signoff/core.toml and signoff/agas.toml, then the ngspice cost of each run (sum of analysis seconds and the slowest run), then signoff/pending. `make layout` draws the core. `make crossings`, `make sfdr-mismatch` and `make records` (the model's rejection curve and long spectrum) run the records outside CI, and `make datasheet BUILD=... LABEL=...` rewrites the results tables and the transistor plots from the build of a signoff run. .ci/run installs what these use and prints its own wall time.
+`make` routes the sequencer and runs the channel benches at the typical corner, printing their figures. `make blocks` runs the block benches at tt, ss_cold and ff_cold. `make test` is what CI runs: the pytest cases of the measurement code, then `signoff run` on signoff/core.toml and signoff/agas.toml, then the ngspice cost of each run (sum of analysis seconds and the slowest run), then signoff/pending. `make layout` draws the core. `make crossings`, `make sfdr-mismatch`, `make rc-record` (the core extracted with wire resistance), `make rejection-pair`, `make ibias-ends`, `make clock-duty`, `make vcm-range`, `make idle-states`, `make model-mismatch` and `make records` (the model's rejection curve and long spectrum) run the records outside CI, and `make datasheet BUILD=... LABEL=...` rewrites the results tables and the transistor plots from the build of a signoff run. .ci/run installs what these use and prints its own wall time.
 
 The project needs `signoff`, the sign-off command of this workplace, with ngspice 45, Yosys, Icarus, Magic, Netgen, KLayout, OpenROAD with its stock flow under FLOW_HOME, the Python packages numpy, scipy, matplotlib and gdstk, and the sky130A kit under PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` is signed off. While a row stays in signoff/pending the run ends in SIGNOFF OPEN at best, with every open row printed.
 
@@ -138,4 +138,4 @@ The project needs `signoff`, the sign-off command of this workplace, with ngspic
 | doc/design_notes/sequencer_flow.md | the sequencer's OpenROAD flow, its constraints and the logic bench |
 | doc/design_notes/datasheet.md | how the results tables are generated and judged |
 | doc/datasheet.md | the datasheet |
-| records/ | records made outside CI: the model's rejection curve and long spectrum, sfdr under mismatch, the phase driver's latch timing, and the three attempts on follower_linearity |
+| records/ | records made outside CI: the model's rejection curve, long spectrum and rejection under mismatch, sfdr under mismatch, the RC extraction, the rejection pair, the ibias ends, the clock duty and vcm sweeps, the idle states, the phase driver's latch timing, and the three attempts on kick_tau and follower_linearity |
