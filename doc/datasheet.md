@@ -40,7 +40,7 @@ ibias is taken by a diode-connected NMOS that stays connected in power-down, whi
 | Differential input, full scale | | | 1.0 | Vpp |
 | Clock frequency | | 200 | | MHz |
 | Output rate | | 50 | | MS/s |
-| Bias current into ibias | | 10 | | uA |
+| Bias current into ibias | 9.8 | 10 | 10.2 | uA |
 | Load on each output (SAR input) | | 2 | | pF |
 | Resistance of the SAR sampling switch | | | 100 | ohm |
 
@@ -88,6 +88,40 @@ With pd high the bias leg is opened, the follower sources are turned off, and th
 The wake-up row counts from the pd release to a held output within 1 mV of its final value, taken on the SAR capacitor. The plot shows the tt run of the wakeup bench on the extracted core, from the signoff run that its footer names. In the clean-clone CI run of commit 3a364aa the first output with ready high was already within 1 mV at tt, and the wake-up time of 145.5 ns was set by ready.
 
 ![Wake-up at tt](plots/wakeup.png)
+
+## Integration
+
+This section gives what a SoC needs around the macro, each figure from the run that it names. Records are whole-channel runs outside CI, on the core extracted from its layout (capacitance only) with the other blocks as schematics, at commit 29fff08 unless they say otherwise.
+
+### Bias current
+
+The followers take 1.12 mA of the 1.567 mA that the macro draws at tt, and their current moves one to one with ibias, so ibias sets the active_current row's margin. The macro needs ibias within 2 % of 10 uA (9.8 to 10.2 uA). With 10.2 uA at tt (`make ibias-ends`, records/ibias_ends.md) the sfdr bench drew 1.593 mA against the 1.6 mA limit. The 7 uA left would cover an error of about 0.6 % in the 65:1 follower mirror, which was not run under mismatch for this row. The low end slows the follower, which matters at ss_cold, where the kick settles in the SAR window and sfdr is taken. INTEGRATION_IBIAS_LOW
+
+### Clock
+
+The input switch tracks while clk is low, so the track window is clk's low time less the driver delay, 2.27 ns at ss_hot with a 50 % duty cycle, and settling in that window is the core's tightest term at ss_hot. The benches drive clk through 50 ohm with 100 ps edges. `make clock-duty` runs the sfdr and function benches at ss_hot with a flat top of 2.15 ns (45/55 high/low) and 2.65 ns (55/45). Every row that these benches print held at both ends (records/clock_duty.md): sfdr read 71.6 dB at 45/55 and 69.6 dB at 55/45, the function figure 0.29 % and 0.32 %, and each steering switch still opened 0.22 ns inside its input switch's off time. The clock must therefore stay within 45 to 55 % high. A wider spread was not run.
+
+The SAR instant is the sar_sample fall, a driver delay after a rising clk edge. The phases bench (schematic phase driver, sequencer as extracted kit cells) prints it as d_sar_fall_ns, in the clean-clone CI run of commit 1157044:
+
+| Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| clk rise to sar_sample fall (ns) | 0.41 | 0.58 | 0.58 | 0.30 | 0.33 |
+
+In the one case that was run, clk stopped while low for 200 ns at tt (`make idle-states`, records/idle_states.md). In that tt run the clock stopped inside bank A's SAR window, sar_sample and ready stayed high for the 200 ns of the stop, the output moved by 0.01 mV, and the SAR instant came at the first rising clk edge after the restart with the output 0.04 mV from its value before the stop. The macro drew 1.13 mA meanwhile. A SAR that takes its sample on the sar_sample fall lost no sample there and took no stale one. A clock stopped while high was not run.
+
+### Inputs
+
+Each input sees a switched capacitor. On every falling clk edge one 0.5 pF unit (570 fF with its wiring at tt and 635 fF at ss_cold in the model bench's block runs), reset to vcm in the frame before, is connected to the pin through the 16 um main switch, and it is released on the next rising edge. The source therefore gives a charge of C (vin - vcm) every 5 ns, up to 140 fC a side at full scale, a mean of about 28 uA, as if a resistor of about 9 kohm to vcm hung on each input. The kick is a step onto 0.57 pF at the start of each track window, and the source must settle it within the window. Every bench drives each input from 50 ohm, and no other source impedance was run. A source of more than 50 ohm a side, or one that rings, needs its own check of sfdr and function at ss_hot.
+
+vcm is the reset level of every unit and of the g nodes, and the benches move the inputs' common mode with it. `make vcm-range` runs the sfdr bench at ff_hot, where the follower has the least headroom, with vcm and the input common mode together at 0.325 and 0.375 V. INTEGRATION_VCM
+
+### Outputs
+
+voutp and voutn are the follower outputs. They are valid for the SAR at the sar_sample fall and move during the sharing step and the SAR kick before it. Their common mode is set by the follower's gate-source voltage and so moves with the corner:
+
+INTEGRATION_CM
+
+In power-down the followers' sources are off and both outputs fall to vss (1.5 and 1.2 mV at tt in the idle-state run), while sar_sample and ready are held low (ready falls 0.5 ns after pd rises). A SAR sees no sampling instant until ready rises again after the wake-up, 126 ns after a 200 ns power-down in that run.
 
 ## Results
 
