@@ -41,7 +41,6 @@ JOG_Y = (MIDDLE_Y - 1.5, MIDDLE_Y + 1.5)
 BOOT_X = 121.0
 MAIN_X = 1.5                     # main switch's diffusion in the bootstrapped switch
 MAIN_W, MAIN_FINGERS = 2.0, 8
-MAIN_SD = 0.62                   # two rows of contacts a column, since every inner column serves two fingers
 TOP = 17.5                       # top edge of the core above the bootstrapped switch's diffusion
 
 # Common centroid of banks A and B of one side, active rows 1 and 2, columns 1 to 4.
@@ -313,15 +312,14 @@ def bootstrap_switch(name):
 
     # main switch, eight 2 um fingers between two gate rails
     sources, drains, span, rails, main_box = mos_fingers(cell, MAIN_X, 0, MAIN_W, 0.15, MAIN_FINGERS,
-                                                          ("vin", "gate", "samp"), sd=MAIN_SD)
+                                                          ("vin", "gate", "samp"))
     main_left, main_right = main_box[0], main_box[2]
     for rail in rails:
         stubs.append(Stub("gate", rail, MAIN_W + 0.525, -0.525))
-    half = 0.295
     for column in sources:
-        rect(cell, "met2", column - half, -0.2, column + half, span[1])
+        rect(cell, "met2", column - 0.13, -0.2, column + 0.13, span[1])
     for column in drains:
-        rect(cell, "met2", column - half, span[0], column + half, MAIN_W + 0.2)
+        rect(cell, "met2", column - 0.13, span[0], column + 0.13, MAIN_W + 0.2)
     spines = {"samp": (-2.0, -0.2), "vin": (MAIN_W + 0.2, MAIN_W + 2.0)}
     for low, high in spines.values():
         rect(cell, "met2", main_left, low, main_right, high)
@@ -430,7 +428,7 @@ def main():
     for row in rows.values():
         library.add(row)
     library.add(array)
-    main_left, main_right = MAIN_X, MAIN_X + MAIN_SD + MAIN_FINGERS * (0.15 + MAIN_SD)
+    main_left, main_right = MAIN_X, MAIN_X + 0.29 + MAIN_FINGERS * 0.44
     top_y = snap(max(boot_y + TOP, row_y(2, SPINE[1]) + 0.6))
     route = samp_route("agas_samp_route", boot_p_x, boot_y, main_left, main_right, top_y)
     library.add(route)

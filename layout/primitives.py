@@ -137,27 +137,7 @@ def mos(cell, x, y, w, l, nets, drain_up=False):
     return stubs, (left, y, right, y + w)
 
 
-def wide_contact_column(cell, x, y0, y1):
-    """Two rows of licon, mcon and via1 along a source or drain 0.62 um long; returns the met1 span."""
-    licons = column_positions(y0, y1, LICON, LICON_PITCH, 0.06)
-    for dx in (-0.17, 0.17):
-        for y in licons:
-            square(cell, "licon", x + dx, y, LICON)
-    li_low, li_high = licons[0] - LICON / 2 - 0.08, licons[-1] + LICON / 2 + 0.08
-    rect(cell, "li", x - 0.265, li_low, x + 0.265, li_high)
-    mcons = column_positions(li_low, li_high, MCON, MCON_PITCH, 0.0)
-    for dx in (-0.18, 0.18):
-        for y in mcons:
-            square(cell, "mcon", x + dx, y, MCON)
-    low, high = mcons[0] - MCON / 2 - 0.06, mcons[-1] + MCON / 2 + 0.06
-    rect(cell, "met1", x - 0.295, low, x + 0.295, high)
-    for dx in (-0.16, 0.16):
-        for via_y in column_positions(low, high, VIA1, 0.32, 0.085):
-            square(cell, "via1", x + dx, via_y, VIA1)
-    return low, high
-
-
-def mos_fingers(cell, x, y, w, l, fingers, nets, sd=SD):
+def mos_fingers(cell, x, y, w, l, fingers, nets):
     """Fingers sharing diffusion from x, with the sources at both ends.
 
     Each gate runs into a poly bar above and below the diffusion. Both bars carry licons along
@@ -167,12 +147,12 @@ def mos_fingers(cell, x, y, w, l, fingers, nets, sd=SD):
     the met1 span of a column, the rails' x and the diffusion's box.
     """
     drain, gate, source = nets
-    pitch = l + sd
-    right = x + sd + fingers * pitch
+    pitch = l + SD
+    right = x + SD + fingers * pitch
     rect(cell, "diff", x, y, right, y + w)
     rails = (snap(x - 0.45), snap(right + 0.45))
     for index in range(fingers):
-        centre = x + sd + l / 2 + index * pitch
+        centre = x + SD + l / 2 + index * pitch
         rect(cell, "poly", centre - l / 2, y - 0.13, centre + l / 2, y + w + 0.13)
 
     for bar in (y - 0.38, y + w + 0.38):
@@ -187,14 +167,11 @@ def mos_fingers(cell, x, y, w, l, fingers, nets, sd=SD):
     columns = {source: [], drain: []}
     span = None
     for index in range(fingers + 1):
-        column_x = snap(x + sd / 2 + index * pitch)
-        if sd > SD:
-            span = wide_contact_column(cell, column_x, y, y + w)
-        else:
-            span = contact_column(cell, column_x, y, y + w)
-            rect(cell, "met1", column_x - 0.13, span[0], column_x + 0.13, span[1])
-            for via_y in column_positions(span[0], span[1], VIA1, 0.32, 0.085):
-                square(cell, "via1", column_x, via_y, VIA1)
+        column_x = snap(x + SD / 2 + index * pitch)
+        span = contact_column(cell, column_x, y, y + w)
+        rect(cell, "met1", column_x - 0.13, span[0], column_x + 0.13, span[1])
+        for via_y in column_positions(span[0], span[1], VIA1, 0.32, 0.085):
+            square(cell, "via1", column_x, via_y, VIA1)
         columns[source if index % 2 == 0 else drain].append(column_x)
     for rail in rails:
         rect(cell, "met1", rail - 0.13, y - 0.38 - 0.145, rail + 0.13, y + w + 0.38 + 0.145)
