@@ -200,13 +200,13 @@ A transistor's footprint is taken as (W/nf + 0.8 um) by (nf (L + 0.5 um) + 0.7 u
 
 ## Layers
 
-The drawn core uses every routing layer of the kit from li to met5. Its devices and local wiring are on li, met1 and met2, the sampling units are cap_mim_m3_1 between met3 and met4, and the input path (vin and samp between the arrays and the input switches) runs on met3 and met4. A met5 sheet on vss covers each unit array, so that the held top plates face only vss from above.
+The drawn core uses every routing layer of the kit from li to met5. Its devices and local wiring are on li, met1 and met2, the sampling units are cap_mim_m3_1 between met3 and met4, and the input path (vin, and samp from the input switches to the arrays' edges) runs on met3 and met4. A met5 sheet on vss covers each unit array, so that the held top plates face only vss from above.
 
 | Layer | Over the unit arrays | Over the input switches and the middle |
 |---|---|---|
 | li, met1, met2 | switches, channels and the samp feed | switches, channels and trunks |
 | met3 | the units' bottom-plate sheet on vss | samp trunk, vin, boost capacitor |
-| met4 | the units' top plates and the dummy ties | samp trunk and down-wire, vin, boost capacitor |
+| met4 | the units' top plates and the dummy ties, the samp bus and spines beyond the arrays' top and bottom edges | samp trunk and down-wire, vin, boost capacitor |
 | met5 | vss shield | not used |
 
 The core's outline is blocked on met4 and met5 for any routing from outside, and on every layer over the arrays. A power grid must stay outside that outline on met4 and met5. The met5 shields are on vss inside the core, and a vss strap of the grid may end on them at the shields' outer edges. vdd, vss and the other ports are labelled on met1 at the core's top edge, and vinp and vinn on met3 there.
