@@ -214,7 +214,7 @@ The long spectrum and the full rejection curve run on the real-number model of t
 
 ## Area
 
-The drawn core is 370.0 by 72.2 um (26,693 um2), clean in Magic and KLayout DRC and matching its schematic in netgen LVS. The eight units of each side sit in a common-centroid array with a ring of dummies, and the two input switches are placed beside the middle.
+The drawn core is 377.9 by 87.6 um (33,101 um2), clean in Magic and KLayout DRC and matching its schematic in netgen LVS. The eight units of each side sit in a common-centroid array with a ring of dummies, and the two input switches are placed beside the middle.
 
 ![Drawn core](plots/core_layout.png)
 
@@ -222,15 +222,15 @@ The other blocks are not drawn yet, and the area of the whole macro is an estima
 
 | Block | Area (um2) | How it was estimated |
 |---|---|---|
-| agas_core | 26,693 | bounding box of the drawn core |
-| agas_sequencer | 559 | Liberty area of its 32 sky130_fd_sc_hd cells at 60 % utilization |
-| agas_phase_driver | 2,667 | 420 devices, footprint times 2 for wells, taps and wiring |
+| agas_core | 33,101 | bounding box of the drawn core |
+| agas_sequencer | 2,239 | die of the routed block (47.3 by 47.3 um), 244 cells with fill and taps |
+| agas_phase_driver | 2,645 | 420 devices, footprint times 2 for wells, taps and wiring |
 | agas_source_follower, two copies | 3,633 | 2 devices each, footprint times 2 |
 | agas_bias | 6,725 | 35 devices, footprint times 2, the three MIM capacitors (two 50 by 50 um decoupling units on vdd_sw) counted once |
-| sum of blocks | 40,277 | |
-| macro | about 48,000 | sum of blocks plus 20 % for the wiring between them and the macro's edge |
+| sum of blocks | 48,343 | |
+| macro | about 58,000 | sum of blocks plus 20 % for the wiring between them and the macro's edge |
 
-A transistor's footprint is taken as (W/nf + 0.8 um) by (nf (L + 0.5 um) + 0.7 um), which allows for the contacted diffusion and the gate pitch, a MIM unit as its plates plus 2 um, and the poly resistor as its body plus 2 um at each end. The rule gives 4.4 um2 for the two devices of sky130_fd_sc_hd__inv_1, whose cell is 3.75 um2, so the factor of 2 on top of it is generous for digital blocks and about right for the analog ones. The macro would be about 0.05 mm2, of which the sampling capacitors take the largest share.
+A transistor's footprint is taken as (W/nf + 0.8 um) by (nf (L + 0.5 um) + 0.7 um), which allows for the contacted diffusion and the gate pitch, a MIM unit as its plates plus 2 um, and the poly resistor as its body plus 2 um at each end. The rule gives 4.4 um2 for the two devices of sky130_fd_sc_hd__inv_1, whose cell is 3.75 um2, so the factor of 2 on top of it is generous for digital blocks and about right for the analog ones. The macro would be about 0.06 mm2, of which the sampling capacitors take the largest share.
 
 ## Layers
 
