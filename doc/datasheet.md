@@ -36,7 +36,7 @@ ibias is taken by a diode-connected NMOS that stays connected in power-down, whi
 |---|---|---|---|---|
 | Supply vdd | 1.62 | 1.80 | 1.98 | V |
 | Temperature | -40 | 27 | 125 | C |
-| Input common mode | | 0.35 | | V |
+| Input common mode and vcm | 0.325 | 0.35 | 0.35 | V |
 | Differential input, full scale | | | 1.0 | Vpp |
 | Clock frequency | | 200 | | MHz |
 | Output rate | | 50 | | MS/s |
@@ -95,7 +95,7 @@ This section gives what a SoC needs around the macro, each figure from the run t
 
 ### Bias current
 
-The followers take 1.12 mA of the 1.567 mA that the macro draws at tt, and their current moves one to one with ibias, so ibias sets the active_current row's margin. The macro needs ibias within 2 % of 10 uA (9.8 to 10.2 uA). With 10.2 uA at tt (`make ibias-ends`, records/ibias_ends.md) the sfdr bench drew 1.593 mA against the 1.6 mA limit. The 7 uA left would cover an error of about 0.6 % in the 65:1 follower mirror, which was not run under mismatch for this row. The low end slows the follower, which matters at ss_cold, where the kick settles in the SAR window and sfdr is taken. INTEGRATION_IBIAS_LOW
+The followers take 1.12 mA of the 1.567 mA that the macro draws at tt, and their current moves one to one with ibias, so ibias sets the active_current row's margin. The macro needs ibias within 2 % of 10 uA (9.8 to 10.2 uA). With 10.2 uA at tt (`make ibias-ends`, records/ibias_ends.md) the sfdr bench drew 1.593 mA against the 1.6 mA limit. The 7 uA left would cover an error of about 0.6 % in the 65:1 follower mirror, which was not run under mismatch for this row. The low end slows the follower, which matters at ss_cold, where the kick settles in the SAR window and sfdr is taken. With 9.8 uA at ss_cold sfdr read 65.2 dB against the 60 dB limit, the third harmonic already on the held g node.
 
 ### Clock
 
@@ -113,13 +113,20 @@ In the one case that was run, clk stopped while low for 200 ns at tt (`make idle
 
 Each input sees a switched capacitor. On every falling clk edge one 0.5 pF unit (570 fF with its wiring at tt and 635 fF at ss_cold in the model bench's block runs), reset to vcm in the frame before, is connected to the pin through the 16 um main switch, and it is released on the next rising edge. The source therefore gives a charge of C (vin - vcm) every 5 ns, up to 140 fC a side at full scale, a mean of about 28 uA, as if a resistor of about 9 kohm to vcm hung on each input. The kick is a step onto 0.57 pF at the start of each track window, and the source must settle it within the window. Every bench drives each input from 50 ohm, and no other source impedance was run. A source of more than 50 ohm a side, or one that rings, needs its own check of sfdr and function at ss_hot.
 
-vcm is the reset level of every unit and of the g nodes, and the benches move the inputs' common mode with it. `make vcm-range` runs the sfdr bench at ff_hot, where the follower has the least headroom, with vcm and the input common mode together at 0.325 and 0.375 V. INTEGRATION_VCM
+vcm is the reset level of every unit and of the g nodes, and the benches move the inputs' common mode with it. `make vcm-range` runs the sfdr bench at ff_hot, where the follower has the least headroom, with vcm and the input common mode together at 0.325 and 0.375 V. Only 0.325 V was run (records/vcm_range.md). sfdr read 64.1 dB there, 4 dB below the 0.35 V samples of the same core, with the third harmonic from the follower and the held g node at 90 dB. vcm and the input common mode may therefore be 0.325 to 0.35 V, and they should stay within a few millivolts of each other, because the benches never moved one without the other. A common mode above 0.35 V was not run, and at ss_cold it would take headroom from the follower's source.
 
 ### Outputs
 
 voutp and voutn are the follower outputs. They are valid for the SAR at the sar_sample fall and move during the sharing step and the SAR kick before it. Their common mode is set by the follower's gate-source voltage and so moves with the corner:
 
-INTEGRATION_CM
+| Corner | Output common mode (V) | Run |
+|---|---|---|
+| tt | 0.868 to 0.869 | sfdr, ibias 10.2 uA |
+| ss_hot | 0.801 to 0.805 | sfdr, clock at 45/55 and 55/45 |
+| ss_cold | 1.059 to 1.060 | sfdr, ibias 9.8 uA |
+| ff_hot | 0.623 to 0.636 | sfdr, four mismatch samples |
+
+The figures are the lowest and highest common mode at the 64 SAR instants of each run, with a 1 Vpp differential input about 0.35 V. The sfdr bench prints them at every corner as output_cm_v, output_cm_min_v and output_cm_max_v, so the next CI run gives them at 10 uA and ff_cold as well. The SAR's input must accept 0.6 to 1.1 V of common mode.
 
 In power-down the followers' sources are off and both outputs fall to vss (1.5 and 1.2 mV at tt in the idle-state run), while sar_sample and ready are held low (ready falls 0.5 ns after pd rises). A SAR sees no sampling instant until ready rises again after the wake-up, 126 ns after a 200 ns power-down in that run.
 

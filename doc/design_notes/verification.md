@@ -86,4 +86,4 @@ The joint run now spans 840 ns against 780 ns, 8 % more per run. In the pair abo
 | maximum step 500 ps | 283 and 278 s | as above |
 | reltol 2e-3 (ss_cold, 840 ns, merged core) | 310 s against 397 s of wall time | rejection 24.933 against 24.669 dB, a move of 0.26 dB against a tenth of the 2.67 dB margin |
 
-The one-run bench costs 8 % more per run than before, about 220 s over the rejection bench's 13 runs and 90 s over the model bench's five in the CI run of commit 1157044 (2,754 s and 1,137 s).
+The model bench with the joint fit over 32 settled outputs read rejection_error_db 1.01 dB at tt on the merged core (model 25.40 dB, transistors 24.39 dB, `signoff sim signoff/agas.toml model --corner tt` at commit 29fff08), at 309 s of analysis on a machine shared with other runs, against 193 s in the CI run of commit 1157044. The one-run bench costs 8 % more per run than before, about 220 s over the rejection bench's 13 runs and 90 s over the model bench's five in the CI run of commit 1157044 (2,754 s and 1,137 s).
