@@ -101,11 +101,11 @@ The followers take 1.12 mA of the 1.567 mA that the macro draws at tt, and their
 
 The input switch tracks while clk is low, so the track window is clk's low time less the driver delay, 2.27 ns at ss_hot with a 50 % duty cycle, and settling in that window is the core's tightest term at ss_hot. The benches drive clk through 50 ohm with 100 ps edges. `make clock-duty` runs the sfdr and function benches at ss_hot with a flat top of 2.15 ns (45/55 high/low) and 2.65 ns (55/45). Every row that these benches print held at both ends (records/clock_duty.md): sfdr read 71.6 dB at 45/55 and 69.6 dB at 55/45, the function figure 0.29 % and 0.32 %, and each steering switch still opened 0.22 ns inside its input switch's off time. The clock must therefore stay within 45 to 55 % high. A wider spread was not run.
 
-The SAR instant is the sar_sample fall, a driver delay after a rising clk edge. The phases bench (schematic phase driver, sequencer as extracted kit cells) prints it as d_sar_fall_ns, in the clean-clone CI run of commit 1157044:
+The SAR instant is the sar_sample fall, a driver delay after a rising clk edge. The phases bench (bias block, routed sequencer, schematic phase driver and the extracted core) prints it as sar_fall_ns, in the CI run of commit 767997e on a clean clone:
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| clk rise to sar_sample fall (ns) | 0.41 | 0.58 | 0.58 | 0.30 | 0.33 |
+| clk rise to sar_sample fall (ns) | 0.56 | 0.79 | 0.80 | 0.41 | 0.47 |
 
 In the one case that was run, clk stopped while low for 200 ns at tt (`make idle-states`, records/idle_states.md). In that tt run the clock stopped inside bank A's SAR window, sar_sample and ready stayed high for the 200 ns of the stop, the output moved by 0.01 mV, and the SAR instant came at the first rising clk edge after the restart with the output 0.04 mV from its value before the stop. The macro drew 1.13 mA meanwhile. A SAR that takes its sample on the sar_sample fall lost no sample there and took no stale one. A clock stopped while high was not run.
 
