@@ -211,7 +211,7 @@ Once every locked row was met, the cells, decks, layout, model and flow were rea
    * - R24
      - The interlocks were checked only at the driver, into estimated loads below the drawn core's, and the device-level order was measured once, at tt.
      - medium
-     - The phases bench drives the extracted core with the followers on g, and takes clk_g, vdd_sw and rst_n from the bias block. The function bench reads, on the extracted core, each switch's gate over its source plus a threshold taken from a copy of the device that follows that source, and times every steering switch's turn-off against its side's input-switch edges. The smallest margin over the corners is 0.14 ns (ff_cold, before the routed sequencer).
+     - The phases bench drives the extracted core with the followers on g, and takes clk_g, vdd_sw and rst_n from the bias block. The function bench reads, on the extracted core, each switch's gate over its source plus a threshold taken from a copy of the device that follows samp, and times every steering switch's turn-off against its side's input-switch edges. The smallest margin over the corners is 0.14 ns (ff_cold, before the routed sequencer).
      - phases bench at every corner, row phase_order; function bench at every corner, row sampling_edge.
    * - R25
      - The benches simulated the unrouted Yosys mapping while the flow timed the routed block against an ideal 5 ns clk_g, with hold at one fast corner and check_setup warnings unread.
