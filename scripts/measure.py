@@ -158,6 +158,15 @@ def sine_fit(time, wave, frequency):
     return float(math.hypot(a, b)), float(math.atan2(b, a)), float(offset)
 
 
+def _sine_basis(time, frequencies):
+    """Columns sin and cos of every frequency, then a constant, for a least-squares sine fit."""
+    columns = []
+    for frequency in frequencies:
+        omega = 2 * math.pi * frequency
+        columns += [np.sin(omega * time), np.cos(omega * time)]
+    return np.column_stack(columns + [np.ones_like(time)])
+
+
 def settled_start(instants, values, frequencies, count, band, spread):
     """Index of the first settled value of a record of sines and the band it was held to.
 
@@ -174,11 +183,7 @@ def settled_start(instants, values, frequencies, count, band, spread):
         raise MeasureError(f"only {values.size} outputs, need {count}")
     if not frequencies or not all(frequency > 0 for frequency in frequencies):
         raise MeasureError("need positive frequencies")
-    columns = []
-    for frequency in frequencies:
-        omega = 2 * math.pi * frequency
-        columns += [np.sin(omega * instants), np.cos(omega * instants)]
-    basis = np.column_stack(columns + [np.ones_like(instants)])
+    basis = _sine_basis(instants, frequencies)
     if np.linalg.matrix_rank(basis[-count:]) < basis.shape[1]:
         raise MeasureError("the last outputs cannot resolve these frequencies")
     coefficients, *_ = np.linalg.lstsq(basis[-count:], values[-count:], rcond=None)
@@ -199,11 +204,7 @@ def two_tone_fit(time, wave, frequencies):
         raise MeasureError("time and wave differ in length")
     if len(frequencies) != 2 or not all(frequency > 0 for frequency in frequencies):
         raise MeasureError("need two positive frequencies")
-    columns = []
-    for frequency in frequencies:
-        omega = 2 * math.pi * frequency
-        columns += [np.sin(omega * time), np.cos(omega * time)]
-    basis = np.column_stack(columns + [np.ones_like(time)])
+    basis = _sine_basis(time, frequencies)
     if np.linalg.matrix_rank(basis) < 5:
         raise MeasureError("the sampling instants cannot separate these two frequencies")
     (a1, b1, a2, b2, offset), *_ = np.linalg.lstsq(basis, wave, rcond=None)
