@@ -30,6 +30,9 @@ MIDDLE_Y = 2 * TILE_H            # rows 1 and 2 are mirror images about this lin
 
 # samp feed across the dummy row beside each active row, in the row's own coordinates
 PLATE = (1.62, 3.45)             # the met2 plate over the steering switch's two source columns
+DROP_X = (CAP_X + UNIT - TILE_W + CAP_X) / 2    # drop centre, the middle of the gap between two MIMs
+SLOT = (CAP_X + UNIT - TILE_W + 0.14, CAP_X - 0.14)    # sheet cut over the drop, keeping capm.3's 0.14 um
+JOG = (16.6, 17.9)               # the drop's step from the plate into the gap, between the two rows' MIMs
 OUTER_DROP = 2.1                 # drops to columns 1 and 4, wider for their longer run along the bus
 BUS = (35.1, 39.1)               # met3 and met4 beyond the array's edge, 1.34 um from the MIM (capm.11)
 SPINE = (39.5, 43.5)
@@ -144,15 +147,17 @@ def reset_switch(cell, x0, y0, channel, phase):
 def samp_feed(cell):
     """samp across the dummy row: a met2 drop from each unit's plate to a bus beyond the array's edge.
 
-    The bus and the spine that feeds it at the middle of the four units are on met4 alone, which
-    adds the least capacitance to samp. The outer drops are wider by as much as their
-    longer run along the bus, so that every unit sees the same resistance from the spine.
+    Each drop steps over from the plate into the gap between two dummy MIMs, where the sheet above
+    it is cut away. The bus and the spine that feeds it at the middle of the four units are on met4
+    alone. The outer drops are wider by as much as their longer run along the bus, so that every
+    unit sees the same resistance from the spine.
     """
-    centres = [snap(column * TILE_W + (PLATE[0] + PLATE[1]) / 2) for column in range(1, 5)]
+    centres = [snap(column * TILE_W + DROP_X) for column in range(1, 5)]
     middle = snap((centres[0] + centres[3]) / 2)
     widths = [OUTER_DROP, PLATE[1] - PLATE[0], PLATE[1] - PLATE[0], OUTER_DROP]
     for centre, width in zip(centres, widths):
-        rect(cell, "met2", centre - width / 2, TILE_H, centre + width / 2, BUS[1])
+        rect(cell, "met2", centre - width / 2, JOG[0], centre + width / 2, BUS[1])
+        rect(cell, "met2", centre - width / 2, JOG[0], centre - DROP_X + PLATE[1], JOG[1])
         rect(cell, "met3", centre - width / 2, BUS[0], centre + width / 2, BUS[1])
         cuts(cell, "via2", centre - width / 2, BUS[0], centre + width / 2, BUS[1])
         cuts(cell, "via3", centre - width / 2, BUS[0], centre + width / 2, BUS[1])
@@ -202,6 +207,33 @@ def row_y(row, y):
     return snap(MIDDLE_Y + y if row == 2 else MIDDLE_Y - y)
 
 
+def sheet_slots():
+    """Cuts in the plate sheet over every samp drop, from the active row's MIMs to the array's edge.
+
+    The sheet is the dummies' bottom plate on vss, and over a drop it held most of the drop's
+    capacitance. Each slot also takes the sheet off the step between the plate and the drop.
+    """
+    slots = []
+    for row in (1, 2):
+        for column in range(1, 5):
+            x0 = column * TILE_W
+            ys = sorted((row_y(row, CAP_Y + UNIT + 0.14), row_y(row, TILE_H + TILE_H)))
+            slots.append(gdstk.rectangle((x0 + SLOT[0], ys[0]), (x0 + SLOT[1], ys[1])))
+            ys = sorted((row_y(row, CAP_Y + UNIT + 0.14), row_y(row, TILE_H + CAP_Y - 0.14)))
+            slots.append(gdstk.rectangle((x0 + SLOT[1] - 0.1, ys[0]), (x0 + PLATE[1] + 0.3, ys[1])))
+    return slots
+
+
+def dummy_ties():
+    """The met3 under each dummy's tie via that a slot crosses, joined to the sheet on the left."""
+    ties = []
+    for y0 in (0, (ROWS - 1) * TILE_H):
+        for column in range(1, 5):
+            x0 = column * TILE_W
+            ties.append(gdstk.rectangle((x0 + SLOT[0] - 0.05, y0 + 13.5), (x0 + 1.2, y0 + 14.5)))
+    return ties
+
+
 def unit_array(name):
     """One side's eight units in common centroid, a ring of dummies, their switches and the met5 shield.
 
@@ -224,7 +256,9 @@ def unit_array(name):
     sheet = gdstk.rectangle((0.2, 0.45), (COLUMNS * TILE_W - 0.3, ROWS * TILE_H - 0.4))
     # a sheet wider than 3 um keeps 0.4 um from other met3 (m3.3cd)
     holes = [gdstk.rectangle((b[0] - 0.45, b[1] - 0.45), (b[2] + 0.45, b[3] + 0.45)) for b in islands]
-    for polygon in gdstk.boolean(sheet, holes, "not", layer=70, datatype=20):
+    holes += sheet_slots()
+    sheet = gdstk.boolean(sheet, holes, "not")
+    for polygon in gdstk.boolean(sheet, dummy_ties(), "or", layer=70, datatype=20):
         cell.add(polygon)
     rect(cell, "met5", 0.2, 0.2, COLUMNS * TILE_W - 0.2, ROWS * TILE_H - 0.2)
     return cell, rows, channels
