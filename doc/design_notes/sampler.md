@@ -291,5 +291,44 @@ The phi_t fall that balances the steering switch's charge moves with it:
 | 1.3 um | 64.8 |
 
 A slower fall helps at ss_cold, but the earlier sweep showed ff_hot turning over below 1 um, so the
-pull-down stays at 1 um and core_linearity stands open in the pending list. Every sfdr run on the
-redrawn core still meets 60 dB.
+pull-down stays at 1 um.
+
+The drawing of a817685 takes samp from 156 to 127 fF (Core layout note, Extraction). The plate sheet
+is slotted over every drop, the drops cross the dummy rows on met3 in the middle of the slots, and
+the plate over each steering switch is two strips. Every tap path stays at 4.9 ohm. core_dc read
+67.63 dB at ss_cold (`signoff sim`, C-only extraction of a817685), 1.2 dB more than 33bab63, and its
+terms show where the loss is:
+
+| Figure | ss_cold |
+|---|---|
+| settle_error_mv | 1.263 |
+| sample_hd3_dbc | -69.7 |
+| steering_hd3_dbc | -83.0 |
+| unit_hd3_dbc | -68.0 |
+| sharing_hd3_dbc | -102.7 |
+| core_hd3_dbc | -67.6 |
+
+The sample term is read while the steering switch is still fully on, so the loss comes before the
+steering switch opens. A scratch copy of the same deck that ran the first 128 ns and saved samp and
+the main gate shows it at level 0 (vinp at 0.6 V). As the main gate falls, in about 0.2 ns, samp
+drops by 33 mV and the unit, still joined to it through the steering switch, by 20 mV. About 15 fC,
+as much as the main switch's whole channel charge by hand, lands on the samp side, and the share
+that samp takes at the edge depends on the level. A larger samp should take more of it, which agrees
+with the loss following samp's capacitance. The first cut had 55 to 107
+ohm of track between the main switch and most of samp's capacitance, which is a likely reason why it
+read 78.6 dB.
+
+Two circuit changes were tried in scratch copies of the a817685 deck with only the named devices
+changed in its netlist (the ff_hot copy has the ff_hot kit header in place of ss_cold's):
+
+| Change | ss_cold | ff_hot | What moved at ss_cold |
+|---|---|---|---|
+| steering switch 10 um (two 5 um fingers) | 69.33 dB | 82.25 dB | settle error 1.26 to 0.81 mV, sample term -69.1 dBc |
+| gate discharge (xdischarge) 1.5 um in place of 3 um | 62.71 dB | not run | sample term -70.0 dBc, steering term -68.5 dBc |
+
+The wider steering switch settles faster but leaves the sample term where it was, so the unit's
+settling is not what limits the core. The slower gate fall should leave more of the main switch's
+charge on the vin side, and the sample term did gain 0.3 dB, but the steering term rose to
+-68.5 dBc, probably because the main switch now opened so late that phi_t's fall overlapped it. The two edges would have to
+move together (phi_t's fall started later as well), which was not tried. core_linearity stands open
+in the pending list. Every sfdr run on the redrawn core still meets 60 dB.
