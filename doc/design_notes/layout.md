@@ -107,7 +107,7 @@ The met3 drops of a817685 add 0.1 ohm to Magic's path and nothing to its spread.
 ohm a licon on n diffusion the contacts alone make about 22 ohm of the 35.1 ohm:
 7.7 ohm at the main switch's 24 drain contacts, 6.2 ohm at its 30 source contacts and 8.4 ohm at
 the 22 source contacts of a steering switch. The rest, about 13 ohm, is Magic's figure for the metal
-and vias, against the hand sum of 4.8 ohm. The eight short fingers share their inner columns, so
+and vias, against the hand sum of 4.8 ohm (4.9 ohm for a817685). The eight short fingers share their inner columns, so
 they have fewer contacts than the first cut's single finger (54 against 94). Two rows of contacts a
 column (3dcf566) took the path to 27.6 ohm, but the added capacitance cost more than the resistance
 gained in every run (records/rc_extraction.md), and the change was taken back in 93430ee.
@@ -269,6 +269,8 @@ signoff/agas.toml BENCH --corner CORNER`. The first cut's figures are from the c
 | core_linearity_db | core_dc, ss_cold | a817685 | 67.63 dB | 78.58 dB |
 | core_linearity_db | core_dc, tt | a817685 | 70.11 dB | 79.1 dB |
 | core_linearity_db | core_dc, ss_hot | a817685 | 76.68 dB | |
+| core_linearity_db | core_dc, ff_cold | a817685 | 75.99 dB | |
+| core_linearity_db | core_dc, ff_hot | a817685 | 84.00 dB | 75.9 dB |
 | sfdr_db | sfdr, ss_cold | a817685 | 67.63 dB | |
 
 The drawings of 33bab63, 8e4a3ef and 93430ee are the same. On 93430ee the tap spread read 0.203,
@@ -276,7 +278,7 @@ The drawings of 33bab63, 8e4a3ef and 93430ee are the same. On 93430ee the tap sp
 ff_hot read 1.72 mA of active current, which is bound at tt alone (1.6 mA) and was not run there.
 
 core_linearity misses 75 dB at tt and ss_cold on a817685, and it stands in the pending list. The
-first cut read 75.9 dB at ff_hot. The figure follows samp's capacitance closely. With the core_dc
+figure follows samp's capacitance closely. With the core_dc
 deck of the 74e8791 drawing and only samp's
 capacitance to vss changed in its netlist, it read 75.6 dB with none, 68.1 dB with 70 fF, 65.8 dB
 with 120 fF and 64.3 dB with the extracted 200 fF. Setting samp's coupling to the units to zero in

@@ -295,21 +295,23 @@ pull-down stays at 1 um.
 
 The drawing of a817685 takes samp from 156 to 127 fF (Core layout note, Extraction). The plate sheet
 is slotted over every drop, the drops cross the dummy rows on met3 in the middle of the slots, and
-the plate over each steering switch is two strips. Every tap path stays at 4.9 ohm. core_dc read
-67.63 dB at ss_cold (`signoff sim`, C-only extraction of a817685), 1.2 dB more than 33bab63, and its
-terms show where the loss is:
+the plate over each steering switch is two strips. Every tap path stays at 4.9 ohm. core_dc and the
+channel's sfdr read as follows on it (`signoff sim`, C-only extraction of a817685):
 
-| Figure | ss_cold |
-|---|---|
-| settle_error_mv | 1.263 |
-| sample_hd3_dbc | -69.7 |
-| steering_hd3_dbc | -83.0 |
-| unit_hd3_dbc | -68.0 |
-| sharing_hd3_dbc | -102.7 |
-| core_hd3_dbc | -67.6 |
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| settle_error_mv | 0.019 | 1.263 | 2.411 | 0.003 | 0.001 |
+| sample_hd3_dbc | -76.8 | -69.7 | -76.3 | -81.9 | -93.9 |
+| steering_hd3_dbc | -77.5 | -83.0 | -68.9 | -88.7 | -76.3 |
+| unit_hd3_dbc | -71.2 | -68.0 | -73.6 | -78.6 | -75.3 |
+| sharing_hd3_dbc | -99.5 | -102.7 | -81.5 | -96.6 | -77.5 |
+| core_linearity_db | 70.11 | 67.63 | 76.68 | 75.99 | 84.00 |
+| sfdr_db (sfdr bench) | TT_SFDR | 67.63 | | | |
 
-The sample term is read while the steering switch is still fully on, so the loss comes before the
-steering switch opens. A scratch copy of the same deck that ran the first 128 ns and saved samp and
+At ss_cold core_dc gained 1.2 dB on 33bab63 and sfdr 0.9 dB. At tt the sample and steering terms
+are about equal and add. The sample term, the largest there, is
+read while the steering switch is still fully on, so the loss comes before the steering switch
+opens. A scratch copy of the same deck that ran the first 128 ns and saved samp and
 the main gate shows it at level 0 (vinp at 0.6 V). As the main gate falls, in about 0.2 ns, samp
 drops by 33 mV and the unit, still joined to it through the steering switch, by 20 mV. About 15 fC,
 as much as the main switch's whole channel charge by hand, lands on the samp side, and the share
