@@ -271,6 +271,7 @@ signoff/agas.toml BENCH --corner CORNER`. The first cut's figures are from the c
 | core_linearity_db | core_dc, ss_hot | a817685 | 76.68 dB | |
 | core_linearity_db | core_dc, ff_cold | a817685 | 75.99 dB | |
 | core_linearity_db | core_dc, ff_hot | a817685 | 84.00 dB | 75.9 dB |
+| sfdr_db | sfdr, tt | a817685 | 70.33 dB | |
 | sfdr_db | sfdr, ss_cold | a817685 | 67.63 dB | |
 
 The drawings of 33bab63, 8e4a3ef and 93430ee are the same. On 93430ee the tap spread read 0.203,

@@ -306,19 +306,18 @@ channel's sfdr read as follows on it (`signoff sim`, C-only extraction of a81768
 | unit_hd3_dbc | -71.2 | -68.0 | -73.6 | -78.6 | -75.3 |
 | sharing_hd3_dbc | -99.5 | -102.7 | -81.5 | -96.6 | -77.5 |
 | core_linearity_db | 70.11 | 67.63 | 76.68 | 75.99 | 84.00 |
-| sfdr_db (sfdr bench) | TT_SFDR | 67.63 | | | |
+| sfdr_db (sfdr bench) | 70.33 | 67.63 | | | |
 
-At ss_cold core_dc gained 1.2 dB on 33bab63 and sfdr 0.9 dB. At tt the sample and steering terms
-are about equal and add. The sample term, the largest there, is
-read while the steering switch is still fully on, so the loss comes before the steering switch
-opens. A scratch copy of the same deck that ran the first 128 ns and saved samp and
-the main gate shows it at level 0 (vinp at 0.6 V). As the main gate falls, in about 0.2 ns, samp
-drops by 33 mV and the unit, still joined to it through the steering switch, by 20 mV. About 15 fC,
-as much as the main switch's whole channel charge by hand, lands on the samp side, and the share
-that samp takes at the edge depends on the level. A larger samp should take more of it, which agrees
-with the loss following samp's capacitance. The first cut had 55 to 107
-ohm of track between the main switch and most of samp's capacitance, which is a likely reason why it
-read 78.6 dB.
+At ss_cold core_dc gained 1.2 dB on 33bab63 and sfdr 0.9 dB. The sample term, the largest at
+ss_cold, is read while the steering switch is still fully on, so the loss comes before the steering
+switch opens. A scratch copy of the same deck that ran the first 128 ns and saved samp and the main
+gate shows it at level 0 (vinp at 0.6 V). As the main gate falls, in about 0.2 ns, samp drops by
+33 mV and the unit, still joined to it through the steering switch, by 20 mV. About 15 fC, as much
+as the main switch's whole channel charge by hand, lands on the samp side, and the share that samp
+takes at the edge depends on the level. A larger samp should take more of it, which agrees with the
+loss following samp's capacitance. The first cut had 55 to 107 ohm of track between the main switch
+and most of samp's capacitance, which is a likely reason why it read 78.6 dB. At tt the sample and
+steering terms are about equal and add.
 
 Two circuit changes were tried in scratch copies of the a817685 deck with only the named devices
 changed in its netlist (the ff_hot copy has the ff_hot kit header in place of ss_cold's):
@@ -331,6 +330,7 @@ changed in its netlist (the ff_hot copy has the ff_hot kit header in place of ss
 The wider steering switch settles faster but leaves the sample term where it was, so the unit's
 settling is not what limits the core. The slower gate fall should leave more of the main switch's
 charge on the vin side, and the sample term did gain 0.3 dB, but the steering term rose to
--68.5 dBc, probably because the main switch now opened so late that phi_t's fall overlapped it. The two edges would have to
-move together (phi_t's fall started later as well), which was not tried. core_linearity stands open
-in the pending list. Every sfdr run on the redrawn core still meets 60 dB.
+-68.5 dBc, probably because the main switch now opened so late that phi_t's fall overlapped it.
+The two edges would have to move together (phi_t's fall started later as well), which was not
+tried. The slot alone (7358a9c, 145 fF on samp) was not run through core_dc. core_linearity stands
+open in the pending list. Every sfdr run on the redrawn core still meets 60 dB.
