@@ -68,9 +68,9 @@ ibias-ends: sequencer layout
 clock-duty: sequencer layout
 	signoff sim $(CONFIG) sfdr function --corner ss_hot --at clk_flat_top=2.15n,2.65n -j $(RECORD_JOBS) --out build/records/clock_duty
 
-# sfdr at ff_hot with vcm and the input common mode 25 mV either side of 0.35 V
+# sfdr at ff_hot and ss_cold with vcm and the input common mode 25 mV either side of 0.35 V
 vcm-range: sequencer layout
-	signoff sim $(CONFIG) sfdr --corner ff_hot --at vcm_level=0.325,0.375 -j $(RECORD_JOBS) --out build/records/vcm_range
+	signoff sim $(CONFIG) sfdr --corner ff_hot,ss_cold --at vcm_level=0.325,0.375 -j $(RECORD_JOBS) --out build/records/vcm_range
 
 # outputs, sar_sample and ready with clk stopped for 200 ns and in power-down, at tt
 idle-states: sequencer layout
