@@ -62,9 +62,10 @@ def run_vdd(run_dir):
     if not deck.is_file():
         raise MeasureError(f"{deck}: no deck to read vdd from")
     found = re.findall(r"^\.param\s+vdd\s*=\s*([0-9.eE+-]+)", deck.read_text(errors="replace"), re.MULTILINE)
-    if len(found) != 1:
-        raise MeasureError(f"{deck}: {len(found)} '.param vdd' lines, expected one")
-    return float(found[0])
+    values = {float(value) for value in found}
+    if len(values) != 1:
+        raise MeasureError(f"{deck}: '.param vdd' gives {sorted(values) or 'nothing'}, expected one value")
+    return values.pop()
 
 
 def run_spurs(run_dir, count=COUNT):

@@ -72,7 +72,8 @@ def _run(path, vdd_line=f".param vdd={VDD}\n"):
 
 
 def test_run_spurs_of_a_channel_with_a_known_third_harmonic(tmp_path):
-    _run(tmp_path)
+    # signoff's run deck repeats the corner's vdd after the deck
+    _run(tmp_path, vdd_line=f".param vdd={VDD}\n.param vdd={VDD}\n")
     figures = spurs.run_spurs(tmp_path)
     assert figures["largest_bin"] == 15
     assert figures["third harmonic"] == pytest.approx(70.0, abs=0.2)
@@ -86,6 +87,9 @@ def test_run_spurs_refuse_a_missing_wave_or_deck(tmp_path):
     with pytest.raises(MeasureError, match="run.sp"):
         spurs.run_spurs(tmp_path)
     _run(tmp_path, vdd_line="")
+    with pytest.raises(MeasureError, match="vdd"):
+        spurs.run_spurs(tmp_path)
+    _run(tmp_path, vdd_line=f".param vdd={VDD}\n.param vdd=1.62\n")
     with pytest.raises(MeasureError, match="vdd"):
         spurs.run_spurs(tmp_path)
     _run(tmp_path)
