@@ -55,7 +55,9 @@ The sfdr row is judged without mismatch in CI. `make sfdr-mismatch` runs the sfd
 
 Every sample holds the 60 dB limit, and two of them lose 9 to 12 dB to a spur at half the output rate. Banks A and B alternate, so an offset between them is a tone at 25 MHz. The even and odd outputs differ in mean by 0.229 mV in sample 2 and by -0.158 mV in sample 4, and the spur is already present on g, so it comes from the core and not from the follower. The harmonics stay where they are without mismatch.
 
-`make sfdr-mismatch` now runs four samples at ff_hot and at ss_cold on the extracted core, the corners with the least SFDR margin and the slowest settling. At ff_hot on the merged core of commit 74e8791 (records/sfdr_mismatch.md, commit 29fff08) the samples read 68.30, 68.18, 68.25 and 68.79 dB, so none comes near 60 dB. The bank offset there is at most 0.11 mV (25 MHz spur at 72.6 dBc in sample 4) and sits on g, as at tt. The ss_cold samples were not run. The largest spur is the third harmonic in three samples and a 21.09 MHz image of a 0.06 to 0.08 % gain difference between the banks in the fourth, and the third harmonic reads about 68.5 dBc in every sample. Note that the same third harmonic appeared in the other records on that core: 67.4 dBc at tt with ibias at 10.2 uA and 69.6 to 71.6 dBc at ss_hot with the clock at 55/45 and 45/55, against 80.5 and 90.3 dB in the clean-clone CI run of commit 1157044 on the earlier core. No nominal run on the merged core was made here to separate the layout from the settings.
+`make sfdr-mismatch` now runs four samples at ff_hot and at ss_cold on the extracted core, the corners with the least SFDR margin and the slowest settling. At ff_hot on the merged core of commit 74e8791 (records/sfdr_mismatch.md, commit 29fff08) the samples read 68.30, 68.18, 68.25 and 68.79 dB, so none comes near 60 dB. The bank offset there is at most 0.11 mV (25 MHz spur at 72.6 dBc in sample 4) and sits on g, as at tt. The largest spur is the third harmonic in three samples and a 21.09 MHz image of a 0.06 to 0.08 % gain difference between the banks in the fourth, and the third harmonic reads about 68.5 dBc in every sample. Note that the same third harmonic appeared in the other records on that core: 67.4 dBc at tt with ibias at 10.2 uA and 69.6 to 71.6 dBc at ss_hot with the clock at 55/45 and 45/55, against 80.5 and 90.3 dB in the clean-clone CI run of commit 1157044 on the earlier core. No nominal run on the merged core was made here to separate the layout from the settings.
+
+The ss_cold samples were run later, at commit 4a76cf3 on the drawing of commit 33bab63, and read 65.77, 66.91, 66.27 and 65.68 dB. Their largest spur is the third harmonic, 65.7 to 66.9 dBc, and g before the SAR window reads about 2 dB lower than the SAR capacitor, so the harmonic comes from the core, as the 66.5 dB of core_linearity at ss_cold on that drawing suggests. The bank offset is at most 0.103 mV (25 MHz spur at 72.9 dBc) and sits on g again. No sample at either corner comes within 5 dB of 60 dB, so the bank offset needed no fix.
 
 ## The steering-phase fault on the drawn core
 
