@@ -36,7 +36,7 @@ ibias is taken by a diode-connected NMOS that stays connected in power-down, whi
 |---|---|---|---|---|
 | Supply vdd | 1.62 | 1.80 | 1.98 | V |
 | Temperature | -40 | 27 | 125 | C |
-| Input common mode and vcm | 0.325 | 0.35 | 0.35 | V |
+| Input common mode and vcm | 0.325 | 0.35 | 0.375 | V |
 | Differential input, full scale | | | 1.0 | Vpp |
 | Clock frequency | | 200 | | MHz |
 | Output rate | | 50 | | MS/s |
@@ -113,7 +113,14 @@ In the one case that was run, clk stopped while low for 200 ns at tt (`make idle
 
 Each input sees a switched capacitor. On every falling clk edge one 0.5 pF unit (570 fF with its wiring at tt and 635 fF at ss_cold in the model bench's block runs), reset to vcm in the frame before, is connected to the pin through the 16 um main switch, and it is released on the next rising edge. The source therefore gives a charge of C (vin - vcm) every 5 ns, up to 140 fC a side at full scale, a mean of about 28 uA, as if a resistor of about 9 kohm to vcm hung on each input. The kick is a step onto 0.57 pF at the start of each track window, and the source must settle it within the window. Every bench drives each input from 50 ohm, and no other source impedance was run. A source of more than 50 ohm a side, or one that rings, needs its own check of sfdr and function at ss_hot.
 
-vcm is the reset level of every unit and of the g nodes, and the benches move the inputs' common mode with it. `make vcm-range` runs the sfdr bench at ff_hot, where the follower has the least headroom, with vcm and the input common mode together at 0.325 and 0.375 V. Only 0.325 V was run (records/vcm_range.md). sfdr read 64.1 dB there, 4 dB below the 0.35 V samples of the same core, with the third harmonic from the follower and the held g node at 90 dB. vcm and the input common mode may therefore be 0.325 to 0.35 V, and they should stay within a few millivolts of each other, because the benches never moved one without the other. A common mode above 0.35 V was not run, and at ss_cold it would take headroom from the follower's source.
+vcm is the reset level of every unit and of the g nodes, and the benches move the inputs' common mode with it. `make vcm-range` runs the sfdr bench with vcm and the input common mode together at 0.325 and 0.375 V, at ff_hot, where the follower has the least source-drain voltage, and at ss_cold, where the follower's source has the least headroom to vdd and the core's switches the least overdrive. Every point held the 60 dB limit (the vcm range record, extracted core, without mismatch):
+
+| Corner | sfdr_db at 0.325 V | sfdr_db at 0.375 V | Run |
+|---|---|---|---|
+| ff_hot | 64.11 | 72.92 | 0.325 V at commit 29fff08 on the drawing of 74e8791, 0.375 V at commit bbf72ed on the drawing of 33bab63 |
+| ss_cold | 68.09 | 66.52 | commit bbf72ed on the drawing of 33bab63 |
+
+The largest spur is the third harmonic at every point. At ff_hot it comes from the follower, and a lower common mode costs most. At ss_cold it is already on the held g node, and it grows as the common mode rises because the steering and sharing switches are not bootstrapped. vcm and the input common mode may therefore be 0.325 to 0.375 V, and they should stay within a few millivolts of each other, because the benches never moved one without the other. The mismatch samples were run at 0.35 V alone.
 
 ### Outputs
 
@@ -126,7 +133,7 @@ voutp and voutn are the follower outputs. They are valid for the SAR at the sar_
 | ss_cold | 1.059 to 1.060 | sfdr, ibias 9.8 uA |
 | ff_hot | 0.623 to 0.636 | sfdr, four mismatch samples |
 
-The figures are the lowest and highest common mode at the 64 SAR instants of each run, with a 1 Vpp differential input about 0.35 V. The sfdr bench prints them at every corner as output_cm_v, output_cm_min_v and output_cm_max_v, so the next CI run gives them at 10 uA and ff_cold as well. The SAR's input must accept 0.6 to 1.1 V of common mode.
+The figures are the lowest and highest common mode at the 64 SAR instants of each run, with a 1 Vpp differential input about 0.35 V. The sfdr bench prints them at every corner as output_cm_v, output_cm_min_v and output_cm_max_v, so the next CI run gives them at 10 uA and ff_cold as well. Over the vcm range the output common mode ran from 0.605 V (ff_hot, 0.325 V) to 1.084 V (ss_cold, 0.375 V), so the SAR's input must accept 0.6 to 1.1 V of common mode.
 
 In power-down the followers' sources are off and both outputs fall to vss (1.5 and 1.2 mV at tt in the idle-state run), while sar_sample and ready are held low (ready falls 0.5 ns after pd rises). A SAR sees no sampling instant until ready rises again after the wake-up, 126 ns after a 200 ns power-down in that run.
 
