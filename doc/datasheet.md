@@ -120,7 +120,7 @@ vcm is the reset level of every unit and of the g nodes, and the benches move th
 | ff_hot | 64.11 | 72.92 | 0.325 V at commit 29fff08 on the drawing of 74e8791, 0.375 V at commit bbf72ed on the drawing of 33bab63 |
 | ss_cold | 68.09 | 66.52 | commit bbf72ed on the drawing of 33bab63 |
 
-The largest spur is the third harmonic at every point. At ff_hot it comes from the follower, and a lower common mode costs most. At ss_cold it is already on the held g node, and it grows as the common mode rises because the steering and sharing switches are not bootstrapped. vcm and the input common mode may therefore be 0.325 to 0.375 V, and they should stay within a few millivolts of each other, because the benches never moved one without the other. The mismatch samples were run at 0.35 V alone.
+The largest spur is the third harmonic at every point. At ff_hot a lower common mode costs most, and at 0.325 V the harmonic comes from the follower (the held g node read 90 dB). At ss_cold it is already on the held g node, and it grows as the common mode rises because the steering and sharing switches are not bootstrapped. vcm and the input common mode may therefore be 0.325 to 0.375 V, and they should stay within a few millivolts of each other, because the benches never moved one without the other. The mismatch samples were run at 0.35 V alone.
 
 ### Outputs
 
