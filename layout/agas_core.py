@@ -8,7 +8,7 @@ import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from primitives import (Channel, Stub, box, cuts, grow, label, mim, mos, mos_fingers, mos_pitch, rect, snap, square,
-                        stack_1_to_4, tap, union, via1, TRACK, VIA1, VIA2, VIA3)
+                        stack_1_to_4, tap, union, via1, STUB, TRACK, VIA1, VIA2, VIA3)
 
 ROOT = Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "build" / "layout" / "agas_core.gds"
@@ -49,12 +49,18 @@ PLACEMENT = {
     (1, 1): ("a", 0), (2, 1): ("b", 1), (3, 1): ("a", 2), (4, 1): ("b", 3),
     (1, 2): ("b", 0), (2, 2): ("a", 1), (3, 2): ("b", 2), (4, 2): ("a", 3),
 }
-# g runs between two vss tracks with extra space, so that the phases do not couple into the held value.
 # Each steering phase has one vss and one phase track beside it, so that the four see the same load.
 TRACKS = ["vcm", "vss_a", "t_0", "t_1", "vss_b", "t_2", "t_3", "vss_c", "phi_ha", "phi_hb", "phi_ra",
-          "phi_rb", "vss", "g", "vss_2"]
-TRACK_GAPS = {"g": 0.4, "vss_2": 0.4}
-SHIELDS = ("vss_a", "vss_b", "vss_c", "vss", "vss_2")
+          "phi_rb", "vss"]
+SHIELDS = ("vss_a", "vss_b", "vss_c", "vss")
+
+# g band on met1 and met2 along the middle line, where both rows' g stubs end
+# Its edge stays below the units' MIM (CAP_Y), because Magic would count MIM over the band as
+# coupling from g to every unit top plate.
+G_BAND = 0.7
+G_BAND_LEFT = TILE_W + 3.9
+G_STITCH = 1.6
+G_TRUNK = 0.65
 
 
 def row_phases(row):
@@ -112,6 +118,9 @@ def unit_tile(cell, x0, y0, channel, bank, index, phases):
     rect(cell, "met2", x0 + PLATE[0], y0 + ROW_Y - 0.1, x0 + PLATE[1], y0 + TILE_H)
 
     for stub in stubs:
+        if stub.net == "g":
+            g_drop(cell, stub)
+            continue
         if stub.net.startswith("phi_t"):
             stub.net = f"t_{phases.index(stub.net)}"
         channel.connect(stub)
@@ -138,7 +147,25 @@ def reset_switch(cell, x0, y0, channel, phase):
     stubs, device = mos(cell, x0 + 2.2, y0 + ROW_Y, 1, 0.15, ("g", phase, "vcm"))
     box(cell, "nsdm", grow(device, 0.125))
     for stub in stubs:
-        channel.connect(stub)
+        if stub.net == "g":
+            g_drop(cell, stub)
+        else:
+            channel.connect(stub)
+
+
+def g_drop(cell, stub):
+    """A g stub straight down into the met1 half of the g band."""
+    rect(cell, "met1", stub.x - STUB / 2, 0, stub.x + STUB / 2, stub.top)
+
+
+def g_band(cell):
+    """The row's half of the g band, met1 and met2 stitched by via1, out to the array's edge."""
+    right = COLUMNS * TILE_W
+    rect(cell, "met1", G_BAND_LEFT, 0, right, G_BAND)
+    rect(cell, "met2", G_BAND_LEFT, 0, right, G_BAND)
+    count = int((right - G_BAND_LEFT - 0.4) / G_STITCH) + 1
+    for index in range(count):
+        cuts(cell, "via1", G_BAND_LEFT + index * G_STITCH, 0, G_BAND_LEFT + index * G_STITCH + 0.4, G_BAND)
 
 
 def samp_feed(cell):
@@ -169,7 +196,7 @@ def unit_row(name, row, reset_column=5):
     dummy rows and the two channels meet in the middle.
     """
     cell = gdstk.Cell(name)
-    channel = Channel(cell, ROW_Y - 1.3, TRACKS, CHANNEL_PITCH, TRACK_GAPS)
+    channel = Channel(cell, ROW_Y - 1.3, TRACKS, CHANNEL_PITCH)
     islands = []
     for column in range(COLUMNS):
         x = column * TILE_W
@@ -193,6 +220,7 @@ def unit_row(name, row, reset_column=5):
             channel.reach(net, 0.6)
         channel.reach(net, COLUMNS * TILE_W)
     channel.draw()
+    g_band(cell)
     samp_feed(cell)
     return cell, channel, islands
 
@@ -457,14 +485,21 @@ def main():
             for net, local_y in channel.y.items():
                 y = row_y(row, local_y)
                 real = phases[int(net[2])] if net.startswith("t_") else net
-                if net == "g":
-                    real = "g_" + side
                 targets = [(trunk_x[trunk], trunk) for trunk in
                            (("vss", "vss_2", "vss_" + side) if net in SHIELDS else (real,))]
                 for x, trunk in targets:
                     tie(x, y, trunk)
                 far = max(x for x, _ in targets) if side == "p" else min(x for x, _ in targets)
                 rect(top, "met2", min(edge, far) - 0.2, y - TRACK / 2, max(edge, far) + 0.2, y + TRACK / 2)
+
+    # g band from the array's edge into the wide g trunk
+    band = (row_y(1, G_BAND), row_y(2, G_BAND))
+    for side, edge in (("p", array_width), ("n", array_n)):
+        trunk = trunk_x["g_" + side]
+        far = trunk + G_TRUNK / 2 if side == "p" else trunk - G_TRUNK / 2
+        for metal in ("met1", "met2"):
+            rect(top, metal, edge, band[0], far, band[1])
+        trunk_low["g_" + side] = band[0]
 
     # boot tracks across the middle: phi_in, vdd and vss are one line each from switch to switch
     for net in ("phi_in", "vdd", "vss"):
@@ -481,7 +516,8 @@ def main():
         if net in ("vss_p", "vss_n"):
             # up to the row 2 spine, as a shield between g and the samp trunk
             high = row_y(2, SPINE[0]) - 1.0
-        rect(top, "met1", x - 0.15, low - 0.16, x + 0.15, high)
+        half = G_TRUNK / 2 if net in ("g_p", "g_n") else 0.15
+        rect(top, "met1", x - half, low - 0.16, x + half, high)
 
     # ports at the top edge, vin on met3 and the rest on met1
     vin_x = snap(boot_p_x + (main_left + main_right) / 2)
