@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Series resistance of the core's input paths in a netlist extracted with wire resistance."""
+"""Series resistance of the core's input and g paths in a netlist extracted with wire resistance."""
 import argparse
 import re
 import sys
@@ -119,6 +119,25 @@ def core_paths(resistors, transistors, side):
     return units, path_resistance(resistors, {vin}, main_drains)
 
 
+def g_paths(resistors, transistors, side):
+    """Per unit of one side: the g port to the unit's sharing switch."""
+    port = f"g{side}"
+
+    def on(node):
+        return node == port or node.startswith(port + "__")
+
+    sharing = defaultdict(set)
+    for drain, gate_node, source in transistors:
+        if not re.match(r"phi_h[ab]", gate_node):
+            continue
+        for end, other in ((drain, source), (source, drain)):
+            if on(end):
+                sharing[other.split("__")[0]].add(end)
+    if not sharing:
+        raise NetlistError(f"side {side}: no sharing switch on {port}")
+    return {unit: path_resistance(resistors, {port}, nodes) for unit, nodes in sorted(sharing.items())}
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("netlist", help="agas_core extracted with parasitics = \"rc\"")
@@ -131,6 +150,11 @@ def main():
                 print(f"{unit}: samp {ohm:.3f} ohm, with vin {ohm + vin:.3f} ohm")
             print(f"vin{side} to the main switch's drains: {vin:.3f} ohm")
             print(f"side {side}: spread {spread_pct(list(units.values())):.3f} %")
+        for side in "pn":
+            units = g_paths(resistors, transistors, side)
+            for unit, ohm in units.items():
+                print(f"{unit}: g{side} {ohm:.3f} ohm")
+            print(f"g{side}: spread {spread_pct(list(units.values())):.3f} %")
     except NetlistError as error:
         sys.exit(f"path_resistance: {error}")
 

@@ -44,11 +44,20 @@ def test_core_paths():
     assert vin == pytest.approx(1.0)
 
 
+def test_g_paths():
+    resistors, transistors = pr.read_netlist(CASES / "core.spice")
+    assert pr.g_paths(resistors, transistors, "p") == {"xbank_ap_unit_0": pytest.approx(3.0),
+                                                       "xbank_bp_unit_0": pytest.approx(5.0)}
+    assert pr.g_paths(resistors, transistors, "n") == {"xbank_an_unit_0": pytest.approx(2.0)}
+
+
 def test_command_line():
     result = subprocess.run([sys.executable, str(SCRIPT), str(CASES / "core.spice")], capture_output=True, text=True)
     assert result.returncode == 0
     assert "xbank_ap_unit_1: samp 7.000 ohm, with vin 9.000 ohm" in result.stdout
     assert "side p: spread 75.000 %" in result.stdout
+    assert "xbank_bp_unit_0: gp 5.000 ohm" in result.stdout
+    assert "gp: spread 66.667 %" in result.stdout
 
 
 @pytest.mark.parametrize("name", ["garbled.spice", "capacitance_only.spice", "missing.spice"])
