@@ -12,7 +12,8 @@ took 1140 to 1210 s of analysis against 830 to 960 s with capacitance only.
 ## Drawing of 8e4a3ef
 
 The drawing is that of 33bab63 (8e4a3ef only added a script). All six figures are from one
-`make rc-record` run at 8e4a3ef, and records/rc_extraction.csv holds them.
+`make rc-record` run at 8e4a3ef, and records/rc_extraction.csv held them until the runs of
+58f4a1e (below) were written to it.
 
 | Figure | Bench, corner | C only | RC | RC against C |
 |---|---|---|---|---|
@@ -59,3 +60,60 @@ Outside the table, the RC runs read sar_hold_error 0.038 and 0.077 LSB at ss_hot
 (8e4a3ef) and 0.028 LSB at ss_hot (3dcf566), against 0.021, 0.058 and 0.010 LSB with capacitance
 only, all under the 0.1 LSB row. sfdr stays above its 60 dB row in every run. core_linearity misses
 75 dB at ss_cold in both extractions (signoff/pending).
+
+## Which resistance costs sfdr at ss_hot
+
+To find the net behind the loss, the RC netlist of the 93430ee drawing (the same as 8e4a3ef's) was
+copied and the resistors of one group of nets were set to 1 mohm, leaving every capacitor and device
+as extracted. Each copy ran as `signoff sim` of a scratch copy of records/rc_extraction.toml with
+`extracted` pointing at the edited netlist, sfdr at ss_hot, from the checkout of 4a76cf3. Neither the
+copies nor the netlists are kept.
+
+| Resistors taken out | Count | sfdr_db | sfdr_g_open_db |
+|---|---|---|---|
+| none (make rc-record, 8e4a3ef) | | 69.84 dB | |
+| gp and gn | 38 | 69.58 dB | 74.27 dB |
+| phi_t0 to phi_t7 | 56 | 69.29 dB | 73.47 dB |
+| samp, vin and the sixteen unit top plates | 281 | 75.73 dB | 75.29 dB |
+| all (C only, make rc-record, 8e4a3ef) | 1792 | 79.54 dB | |
+
+g's wiring is not the cause, and neither are the steering-phase tracks. In Magic's network phi_t
+reaches each steering switch through 630 to 680 ohm, but 520 ohm of it is the two fingers' own poly
+and licon, and taking all of it out moved sfdr by half a dB. The input path carries most of the loss.
+With samp, vin and the units' top plates free of resistance the figure comes back by 5.9 dB, so
+about 3.8 dB still sit on the other nets (vss, vdd, vcm, the hold and reset phases and the
+bootstrapped switch's own nodes), which were not split. Most of the input path's resistance is
+contacts to diffusion: 22 of the 35 ohm from the vin port to a steering switch (Core layout note,
+Input path), and on the unit's side each steering finger's drain column reads 23.4 ohm, behind
+6.2 ohm from the strap to the MIM. ss_hot is the corner where the unit settles least completely through the steering switch
+(Sampler note, Static linearity), so series resistance there shows up as a settling error that
+depends on the input.
+
+## Drawing of 58f4a1e
+
+g runs on a met1 and met2 band along each array's middle line and a 0.65 um trunk (Core layout
+note, Routing). In Magic's network the gp port is 38.6 to 41.2 ohm from the eight sharing switches
+of a side (6.9 %), where the channel tracks read 81.3 to 128.0 ohm, and gp and gn carry 79.7 fF of
+wire each against 69.2 fF. The two sfdr runs at ss_hot were made by hand in a checkout of 58f4a1e,
+with the commands that `make rc-record` runs (`signoff sim records/rc_extraction.toml sfdr --corner
+ss_hot` and `signoff sim signoff/agas.toml sfdr --corner ss_hot`), and records/rc_extraction.csv was
+written from their values.csv files as the Makefile writes it. sfdr at ff_hot and core_dc at ss_cold
+were not run on this drawing.
+
+| Figure | Bench, corner | C only | RC | RC against C |
+|---|---|---|---|---|
+| sfdr_db | sfdr, ss_hot | 76.81 dB | 69.59 dB | -7.22 dB |
+| sfdr_output_open_db | sfdr, ss_hot | 76.88 dB | 70.64 dB | -6.24 dB |
+| sfdr_g_open_db | sfdr, ss_hot | 73.11 dB | 74.29 dB | +1.18 dB |
+
+The RC figure is where it was (69.84 dB on 8e4a3ef), as the runs with g's resistors taken out
+predicted. The C-only figure fell by 2.7 dB with g's 10.5 fF of added wire. We read that as a
+cancellation at ss_hot that the C-only core happens to meet and that a small change of load undoes:
+ss_cold and ff_hot read 66.7 and 66.9 dB on the C-only core of 33bab63 and 8e4a3ef (Sampler note,
+Core layout note), not far from the RC core at ss_hot. This is the first of the three attempts that
+the design rule allows, and the loss stays open (signoff/pending). The next drawing change belongs
+in the input path, on the contacts of the steering switches and of the main switch, and needs the
+other nets split further as well.
+
+Outside the table, sar_hold_error reads 0.029 LSB with resistance and 0.012 LSB with capacitance
+only, and active_current 1.547 and 1.549 mA.
