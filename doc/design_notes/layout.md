@@ -146,20 +146,46 @@ the schematic.
 
 Every active row has a channel of met2 tracks under its units at 0.6 um pitch. The tracks are
 0.16 um wide with pads at the vias, which keeps their sidewall capacitance down. The switches' met1
-stubs run straight down to their tracks, so no two stubs cross. samp no longer runs in the channels.
+stubs run straight down to their tracks, so no two stubs cross. samp and g no longer run in the
+channels.
 
 | Tracks, from the devices away | Why |
 |---|---|
 | vcm | |
 | vss, phi_t, phi_t, vss, phi_t, phi_t, vss | each steering phase has one phase and one vss track beside it |
 | phi_ha, phi_hb, phi_ra, phi_rb | |
-| vss, g, vss | g sits between shields with 0.4 um of extra space |
+| vss | shield between the phases and the g band |
 
 The steering-phase tracks run the whole row although each serves one unit, so that the eight phi_t
-lines carry the same wire. The vss tracks are tied to the sheet above them in every tile. g leaves
-the rows beside its array, next to its reset switches, on a met1 trunk with the vss trunk between it
-and the samp trunk. The vss trunk runs up to the row 2 spine for that reason. The spine of row 2
-crosses the g trunk on met4.
+lines carry the same wire. The vss tracks are tied to the sheet above them in every tile.
+
+g runs along the middle line of each array, where the two rows' channels meet, on a band of met1 and
+met2 1.4 um wide, stitched by via1 every 1.6 um. The sharing switches and the g reset switches drop
+straight into it on their met1 stubs, and the nearest vss tracks are 2 um away on either side. The
+band stops 0.05 um short of the units' MIM, because Magic counts MIM over a wire as capacitance from
+that wire to the top plate, and g would then couple to the units of the sampling bank. At the array's
+edge the band joins a met1 trunk 0.65 um wide that runs up to the gp (gn) port, with the vss trunk
+between it and the samp trunk. The vss trunk runs up to the row 2 spine for that reason. The spine
+of row 2 crosses the g trunk on met4.
+
+The table gives g's series resistance from the port to each unit's sharing switch from the drawn
+geometry, with the sheet and via figures of the Input path section. Column 1 holds units A0 and B0,
+column 4 units A3 and B3. The first-cut figures are for row 2, and row 1 reads 1.5 ohm more on its
+longer trunk.
+
+| Segment | Drawn as | Column 1 (ohm) | Column 4 (ohm) | First cut, column 1 and 4 (ohm) |
+|---|---|---|---|---|
+| stub | met1, 0.26 um, from the source column to the band | 5.1 | 5.1 | 4.6 (to the track) |
+| stub to track | via1, one cut | | | 4.5 |
+| band or track | met1 and met2, 1.4 um, 92.4 or 34.2 um | 4.1 | 1.5 | 72.4 or 27.0 (met2, 0.16 um) |
+| track to trunk | via1, one cut | | | 4.5 |
+| trunk | met1, 0.65 um, 43.9 um | 8.4 | 8.4 | 17.5 (0.3 um) |
+| path from the port to the sharing switch | | 17.7 | 15.1 | 103.5 or 58.1 |
+
+In Magic's network (`python3 scripts/path_resistance.py` on the netlist extracted with resistance),
+which includes the sharing switch's own contacts, the path reads 38.6 ohm to units 3 and 41.2 ohm to
+units 0 on both sides, a spread of 6.9 %, where the channel tracks read 81.3 to 128.0 ohm (57 %).
+Against a sharing switch of about 480 ohm at ss_cold, the difference between the units is 0.5 %.
 
 The bootstrapped switch is one row of devices. The main switch and the devices on gate and
 boost_top sit left of the 14 by 14 um boost capacitor, and the phase inverters and the vdd well right
@@ -190,12 +216,13 @@ vinp and vinn, which are on met3 (70/16 and 70/5) over the vin plate.
 signoff/core.toml lists agas_core with parasitics = "c" and holds the spread of the four tap gains
 on the extracted core at tt, ss_cold and ff_hot. signoff/agas.toml lists agas_core as the drawn
 cell in place of agas_bootstrap_switch and agas_tap_bank, and keeps agas_tap_bank as a schematic
-cell for the noise estimate alone. The wiring that Magic extracts from the drawing of 93430ee (the same as 33bab63's):
+cell for the noise estimate alone. The wiring that Magic extracts from the drawing of 58f4a1e,
+which differs from that of 93430ee (the same as 33bab63's) only in g:
 
 | Net | First cut | Now |
 |---|---|---|
 | samp_p, samp_n | 69.4, 69.5 fF | 155.6 fF each |
-| gp, gn | 71.6, 71.4 fF | 69.2 fF each |
+| gp, gn | 71.6, 71.4 fF | 79.7 fF each (69.2 fF on the channel tracks of 93430ee) |
 | each unit top plate | 34.51 to 34.53 fF | 55.4 fF (met5 shield) |
 | vinp, vinn | not listed | 13.0 fF each |
 | boost_bottom | 39.0 fF | 39.1 fF |
@@ -205,8 +232,9 @@ cell for the noise estimate alone. The wiring that Magic extracts from the drawi
 | each phi_t | 79.0 to 80.4 fF | 80.2 to 82.0 fF |
 | phi_ha, phi_hb, phi_ra, phi_rb | 128 to 133 fF | 129 to 134 fF |
 
-The extracted core holds 2545 fF of wiring capacitance. samp couples 7.1 fF to vin (the main
-switch's interleaved met2 columns), 2.5 fF to each unit and 0.35 fF to g. Note that Magic draws the
+The extracted core holds 2564 fF of wiring capacitance (2545 fF in 93430ee). samp couples 7.1 fF
+to vin (the main switch's interleaved met2 columns), 2.5 fF to each unit and 0.49 fF to g (0.35 fF
+on the channel tracks). Note that Magic draws the
 MIM top plate in the met3 plane, so it counts the top plate's area over the switches and tracks below
 it as wire capacitance, although the bottom plate shields it. The unit figure is pessimistic by that
 share, but it is the same in every tile. Magic extracts no well-to-substrate junction, so the boost_top
@@ -229,6 +257,10 @@ signoff/agas.toml BENCH --corner CORNER`. The first cut's figures are from the c
 | sfdr_db | sfdr, ff_hot | 8e4a3ef | 66.90 dB | 63.39 dB |
 | core_linearity_db | core_dc, ss_cold | 8e4a3ef | 66.46 dB | 78.58 dB |
 | core_linearity_db | core_dc, ss_cold | 74e8791 | 64.30 dB | |
+| tap_gain_spread_pct | tap_gain, tt | 58f4a1e | 0.199 % | |
+| tap_gain_spread_pct | tap_gain, ss_cold | 58f4a1e | 0.337 % | |
+| tap_gain_spread_pct | tap_gain, ff_hot | 58f4a1e | 0.222 % | |
+| sfdr_db | sfdr, ss_hot | 58f4a1e | 76.81 dB | |
 
 The drawings of 33bab63, 8e4a3ef and 93430ee are the same. The phases bench drives fixed loads, so its figure does not depend on the drawing. The sfdr runs at
 ff_hot read 1.72 mA of active current, which is bound at tt alone (1.6 mA) and was not run there.
@@ -254,13 +286,15 @@ devices and 60 nets, once the fingers of each switch are merged.
 
 records/rc_extraction.md compares sfdr at ss_hot and ff_hot and core_dc at ss_cold on the core
 extracted with and without wire resistance (`make rc-record`, records/rc_extraction.toml). At
-ss_hot the RC run reads about 9 dB less sfdr than the C-only run, in the drawing of 8e4a3ef and in
-one with two rows of contacts on the main switch (3dcf566) alike, while g before the SAR window
-reads the same in both runs. The loss
-comes after g is held, and the g wiring is its likely cause: Magic puts 81 to 128 ohm between the gp
-port and the eight units' sharing switches, because g still runs on the 0.16 um channel tracks. That
-path has not been redrawn, so the loss stays open. At ss_cold core_linearity reads 65.11 dB with
-resistance against 66.46 dB with capacitance only (8e4a3ef).
+ss_hot the RC run reads 7 to 10 dB less sfdr than the C-only run, in the drawing of 8e4a3ef, in one
+with two rows of contacts on the main switch (3dcf566) and with the g band (58f4a1e) alike. Copies
+of the RC netlist with one group of nets' resistors taken out show where the loss sits: without g's
+or phi_t's resistors sfdr stays at 69.6 and 69.3 dB, and without those of samp, vin and the unit top
+plates it comes back to 75.7 dB, against 79.5 dB with capacitance only. Most of that path's
+resistance in Magic's network is contacts to diffusion, on the main switch and on both sides of
+each steering switch, so the loss stays open (signoff/pending). At ss_cold core_linearity reads
+65.11 dB with resistance against 66.46 dB with capacitance only (8e4a3ef), and it was not rerun on
+58f4a1e.
 
 ## Failures met while drawing
 
@@ -278,5 +312,5 @@ resistance against 66.46 dB with capacitance only (8e4a3ef).
 | 16 Magic errors met1.3b, 16 KLayout m1.3ab | a met1 drop wider than 3 um came 0.2 um from the via island, where 0.28 um is needed | the drop started 0.1 um higher (that drop has since gone) |
 | core_linearity 64.3 dB at ss_cold (core_dc) | a met1 feed tree under the dummy rows put 240 fF on samp, under the plate sheet | the feed moved to met4 beyond the arrays (156 fF, 66.5 dB), still open |
 | 16 KLayout capm.2b_a, 20 Magic capm.11 | the met4 bus's met3 landings came 1.15 um from the dummies' MIM | bus and spine moved out to 1.45 um from the MIM |
-| sfdr 9.7 dB lower at ss_hot with wire resistance (records/rc_extraction.md) | 35 ohm in Magic's input path, 14 ohm of it the main switch's contacts, and 81 to 128 ohm on g | the main switch got two rows of contacts a column (27.6 ohm, no change in the loss); g's wiring is still open |
+| sfdr 9.7 dB lower at ss_hot with wire resistance (records/rc_extraction.md) | 35 ohm in Magic's input path, 14 ohm of it the main switch's contacts, and 81 to 128 ohm on g | the main switch got two rows of contacts a column (27.6 ohm, no change in the loss, taken back), and g moved to a band of 38.6 to 41.2 ohm (RC 69.6 dB against 76.8 dB, no change in the loss); the input path's contacts are still open |
 | gp coupled 1.45 fF to samp_p | the met1 spine ended 0.55 um from the g trunk | the spine ended 1.35 um from it and the vss trunk ran up between g and samp (1.02 fF, 0.35 fF on met4) |
