@@ -64,7 +64,7 @@ only, all under the 0.1 LSB row. sfdr stays above its 60 dB row in every run. co
 ## Which resistance costs sfdr at ss_hot
 
 To find the net behind the loss, the RC netlist of the 93430ee drawing (the same as 8e4a3ef's) was
-copied and the resistors of one group of nets were set to 1 mohm, leaving every capacitor and device
+copied and the resistors of one group of nets were set to 1 milliohm, leaving every capacitor and device
 as extracted. Each copy ran as `signoff sim` of a scratch copy of records/rc_extraction.toml with
 `extracted` pointing at the edited netlist, sfdr at ss_hot, from the checkout of 4a76cf3. Neither the
 copies nor the netlists are kept.
@@ -78,16 +78,16 @@ copies nor the netlists are kept.
 | all (C only, make rc-record, 8e4a3ef) | 1792 | 79.54 dB | |
 
 g's wiring is not the cause, and neither are the steering-phase tracks. In Magic's network phi_t
-reaches each steering switch through 630 to 680 ohm, but 520 ohm of it is the two fingers' own poly
-and licon, and taking all of it out moved sfdr by half a dB. The input path carries most of the loss.
+reaches each steering switch through 630 to 680 ohm, but about 520 ohm of it lies in the branches to
+the two fingers' gates, mostly poly, and taking all of it out moved sfdr by half a dB. The input path carries most of the loss.
 With samp, vin and the units' top plates free of resistance the figure comes back by 5.9 dB, so
 about 3.8 dB still sit on the other nets (vss, vdd, vcm, the hold and reset phases and the
 bootstrapped switch's own nodes), which were not split. Most of the input path's resistance is
 contacts to diffusion: 22 of the 35 ohm from the vin port to a steering switch (Core layout note,
 Input path), and on the unit's side each steering finger's drain column reads 23.4 ohm, behind
-6.2 ohm from the strap to the MIM. ss_hot is the corner where the unit settles least completely through the steering switch
-(Sampler note, Static linearity), so series resistance there shows up as a settling error that
-depends on the input.
+6.2 ohm from the strap to the MIM. ss_hot is the corner where the unit settles least completely
+through the steering switch (Sampler note, Static linearity), so series resistance there shows up
+as a settling error that depends on the input.
 
 ## Drawing of 58f4a1e
 
@@ -110,8 +110,8 @@ The RC figure is where it was (69.84 dB on 8e4a3ef), as the runs with g's resist
 predicted. The C-only figure fell by 2.7 dB with g's 10.5 fF of added wire. We read that as a
 cancellation at ss_hot that the C-only core happens to meet and that a small change of load undoes:
 ss_cold and ff_hot read 66.7 and 66.9 dB on the C-only core of 33bab63 and 8e4a3ef (Sampler note,
-Core layout note), not far from the RC core at ss_hot. This is the first of the three attempts that
-the design rule allows, and the loss stays open (signoff/pending). The next drawing change belongs
+Core layout note), not far from the RC core at ss_hot. This is the first of three recorded attempts,
+and the loss stays open (signoff/pending). The next drawing change belongs
 in the input path, on the contacts of the steering switches and of the main switch, and needs the
 other nets split further as well.
 

@@ -170,10 +170,10 @@ of row 2 crosses the g trunk on met4.
 
 The table gives g's series resistance from the port to each unit's sharing switch from the drawn
 geometry, with the sheet and via figures of the Input path section. Column 1 holds units A0 and B0,
-column 4 units A3 and B3. The first-cut figures are for row 2, and row 1 reads 1.5 ohm more on its
-longer trunk.
+column 4 units A3 and B3. The channel-track figures of 93430ee are for row 2, and row 1 read
+1.5 ohm more on its longer trunk.
 
-| Segment | Drawn as | Column 1 (ohm) | Column 4 (ohm) | First cut, column 1 and 4 (ohm) |
+| Segment | Drawn as | Column 1 (ohm) | Column 4 (ohm) | Channel tracks, column 1 or 4 (ohm) |
 |---|---|---|---|---|
 | stub | met1, 0.26 um, from the source column to the band | 5.1 | 5.1 | 4.6 (to the track) |
 | stub to track | via1, one cut | | | 4.5 |
@@ -234,9 +234,9 @@ which differs from that of 93430ee (the same as 33bab63's) only in g:
 
 The extracted core holds 2564 fF of wiring capacitance (2545 fF in 93430ee). samp couples 7.1 fF
 to vin (the main switch's interleaved met2 columns), 2.5 fF to each unit and 0.49 fF to g (0.35 fF
-on the channel tracks). Note that Magic draws the
-MIM top plate in the met3 plane, so it counts the top plate's area over the switches and tracks below
-it as wire capacitance, although the bottom plate shields it. The unit figure is pessimistic by that
+on the channel tracks). Note that Magic draws the MIM top plate in the met3 plane, so it counts the
+top plate's area over the switches and tracks below it as wire capacitance, although the bottom
+plate shields it. The unit figure is pessimistic by that
 share, but it is the same in every tile. Magic extracts no well-to-substrate junction, so the boost_top
 well (4.2 by 6.4 um) carries no junction capacitance in the extracted netlist.
 
