@@ -261,6 +261,8 @@ signoff/agas.toml BENCH --corner CORNER`. The first cut's figures are from the c
 | tap_gain_spread_pct | tap_gain, ss_cold | 58f4a1e | 0.337 % | |
 | tap_gain_spread_pct | tap_gain, ff_hot | 58f4a1e | 0.222 % | |
 | sfdr_db | sfdr, ss_hot | 58f4a1e | 76.81 dB | |
+| rejection_db | rejection, tt | 58f4a1e | 24.56 dB | 24.7 dB |
+| gain_db | rejection, tt | 58f4a1e | -0.873 dB | -0.908 dB |
 
 The drawings of 33bab63, 8e4a3ef and 93430ee are the same. The phases bench drives fixed loads, so its figure does not depend on the drawing. The sfdr runs at
 ff_hot read 1.72 mA of active current, which is bound at tt alone (1.6 mA) and was not run there.
