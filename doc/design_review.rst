@@ -221,8 +221,8 @@ Once every locked row was met, the cells, decks, layout, model and flow were rea
    * - R26
      - Rejection was fitted over 28 outputs of one two-tone run, and the pass tone's third harmonic lands on the alias tone's image at 50 MS/s.
      - medium
-     - The rejection bench runs both tones for 840 ns and fits them together over 32 outputs from the first settled one, and fails with fewer. A recorded pair at ff_hot and ss_cold agrees with single-tone runs within 0.05 dB (0.005 and 0.046 dB), so one joint run stands, and the model bench does the same. The pair is recorded again whenever the core or the followers change.
-     - rejection bench, rows rejection, rejection_mismatch and gain; model bench, row model_agreement; make rejection-pair (verification note).
+     - The rejection bench runs both tones for 840 ns and fits them together over 32 outputs from the first settled one, and fails with fewer. A recorded pair at ff_hot and ss_cold agreed with single-tone runs within 0.05 dB on the core of 74e8791 (0.005 and 0.046 dB), so one joint run stood, and the model bench does the same. On the drawing of a817685 the pair reads 0.064 and 0.083 dB apart, so the benches have to become two single-tone runs, which is open.
+     - rejection bench, rows rejection, rejection_mismatch and gain; model bench, row model_agreement; make rejection-pair (verification note); open (signoff/pending, rejection_pair).
    * - R27
      - The held top plates were on the top drawn layer, so a met5 route over a unit would couple about 4.4 fF, three LSB for a 1.8 V edge.
      - medium

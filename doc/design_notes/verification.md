@@ -74,7 +74,16 @@ A joint fit has a blind spot. 3 x 0.78125 MHz = 2.34375 MHz = 50 - 47.65625 MHz,
 | ff_hot | 24.442 | 24.437 | 0.005 | -1.048 | -1.054 | 165.5 |
 | ss_cold | 24.715 | 24.669 | 0.046 | -0.809 | -0.810 | 170.9 |
 
-Both corners agree within 0.05 dB, so the bench keeps one joint run, and the model bench's transistor and model sides do the same. The margin is thin at ss_cold, and the pair moves with the core. Exploratory runs of 1000 ns on the core before commit 74e8791 put the joint figure 0.065 dB high at ff_hot (24.673 against 24.608 dB) and 0.205 dB high at ss_cold (24.920 against 24.715 dB), with single-tone figures that moved by no more than 0.02 dB whichever of the first nine outputs the fit started on. The pair should be recorded again whenever the core or the followers change, and the bench turned into two single-tone runs (the rejection_single deck's form) if it misses.
+On that core both corners agreed within 0.05 dB, so the bench kept one joint run, and the model bench's transistor and model sides did the same. The margin is thin at ss_cold, and the pair moves with the core. Exploratory runs of 1000 ns on the core before commit 74e8791 put the joint figure 0.065 dB high at ff_hot (24.673 against 24.608 dB) and 0.205 dB high at ss_cold (24.920 against 24.715 dB), with single-tone figures that moved by no more than 0.02 dB whichever of the first nine outputs the fit started on. The pair should be recorded again whenever the core or the followers change, and the bench turned into two single-tone runs (the rejection_single deck's form) if it misses.
+
+The pair was recorded again on the drawing of commit a817685, where samp's feed crosses the dummy rows on met3 in slots of the plate sheet (`signoff sim records/rejection_pair.toml rejection rejection_single --corner ff_hot,ss_cold --samples 0 -j 4`, the commands of `make rejection-pair` with four runs at a time, in a checkout of 6ee60a3). This time it missed:
+
+| Corner | joint rejection (dB) | single-tone rejection (dB) | difference (dB) | joint gain (dB) | single-tone gain (dB) | first fitted output (ns) |
+|---|---|---|---|---|---|---|
+| ff_hot | 24.520 | 24.584 | -0.064 | -1.086 | -1.095 | 165.5 (pass tone alone 185.5) |
+| ss_cold | 24.782 | 24.699 | 0.083 | -0.813 | -0.815 | 170.9 |
+
+Both differences are over 0.05 dB, so by the rule above the rejection bench and the model bench's transistor side have to become two single-tone runs. That change has not been made yet, and the rows still run on one joint run (signoff/pending, rejection_pair). Both figures keep more than 2.5 dB above the 22 dB limit either way, and at ff_hot the joint figure is the lower one. The joint runs took 370 and 354 s of analysis and the single-tone deck 589 and 577 s for its two runs, four runs sharing the machine.
 
 In none of these runs did an output after ready rise outside the band. At ss_cold the fits start at the first output with ready high (170.9 ns), the residual of every earlier output stayed within 0.7 mV of the sine fitted after it, and the single-tone figure did not move by more than 0.02 dB over starts from 171 to 331 ns. We found no settling after ready in these runs. A fit over fewer outputs, extrapolated back to the first ones, shows an apparent drift instead (up to 4.7 mV at the first output at tt with the fit over the last 20 outputs of the CI run of commit 1157044), which may be what an earlier count of outputs read as settling.
 
