@@ -201,8 +201,8 @@ Once every locked row was met, the cells, decks, layout, model and flow were rea
    * - R22
      - The channel tracks were 0.16 um met2, so the series wiring from samp to the units was about 107, 85, 77 and 55 ohm to units A0 to A3, against a main switch of 60 ohm at ss_cold and 92 ohm at ss_hot, and the capacitance-only extraction saw none of it.
      - high
-     - samp runs from the main switch to a met4 bus and spine beyond each array's edges and drops to every steering switch through matched met2, 4.8 ohm on every tap path, and vin runs on met3 and met4. The wide feed carries 156 fF where the first cut's tracks carried 69 fF, and core_linearity at ss_cold fell from 78.6 to 66.5 dB with it, while the first cut extracted with wire resistance read 78.0 dB. The row stands open (sampler note).
-     - scripts/path_resistance.py on a netlist extracted with wire resistance gives each tap path's series resistance (Core layout note); make rc-record runs sfdr at ss_hot and ff_hot and core_dc at ss_cold on the core extracted with resistance beside the C-only runs; core_dc bench, row core_linearity (open).
+     - samp runs from the main switch to a met4 bus and spine beyond each array's edges and drops to every steering switch on met3 through slots in the plate sheet, 4.9 ohm on every tap path, and vin runs on met3 and met4. samp carries 127 fF (156 fF before the slots, 69 fF on the first cut's tracks), and core_linearity at ss_cold reads 67.6 dB against the first cut's 78.6 dB, which stays open (sampler note). With wire resistance sfdr at ss_hot reads 71.5 dB against 76.9 dB with capacitance only and core_linearity at ss_cold 65.0 against 67.6 dB, a loss in the input path's contacts to diffusion that is also open (RC record).
+     - scripts/path_resistance.py on a netlist extracted with wire resistance gives each tap path's series resistance (Core layout note); make rc-record runs sfdr at ss_hot and ff_hot and core_dc at ss_cold on the core extracted with resistance beside the C-only runs (open, signoff/pending, core_rc_loss); core_dc bench, row core_linearity (open).
    * - R23
      - The main switch was one 16 um finger with its gate contacted at one end, about 5.1 kohm of poly along 28 fF of gate, so the far end lagged by 50 to 70 ps.
      - medium

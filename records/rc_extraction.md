@@ -116,3 +116,34 @@ steering switches and of the main switch, and needs the other nets split further
 
 Outside the table, sar_hold_error reads 0.029 LSB with resistance and 0.012 LSB with capacitance
 only, and active_current 1.547 and 1.549 mA.
+
+## Drawing of a817685
+
+samp's drops cross the dummy rows on met3 in slots of the plate sheet, and samp carries 127.2 fF a
+side against 155.6 fF (Core layout note, Input path). g runs on the channel tracks as in 8e4a3ef.
+The five runs of `make rc-record` beside C-only core_dc were made one by one with `signoff sim` (the
+Makefile's commands, five at a time) in a checkout of 6ee60a3, whose drawing is that of a817685. The
+C-only core_dc at ss_cold is the run of the sampler note, made in a checkout of a817685.
+records/rc_extraction.csv holds all six, written from their values.csv files in the Makefile's form.
+
+| Figure | Bench, corner | C only | RC | RC against C |
+|---|---|---|---|---|
+| sfdr_db | sfdr, ss_hot | 76.87 dB | 71.45 dB | -5.42 dB |
+| sfdr_output_open_db | sfdr, ss_hot | 76.96 dB | 72.48 dB | -4.48 dB |
+| sfdr_g_open_db | sfdr, ss_hot | 72.65 dB | 75.57 dB | +2.92 dB |
+| sfdr_db | sfdr, ff_hot | 66.44 dB | 68.14 dB | +1.70 dB |
+| core_linearity_db | core_dc, ss_cold | 67.63 dB | 65.00 dB | -2.63 dB |
+
+The slotted feed gains 1.6 dB of RC sfdr at ss_hot against 8e4a3ef (71.45 against 69.84 dB), but
+both ss_hot and ss_cold stay more than 1 dB worse with resistance, so the loss stays open
+(signoff/pending, core_rc_loss). The RC core_dc run shows the mechanism at ss_cold: the unit is
+3.50 mV short of the input as phi_in starts to fall, against 1.26 mV with capacitance only, and the
+largest term moves from the sample term (-69.7 dBc, C only) to the steering term (-64.8 dBc), while
+the sample term falls to -88.7 dBc. The series resistance of the input path's contacts slows the
+unit's settling through the steering switch, and the shortfall depends on the input. As at ss_hot,
+the remedy lies in the contacts to diffusion on the main switch and on both sides of each steering
+switch, or in a longer track window, and neither has been drawn.
+
+Outside the table, sar_hold_error reads 0.022 and 0.064 LSB with resistance at ss_hot and ff_hot
+against 0.015 and 0.055 LSB with capacitance only, and active_current at ss_hot 1.547 and 1.549 mA.
+Every run meets the 60 dB sfdr row.

@@ -298,14 +298,14 @@ devices and 60 nets, once the fingers of each switch are merged.
 ## Resistance extraction
 
 records/rc_extraction.md compares sfdr at ss_hot and ff_hot and core_dc at ss_cold on the core
-extracted with and without wire resistance (`make rc-record`, records/rc_extraction.toml). At
-ss_hot the RC run reads about 9 dB less sfdr than the C-only run, in the drawing of 8e4a3ef and in
-one with two rows of contacts on the main switch (3dcf566) alike, while g before the SAR window
-reads the same in both runs. The loss
-comes after g is held, and the g wiring is its likely cause: Magic puts 81 to 128 ohm between the gp
-port and the eight units' sharing switches, because g still runs on the 0.16 um channel tracks. That
-path has not been redrawn, so the loss stays open. At ss_cold core_linearity reads 65.11 dB with
-resistance against 66.46 dB with capacitance only (8e4a3ef).
+extracted with and without wire resistance (`make rc-record`, records/rc_extraction.toml). On the
+drawing of a817685 the RC runs read 71.45 dB of sfdr at ss_hot against 76.87 dB with capacitance
+only and 65.00 dB of core_linearity at ss_cold against 67.63 dB, while ff_hot gains 1.7 dB. Copies
+of the RC netlist of 8e4a3ef with one group of nets' resistors taken out put the loss in the input
+path (samp, vin and the unit top plates), not on g or phi_t, and a wide g feed (58f4a1e, taken back)
+did not move it. Most of the input path's resistance in Magic's network is contacts to diffusion,
+on the main switch and on both sides of each steering switch, and it slows the unit's settling at
+ss_cold (3.50 mV short against 1.26 mV). The loss stays open (signoff/pending).
 
 ## Failures met while drawing
 
@@ -323,7 +323,7 @@ resistance against 66.46 dB with capacitance only (8e4a3ef).
 | 16 Magic errors met1.3b, 16 KLayout m1.3ab | a met1 drop wider than 3 um came 0.2 um from the via island, where 0.28 um is needed | the drop started 0.1 um higher (that drop has since gone) |
 | core_linearity 64.3 dB at ss_cold (core_dc) | a met1 feed tree under the dummy rows put 240 fF on samp, under the plate sheet | the feed moved to met4 beyond the arrays (156 fF, 66.5 dB), still open |
 | 16 KLayout capm.2b_a, 20 Magic capm.11 | the met4 bus's met3 landings came 1.15 um from the dummies' MIM | bus and spine moved out to 1.45 um from the MIM |
-| sfdr 9.7 dB lower at ss_hot with wire resistance (records/rc_extraction.md) | 35 ohm in Magic's input path, 14 ohm of it the main switch's contacts, and 81 to 128 ohm on g | the main switch got two rows of contacts a column (27.6 ohm, no change in the loss); g's wiring is still open |
+| sfdr 9.7 dB lower at ss_hot with wire resistance (records/rc_extraction.md) | 35 ohm in Magic's input path, 22 ohm of it contacts to diffusion | the main switch got two rows of contacts a column (27.6 ohm, no change in the loss, taken back), and g moved to a band of 38.6 to 41.2 ohm (RC 69.6 dB against 76.8 dB, no change, taken back); the slotted feed of a817685 reads 5.4 dB lower, and the input path's contacts are still open |
 | gp coupled 1.45 fF to samp_p | the met1 spine ended 0.55 um from the g trunk | the spine ended 1.35 um from it and the vss trunk ran up between g and samp (1.02 fF, 0.35 fF on met4) |
 | core_linearity 66.5 dB at ss_cold (core_dc) | 156 fF on samp, 60 fF of it in the met2 drops under the plate sheet | the sheet was slotted over each drop, the drops crossed on met3 in the slots and the plates became strips (127 fF, 67.6 dB), still open |
 | 16 Magic errors met3.3d, 16 KLayout m3.3cd | the met3 drop's foot came 0.32 um from the sheet beside the unit's island, where a sheet wider than 3 um needs 0.4 um | the slot reaches down to the steering switch's row |
