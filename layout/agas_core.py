@@ -29,15 +29,8 @@ CHANNEL_PITCH = 0.6
 MIDDLE_Y = 2 * TILE_H            # rows 1 and 2 are mirror images about this line
 
 # samp feed across the dummy row beside each active row, in the row's own coordinates
-PLATE = (1.62, 3.45)             # the met2 plate that joins the steering switch's two source columns
-PLATE_Y = 15.3                   # above the fingers; each source column has its own met2 strip below it
-DROP_X = (CAP_X + UNIT - TILE_W + CAP_X) / 2    # drop centre, the middle of the gap between two MIMs
-SLOT = (CAP_X + UNIT - TILE_W + 0.14, CAP_X - 0.14)    # sheet cut over the drop, keeping capm.3's 0.14 um
-JOG = (16.6, 17.9)               # the met2 step from the plate into the gap, between the two rows' MIMs
-DROP_START = 16.7                # met3 drop, 0.4 um from the unit's island and the sheet below it
-TAIL = 4.6                       # met2 under the drop's foot, long enough for 20 via2
-LANDING = (1.83, 2.1)            # met3 under the bus, inner and outer columns
-DROPS = (0.8, 1.0)               # met3 drops, inner and outer; 1.0 um is all that capm.11 leaves in the gap
+PLATE = (1.62, 3.45)             # the met2 plate over the steering switch's two source columns
+OUTER_DROP = 2.1                 # drops to columns 1 and 4, wider for their longer run along the bus
 BUS = (35.1, 39.1)               # met3 and met4 beyond the array's edge, 1.34 um from the MIM (capm.11)
 SPINE = (39.5, 43.5)
 CONNECTOR = 1.5                  # half width of the join between spine and bus
@@ -101,7 +94,6 @@ def unit_tile(cell, x0, y0, channel, bank, index, phases):
         elif stub.net == "samp":
             rect(cell, "met1", stub.x - 0.13, stub.bottom, stub.x + 0.13, stub.top)
             cuts(cell, "via1", stub.x - 0.13, stub.bottom, stub.x + 0.13, stub.top)
-            rect(cell, "met2", stub.x - 0.16, y0 + ROW_Y - 0.1, stub.x + 0.16, y0 + PLATE_Y)
         else:
             stubs.append(stub)
     for stub in drains:
@@ -117,7 +109,7 @@ def unit_tile(cell, x0, y0, channel, bank, index, phases):
     rect(cell, "met4", x0 + STACK_X - 0.4, y0 + STRAP_Y - 0.2, x0 + CAP_X, y0 + STRAP_Y + 0.6)
 
     # samp plate over the strap to the tile's edge, where the drop across the dummy row starts
-    rect(cell, "met2", x0 + PLATE[0], y0 + PLATE_Y, x0 + PLATE[1], y0 + TILE_H)
+    rect(cell, "met2", x0 + PLATE[0], y0 + ROW_Y - 0.1, x0 + PLATE[1], y0 + TILE_H)
 
     for stub in stubs:
         if stub.net.startswith("phi_t"):
@@ -126,17 +118,12 @@ def unit_tile(cell, x0, y0, channel, bank, index, phases):
     return (x0 + STACK_X - 0.4, y0 + STRAP_Y - 0.2, x0 + STACK_X + 0.4, y0 + STRAP_Y + 0.6)
 
 
-def dummy_tile(cell, x0, y0, drop=False):
+def dummy_tile(cell, x0, y0):
     """A unit with its top plate tied to the sheet below it, so that LVS drops it as shorted.
 
-    The tie pad also takes a via4 to the met5 shield, which is on vss through it. Where a samp drop
-    runs through the gap on the left, the pad keeps clear of it and ties to the shield alone.
+    The tie pad also takes a via4 to the met5 shield, which is on vss through it.
     """
     mim(cell, x0 + CAP_X, y0 + CAP_Y, UNIT)
-    if drop:
-        rect(cell, "met4", x0 + 1.45, y0 + 12.8, x0 + CAP_X, y0 + 15.2)
-        square(cell, "via4", x0 + 2.05, y0 + 14.0, 0.8)
-        return
     rect(cell, "met4", x0 + 0.5, y0 + 12.8, x0 + CAP_X, y0 + 15.2)
     for dy in (-0.2, 0.2):
         square(cell, "via3", x0 + 0.9, y0 + 14.0 + dy, VIA3)
@@ -155,26 +142,22 @@ def reset_switch(cell, x0, y0, channel, phase):
 
 
 def samp_feed(cell):
-    """samp across the dummy row: a met3 drop from each unit's plate to a bus beyond the array's edge.
+    """samp across the dummy row: a met2 drop from each unit's plate to a bus beyond the array's edge.
 
-    Each drop steps over from the plate on met2 into the gap between two dummy MIMs, where the
-    sheet is cut away, and crosses the dummy row on met3. The bus and the spine that feeds it at
-    the middle of the four units are on met4 alone. The inner drops are narrower by as much as the
-    outer ones run further along the bus, so that every unit sees the same resistance from the spine.
+    The bus and the spine that feeds it at the middle of the four units are on met4 alone, which
+    adds the least capacitance to samp. The outer drops are wider by as much as their
+    longer run along the bus, so that every unit sees the same resistance from the spine.
     """
-    centres = [snap(column * TILE_W + DROP_X) for column in range(1, 5)]
+    centres = [snap(column * TILE_W + (PLATE[0] + PLATE[1]) / 2) for column in range(1, 5)]
     middle = snap((centres[0] + centres[3]) / 2)
-    for column, centre in enumerate(centres):
-        outer = column in (0, 3)
-        half, landing = DROPS[outer] / 2, LANDING[outer] / 2
-        rect(cell, "met2", centre - half, JOG[0], centre - DROP_X + PLATE[1], JOG[1])
-        rect(cell, "met2", centre - half, JOG[0], centre + half, JOG[0] + TAIL)
-        rect(cell, "met3", centre - half, DROP_START, centre + half, BUS[0])
-        cuts(cell, "via2", centre - half, DROP_START, centre + half, JOG[0] + TAIL)
-        rect(cell, "met3", centre - landing, BUS[0], centre + landing, BUS[1])
-        cuts(cell, "via3", centre - landing, BUS[0], centre + landing, BUS[1])
+    widths = [OUTER_DROP, PLATE[1] - PLATE[0], PLATE[1] - PLATE[0], OUTER_DROP]
+    for centre, width in zip(centres, widths):
+        rect(cell, "met2", centre - width / 2, TILE_H, centre + width / 2, BUS[1])
+        rect(cell, "met3", centre - width / 2, BUS[0], centre + width / 2, BUS[1])
+        cuts(cell, "via2", centre - width / 2, BUS[0], centre + width / 2, BUS[1])
+        cuts(cell, "via3", centre - width / 2, BUS[0], centre + width / 2, BUS[1])
 
-    rect(cell, "met4", centres[0] - LANDING[1] / 2, BUS[0], centres[3] + LANDING[1] / 2, BUS[1])
+    rect(cell, "met4", centres[0] - OUTER_DROP / 2, BUS[0], centres[3] + OUTER_DROP / 2, BUS[1])
     rect(cell, "met4", middle - CONNECTOR, BUS[0], middle + CONNECTOR, SPINE[1])
     rect(cell, "met4", middle - CONNECTOR, SPINE[0], TRUNK_X[1], SPINE[1])
 
@@ -219,23 +202,6 @@ def row_y(row, y):
     return snap(MIDDLE_Y + y if row == 2 else MIDDLE_Y - y)
 
 
-def sheet_slots():
-    """Cuts in the plate sheet around every samp drop, from the steering switch to the array's edge.
-
-    The sheet is the MIMs' bottom plate on vss, and over a met2 drop it held most of the drop's
-    capacitance. Each slot also takes the sheet off the step between the plate and the drop.
-    """
-    slots = []
-    for row in (1, 2):
-        for column in range(1, 5):
-            x0 = column * TILE_W
-            ys = sorted((row_y(row, ROW_Y - 0.4), row_y(row, TILE_H + TILE_H)))
-            slots.append(gdstk.rectangle((x0 + SLOT[0], ys[0]), (x0 + SLOT[1], ys[1])))
-            ys = sorted((row_y(row, CAP_Y + UNIT + 0.14), row_y(row, TILE_H + CAP_Y - 0.14)))
-            slots.append(gdstk.rectangle((x0 + SLOT[1] - 0.1, ys[0]), (x0 + PLATE[1] + 0.3, ys[1])))
-    return slots
-
-
 def unit_array(name):
     """One side's eight units in common centroid, a ring of dummies, their switches and the met5 shield.
 
@@ -253,12 +219,11 @@ def unit_array(name):
             islands.append((b[0], ys[0], b[2], ys[1]))
     for row in (0, ROWS - 1):
         for column in range(COLUMNS):
-            dummy_tile(cell, column * TILE_W, row * TILE_H, drop=1 <= column <= 4)
+            dummy_tile(cell, column * TILE_W, row * TILE_H)
 
     sheet = gdstk.rectangle((0.2, 0.45), (COLUMNS * TILE_W - 0.3, ROWS * TILE_H - 0.4))
     # a sheet wider than 3 um keeps 0.4 um from other met3 (m3.3cd)
     holes = [gdstk.rectangle((b[0] - 0.45, b[1] - 0.45), (b[2] + 0.45, b[3] + 0.45)) for b in islands]
-    holes += sheet_slots()
     for polygon in gdstk.boolean(sheet, holes, "not", layer=70, datatype=20):
         cell.add(polygon)
     rect(cell, "met5", 0.2, 0.2, COLUMNS * TILE_W - 0.2, ROWS * TILE_H - 0.2)
