@@ -201,7 +201,7 @@ Once every locked row was met, the cells, decks, layout, model and flow were rea
    * - R22
      - The channel tracks were 0.16 um met2, so the series wiring from samp to the units was about 107, 85, 77 and 55 ohm to units A0 to A3, against a main switch of 60 ohm at ss_cold and 92 ohm at ss_hot, and the capacitance-only extraction saw none of it.
      - high
-     - samp runs from the main switch to a met4 bus and spine beyond each array's edges and drops to every steering switch on met3 through slots in the plate sheet, 4.9 ohm on every tap path, and vin runs on met3 and met4. samp carries 127 fF (156 fF before the slots, 69 fF on the first cut's tracks), and core_linearity at ss_cold reads 67.6 dB against the first cut's 78.6 dB, which stays open (sampler note). With wire resistance sfdr at ss_hot reads 71.5 dB against 76.9 dB with capacitance only and core_linearity at ss_cold 65.0 against 67.6 dB, a loss in the input path's contacts to diffusion that is also open (RC record).
+     - samp runs from the main switch to a met4 bus and spine beyond each array's edges and drops to every steering switch through matched met2, 4.8 ohm on every tap path, and vin runs on met3 and met4. The wide feed carries 156 fF where the first cut's tracks carried 69 fF, and core_linearity at ss_cold fell from 78.6 to 66.5 dB with it, which stays open (sampler note). With wire resistance sfdr at ss_hot reads 69.8 dB against 79.5 dB with capacitance only and core_linearity at ss_cold 65.1 against 66.5 dB, a loss in the input path's contacts to diffusion that is also open (RC record). A slotted met3 feed of 127 fF (a817685) was taken back.
      - scripts/path_resistance.py on a netlist extracted with wire resistance gives each tap path's series resistance (Core layout note); make rc-record runs sfdr at ss_hot and ff_hot and core_dc at ss_cold on the core extracted with resistance beside the C-only runs (open, signoff/pending, core_rc_loss); core_dc bench, row core_linearity (open).
    * - R23
      - The main switch was one 16 um finger with its gate contacted at one end, about 5.1 kohm of poly along 28 fF of gate, so the far end lagged by 50 to 70 ps.
@@ -221,7 +221,7 @@ Once every locked row was met, the cells, decks, layout, model and flow were rea
    * - R26
      - Rejection was fitted over 28 outputs of one two-tone run, and the pass tone's third harmonic lands on the alias tone's image at 50 MS/s.
      - medium
-     - The rejection bench runs both tones for 840 ns and fits them together over 32 outputs from the first settled one, and fails with fewer. A recorded pair at ff_hot and ss_cold agreed with single-tone runs within 0.05 dB on the core of 74e8791 (0.005 and 0.046 dB), so one joint run stood, and the model bench does the same. On the drawing of a817685 the pair reads 0.064 and 0.083 dB apart, so the benches have to become two single-tone runs, which is open.
+     - The rejection bench runs both tones for 840 ns and fits them together over 32 outputs from the first settled one, and fails with fewer. A recorded pair at ff_hot and ss_cold agreed with single-tone runs within 0.05 dB on the core of 74e8791 (0.005 and 0.046 dB), so one joint run stood, and the model bench does the same. On the slotted feed of a817685 (taken back) the pair read 0.064 and 0.083 dB apart, and the pair has not been recorded on the drawing that the benches run, which is open.
      - rejection bench, rows rejection, rejection_mismatch and gain; model bench, row model_agreement; make rejection-pair (verification note); open (signoff/pending, rejection_pair).
    * - R27
      - The held top plates were on the top drawn layer, so a met5 route over a unit would couple about 4.4 fF, three LSB for a 1.8 V edge.

@@ -117,7 +117,7 @@ steering switches and of the main switch, and needs the other nets split further
 Outside the table, sar_hold_error reads 0.029 LSB with resistance and 0.012 LSB with capacitance
 only, and active_current 1.547 and 1.549 mA.
 
-## Drawing of a817685
+## Drawing of a817685 (taken back)
 
 samp's drops cross the dummy rows on met3 in slots of the plate sheet, and samp carries 127.2 fF a
 side against 155.6 fF (Core layout note, Input path). g runs on the channel tracks as in 8e4a3ef.
@@ -142,7 +142,8 @@ largest term moves from the sample term (-69.7 dBc, C only) to the steering term
 the sample term falls to -88.7 dBc. The series resistance of the input path's contacts slows the
 unit's settling through the steering switch, and the shortfall depends on the input. As at ss_hot,
 the remedy lies in the contacts to diffusion on the main switch and on both sides of each steering
-switch, or in a longer track window, and neither has been drawn.
+switch, or in a longer track window, and neither has been drawn. The drawing itself was taken back
+in 0464eb3 (Core layout note), so the table of 8e4a3ef above stands for the core that the benches run.
 
 Outside the table, sar_hold_error reads 0.022 and 0.064 LSB with resistance at ss_hot and ff_hot
 against 0.015 and 0.055 LSB with capacitance only, and active_current at ss_hot 1.547 and 1.549 mA.

@@ -48,15 +48,12 @@ both ends) to the main switch's drain spine. The main switch's sources join on a
 the device, which goes up through via2 and via3 to a met4 down-wire of the same width. The down-wire
 meets the met4 samp trunk (3.5 um wide) only at the array's middle line, from where the trunk runs up
 and down to the spines of rows 2 and 1. Each spine feeds its row's bus at the middle of the four units,
-between columns 2 and 3. From the bus a met3 drop per unit runs across the dummy row in the gap
-between two dummy MIMs, where the plate sheet is cut away. At the active row it comes down on 22
-via2 to a met2 step, which crosses over the unit's top-plate strap to the plate. Below the strap
-the plate splits into two 0.32 um strips, one over each of the steering switch's source columns,
-where 11 via1 a column meet the sources.
+between columns 2 and 3. From the bus a met2 drop per unit runs across the dummy row under the
+plate sheet, crosses the unit's top-plate strap and ends as a plate over the steering switch's two
+source columns, where 11 via1 a column meet the sources.
 
-The bus sees columns 2 and 3 at 9.7 um from the feed and columns 1 and 4 at 29.1 um. A met3 drop
-must keep 1.34 um from every MIM (capm.11), which leaves 1.0 um in the gap. The drops to columns 1
-and 4 take all of it and the drops to columns 2 and 3 are 0.8 um wide, which takes back the bus's
+The bus sees columns 2 and 3 at 9.7 um from the feed and columns 1 and 4 at 29.1 um. The drops to
+columns 1 and 4 are 2.10 um wide against 1.83 um for columns 2 and 3, which takes back the bus's
 extra 0.23 ohm. The table gives the series resistance of each tap path from the drawn geometry, with
 the kit's sheet resistances (met1 and met2 0.125 ohm a square, met3 and met4 0.047) and its contact
 figures (via1 4.5 ohm, via2 and via3 3.41 ohm a cut), from the extraction section of the kit's Magic
@@ -79,15 +76,13 @@ all sixteen units.
 | trunk | met4, 3.5 um wide, 41.5 um | 0.56 | 0.56 |
 | spine | met4, 4 um wide, 69 um | 0.81 | 0.81 |
 | bus | met4, 4 um wide, 9.7 or 29.1 um | 0.14 | 0.37 |
-| bus to the drop | via3, 40 or 50 cuts | 0.09 | 0.07 |
-| drop | met3, 0.8 or 1.0 um wide, 13.9 um and a third of the 4.5 um over its via2 | 0.94 | 0.75 |
-| drop to the step | via2, 22 cuts | 0.16 | 0.16 |
-| step | met2, a third of the 4.5 um under the via2 and 1.7 um across to the plate | 0.39 | 0.35 |
-| plate | met2, 1.83 um wide above the fingers, two 0.32 um strips along them | 0.36 | 0.36 |
+| bus to the drop | via3 and via2, 40 or 50 cuts each | 0.17 | 0.14 |
+| drop | met2, 1.83 or 2.10 um wide, 19.9 um | 1.36 | 1.18 |
+| plate | met2, 1.83 um wide | 0.22 | 0.22 |
 | steering sources | via1, 22 cuts | 0.20 | 0.20 |
-| path from vin to the steering switch | | 4.95 | 4.93 |
+| path from vin to the steering switch | | 4.76 | 4.77 |
 
-Every tap path is 4.9 ohm of wiring, a twelfth of the main switch at ss_cold, and the four taps
+Every tap path is 4.8 ohm of wiring, a twelfth of the main switch at ss_cold, and the four taps
 agree within 1 %. The first cut's 0.16 um met2 tracks put 107, 85, 77 and 55 ohm on the paths to A0
 to A3 (design review, R22).
 
@@ -96,18 +91,17 @@ gives a larger figure, which includes the contacts to diffusion. `python3 script
 build/extracted/agas_core.spice` reads its network and solves each path with the main switch's
 sources shorted together and each unit's steering sources shorted together:
 
-| Path | a817685 | 3dcf566 (taken back) | 93430ee and 33bab63 | First cut (8b3456c) |
-|---|---|---|---|---|
-| vinp to the main switch's drains | 9.84 ohm | 6.71 ohm | 9.84 ohm | 27.3 ohm |
-| main switch's sources to a unit's steering sources | 25.32 to 25.34 ohm | 20.88 to 20.90 ohm | 25.21 to 25.23 ohm | 72.0 to 123.9 ohm |
-| vin port to a unit's steering sources | 35.16 to 35.18 ohm | 27.59 to 27.61 ohm | 35.05 to 35.07 ohm | 99.3 to 151.3 ohm |
-| spread over the sixteen units | 0.07 % | 0.07 % | 0.05 % | 52 % |
+| Path | 3dcf566 (taken back) | 93430ee and 33bab63 | First cut (8b3456c) |
+|---|---|---|---|
+| vinp to the main switch's drains | 6.71 ohm | 9.84 ohm | 27.3 ohm |
+| main switch's sources to a unit's steering sources | 20.88 to 20.90 ohm | 25.21 to 25.23 ohm | 72.0 to 123.9 ohm |
+| vin port to a unit's steering sources | 27.59 to 27.61 ohm | 35.05 to 35.07 ohm | 99.3 to 151.3 ohm |
+| spread over the sixteen units | 0.07 % | 0.05 % | 52 % |
 
-The met3 drops of a817685 add 0.1 ohm to Magic's path and nothing to its spread. At the kit's 185
-ohm a licon on n diffusion the contacts alone make about 22 ohm of the 35.1 ohm:
+At the kit's 185 ohm a licon on n diffusion the contacts alone make about 22 ohm of the 35.1 ohm:
 7.7 ohm at the main switch's 24 drain contacts, 6.2 ohm at its 30 source contacts and 8.4 ohm at
 the 22 source contacts of a steering switch. The rest, about 13 ohm, is Magic's figure for the metal
-and vias, against the hand sum of 4.8 ohm (4.9 ohm for a817685). The eight short fingers share their inner columns, so
+and vias, against the hand sum of 4.8 ohm. The eight short fingers share their inner columns, so
 they have fewer contacts than the first cut's single finger (54 against 94). Two rows of contacts a
 column (3dcf566) took the path to 27.6 ohm, but the added capacitance cost more than the resistance
 gained in every run (records/rc_extraction.md), and the change was taken back in 93430ee.
@@ -136,8 +130,8 @@ technology file. With 28 fF of gate the time constant falls from about 48 ps to 
 ## Shield
 
 A met5 sheet on vss covers each unit array from edge to edge, so that the held top plates face only
-vss from above (design review, R27). Each dummy unit's tie pad carries one via4 to the sheet, so
-each sheet is tied down at 32 places, 24 of them on dummies that also join the met3 sheet. The sheet adds
+vss from above (design review, R27). Each dummy unit's tie pad, which joins its top plate to the met3
+sheet on vss, carries one via4 to the sheet, so each sheet is tied down at 32 places. The sheet adds
 about 21 fF from every unit's top plate to vss (55.4 fF of wire a unit against 34.5 fF without it),
 the same in every unit. The layers that the core uses and blocks are listed in the datasheet
 (Layers).
@@ -145,14 +139,8 @@ the same in every unit. The layers that the core uses and blocks are listed in t
 ## Dummies
 
 Each dummy unit has its top plate tied to the met3 sheet, which is the bottom plate of every unit
-and is on vss. The eight dummies in the two dummy rows that have a samp drop in the gap to their left
-(columns 1 to 4) tie to the met5 shield alone, with their tie pad moved clear of the drop. LVS sees
-the 32 dummies as shorted capacitors and drops them, so they are not in the schematic.
-
-The sheet is cut away over every samp drop, from the steering switch's row to the array's edge and
-0.14 um short of the MIMs on either side (capm.3), and over the step from the plate into the gap.
-Across the dummy row the sheet is therefore a comb, whose teeth (the dummies' bottom plates) join the
-rest of it beside the active rows.
+and is on vss. LVS sees the 32 dummies as shorted capacitors and drops them, so they are not in
+the schematic.
 
 ## Routing
 
@@ -202,52 +190,27 @@ vinp and vinn, which are on met3 (70/16 and 70/5) over the vin plate.
 signoff/core.toml lists agas_core with parasitics = "c" and holds the spread of the four tap gains
 on the extracted core at tt, ss_cold and ff_hot. signoff/agas.toml lists agas_core as the drawn
 cell in place of agas_bootstrap_switch and agas_tap_bank, and keeps agas_tap_bank as a schematic
-cell for the noise estimate alone. The wiring that Magic extracts from the drawing of a817685:
+cell for the noise estimate alone. The wiring that Magic extracts from the drawing of 93430ee (the same as 33bab63's):
 
 | Net | First cut | Now |
 |---|---|---|
-| samp_p, samp_n | 69.4, 69.5 fF | 127.2 fF each (155.6 fF in 33bab63) |
+| samp_p, samp_n | 69.4, 69.5 fF | 155.6 fF each |
 | gp, gn | 71.6, 71.4 fF | 69.2 fF each |
-| each unit top plate | 34.51 to 34.53 fF | 54.5 to 54.8 fF (met5 shield) |
+| each unit top plate | 34.51 to 34.53 fF | 55.4 fF (met5 shield) |
 | vinp, vinn | not listed | 13.0 fF each |
 | boost_bottom | 39.0 fF | 39.1 fF |
 | boost_top | 33.2 fF, of which 18.7 fF to boost_bottom | 33.2 fF, of which 18.7 fF to boost_bottom |
 | gate | 8.1 fF | 13.1 fF |
 | phi_in | 18.2 fF | 19.2 fF |
-| each phi_t | 79.0 to 80.4 fF | 80.2 to 82.1 fF |
+| each phi_t | 79.0 to 80.4 fF | 80.2 to 82.0 fF |
 | phi_ha, phi_hb, phi_ra, phi_rb | 128 to 133 fF | 129 to 134 fF |
 
-The extracted core holds 2474 fF of wiring capacitance. samp couples 7.1 fF to vin (the main
+The extracted core holds 2545 fF of wiring capacitance. samp couples 7.1 fF to vin (the main
 switch's interleaved met2 columns), 2.5 fF to each unit and 0.35 fF to g. Note that Magic draws the
 MIM top plate in the met3 plane, so it counts the top plate's area over the switches and tracks below
 it as wire capacitance, although the bottom plate shields it. The unit figure is pessimistic by that
 share, but it is the same in every tile. Magic extracts no well-to-substrate junction, so the boost_top
 well (4.2 by 6.4 um) carries no junction capacitance in the extracted netlist.
-
-samp's capacitance is split by part below. For each drawing a scratch copy of the flattened GDS had
-samp cut into labelled pieces (the vias between them left out, or a 0.2 um gap in the metal), and
-Magic extracted it with the same script as `signoff extract`. Each figure is a piece's capacitance to
-every net other than samp, for one side. The sixteen steering sources (1.16 um2 and 8.58 um a
-finger) and the main switch's sources add their junctions in the device models, the same in both.
-
-| Part of samp_p | 33bab63 | a817685 |
-|---|---|---|
-| drops across the dummy rows, with their steps and landings | 59.6 fF (met2 under the sheet) | 39.6 fF (met3 in the slots) |
-| plates over the steering switches | 22.9 fF | 14.7 fF (two strips) |
-| steering switches' source columns (met1 and contacts) | 18.0 fF | 17.7 fF |
-| buses of rows 1 and 2 (met4) | 18.1 fF | 17.9 fF |
-| spines of rows 1 and 2 (met4) | 13.0 fF | 13.3 fF |
-| trunk (met4) | 12.3 fF | 12.3 fF |
-| down-wire (met4) | 2.9 fF | 2.9 fF |
-| main switch's source columns and spine | 7.7 fF, 5.2 fF of it to vin | 7.7 fF |
-| sum | 154.6 fF | 126.2 fF |
-
-A met2 drop under the sheet had 7.2 to 7.7 fF, of which the sheet above it took about half. With
-the drop moved into the gap and the sheet slotted over it (7358a9c, 145.3 fF on samp) it still had
-6.2 to 6.7 fF, because the slot
-can be no wider than the 3.4 um between two MIMs' enclosures and the sheet's edges stay close. The
-met3 drop in the middle of the slot has 4.8 to 5.1 fF. The met4 parts are mostly edge capacitance
-(36.7 aF/um an edge against 8.4 aF/um2 of area), so narrower met4 would gain little.
 
 ## Results
 
@@ -258,38 +221,30 @@ signoff/agas.toml BENCH --corner CORNER`. The first cut's figures are from the c
 
 | Figure | Bench, corner | Drawing | Now | First cut |
 |---|---|---|---|---|
-| tap_gain_spread_pct | tap_gain, tt | a817685 | 0.202 % | 0.241 % |
-| tap_gain_spread_pct | tap_gain, ss_cold | a817685 | 0.347 % | 0.367 % |
-| tap_gain_spread_pct | tap_gain, ff_hot | a817685 | 0.227 % | 0.259 % |
+| tap_gain_spread_pct | tap_gain, tt | 93430ee | 0.203 % | 0.241 % |
+| tap_gain_spread_pct | tap_gain, ss_cold | 93430ee | 0.333 % | 0.367 % |
+| tap_gain_spread_pct | tap_gain, ff_hot | 93430ee | 0.228 % | 0.259 % |
 | phase_order (ns) | phases, tt | 33bab63 | 0.251 | |
 | sfdr_db | sfdr, ss_hot | 8e4a3ef | 79.54 dB | 90.3 dB |
 | sfdr_db | sfdr, ff_hot | 8e4a3ef | 66.90 dB | 63.39 dB |
 | core_linearity_db | core_dc, ss_cold | 8e4a3ef | 66.46 dB | 78.58 dB |
 | core_linearity_db | core_dc, ss_cold | 74e8791 | 64.30 dB | |
-| core_linearity_db | core_dc, ss_cold | a817685 | 67.63 dB | 78.58 dB |
-| core_linearity_db | core_dc, tt | a817685 | 70.11 dB | 79.1 dB |
-| core_linearity_db | core_dc, ss_hot | a817685 | 76.68 dB | |
-| core_linearity_db | core_dc, ff_cold | a817685 | 75.99 dB | |
-| core_linearity_db | core_dc, ff_hot | a817685 | 84.00 dB | 75.9 dB |
-| sfdr_db | sfdr, tt | a817685 | 70.33 dB | |
-| sfdr_db | sfdr, ss_cold | a817685 | 67.63 dB | |
 
-The drawings of 33bab63, 8e4a3ef and 93430ee are the same. On 93430ee the tap spread read 0.203,
-0.333 and 0.228 % at tt, ss_cold and ff_hot. The phases bench drives fixed loads, so its figure does not depend on the drawing. The sfdr runs at
+The drawings of 33bab63, 8e4a3ef and 93430ee are the same. The phases bench drives fixed loads, so its figure does not depend on the drawing. The sfdr runs at
 ff_hot read 1.72 mA of active current, which is bound at tt alone (1.6 mA) and was not run there.
 
-core_linearity misses 75 dB at tt and ss_cold on a817685, and it stands in the pending list. The
-figure follows samp's capacitance closely. With the core_dc
-deck of the 74e8791 drawing and only samp's
+core_linearity at ss_cold misses 75 dB on the new drawings, and it stands in the pending list. The
+row was not run at the other corners, where the first cut read 79.1 dB at tt and 75.9 dB at ff_hot. The
+static core at ss_cold is limited by how far each unit settles in the track window, and the figure
+follows samp's capacitance closely. With the core_dc deck of the 74e8791 drawing and only samp's
 capacitance to vss changed in its netlist, it read 75.6 dB with none, 68.1 dB with 70 fF, 65.8 dB
 with 120 fF and 64.3 dB with the extracted 200 fF. Setting samp's coupling to the units to zero in
 the 33bab63 deck moved it by 0.8 dB only, and taking the shield's 21 fF off every unit (with samp at
 zero) took it from 75.6 to 73.7 dB. The first cut's 78.58 dB came with 69 fF on samp and none of the
-55 to 107 ohm of track that lay in series with it. The terms of the a817685 runs place the loss at
-the main switch's opening, where its channel charge lands on samp and on the unit behind it, and
-not in the unit's settling (sampler note). A wide path brings capacitance with it, and the slotted
-met3 feed of a817685 is the least that we found for a path under 6 ohm, so the margin must come
-from the circuit.
+55 to 107 ohm of track that lay in series with it. A wide path brings capacitance with it, and the
+feed on met4 beyond the arrays is the least that we found for a path under 6 ohm. The margin must
+come from the circuit (a longer track window or a faster settling unit), which this note does not
+cover.
 
 `signoff extract` takes about 2 s, and the whole `signoff run signoff/core.toml` about 20 s of wall
 time. DRC (Magic full rules and the kit's KLayout deck) reports no violation and netgen matches 134
@@ -299,13 +254,42 @@ devices and 60 nets, once the fingers of each switch are merged.
 
 records/rc_extraction.md compares sfdr at ss_hot and ff_hot and core_dc at ss_cold on the core
 extracted with and without wire resistance (`make rc-record`, records/rc_extraction.toml). On the
-drawing of a817685 the RC runs read 71.45 dB of sfdr at ss_hot against 76.87 dB with capacitance
-only and 65.00 dB of core_linearity at ss_cold against 67.63 dB, while ff_hot gains 1.7 dB. Copies
-of the RC netlist of 8e4a3ef with one group of nets' resistors taken out put the loss in the input
-path (samp, vin and the unit top plates), not on g or phi_t, and a wide g feed (58f4a1e, taken back)
-did not move it. Most of the input path's resistance in Magic's network is contacts to diffusion,
-on the main switch and on both sides of each steering switch, and it slows the unit's settling at
-ss_cold (3.50 mV short against 1.26 mV). The loss stays open (signoff/pending).
+drawing of 8e4a3ef (the same as 33bab63's) the RC runs read 69.84 dB of sfdr at ss_hot against
+79.54 dB with capacitance only and 65.11 dB of core_linearity at ss_cold against 66.46 dB. Copies of
+the RC netlist with one group of nets' resistors taken out put the loss in the input path (samp, vin
+and the unit top plates), not on g or phi_t, and a wide g feed (58f4a1e, taken back) did not move
+it. Most of the input path's resistance in Magic's network is contacts to diffusion, on the main
+switch and on both sides of each steering switch. The loss stays open (signoff/pending).
+
+## The slotted samp feed (a817685, taken back)
+
+A second samp feed was drawn in a817685 and taken back in 0464eb3. The plate sheet was cut away over
+every drop, the drops crossed the dummy rows on met3 in the middle of the slots, and each plate over
+a steering switch became two 0.32 um strips. Every tap path stayed at 4.9 ohm by the hand sum of
+the Input path section (25.3 ohm from the main switch in Magic's network, 0.07 % spread). For each
+drawing a scratch copy of the flattened GDS had samp cut into labelled pieces, and Magic extracted
+it with the same script as `signoff extract` (one side, capacitance to every other net):
+
+| Part of samp_p | 33bab63 | a817685 |
+|---|---|---|
+| drops across the dummy rows, with their steps and landings | 59.6 fF (met2 under the sheet) | 39.6 fF (met3 in the slots) |
+| plates over the steering switches | 22.9 fF | 14.7 fF (two strips) |
+| steering switches' source columns (met1 and contacts) | 18.0 fF | 17.7 fF |
+| buses of rows 1 and 2 (met4) | 18.1 fF | 17.9 fF |
+| spines of rows 1 and 2 (met4) | 13.0 fF | 13.3 fF |
+| trunk (met4) | 12.3 fF | 12.3 fF |
+| down-wire (met4) | 2.9 fF | 2.9 fF |
+| main switch's source columns and spine | 7.7 fF | 7.7 fF |
+| sum | 154.6 fF | 126.2 fF |
+
+The met4 parts are mostly edge capacitance, so narrower met4 would gain little. On a817685 core_dc
+read 70.11, 67.63, 76.68, 75.99 and 84.00 dB at tt, ss_cold, ss_hot, ff_cold and ff_hot, and sfdr
+70.33 dB at tt and 67.63 dB at ss_cold (`signoff sim`, C-only extraction, sampler note). With wire
+resistance sfdr at ss_hot read 71.45 against 76.87 dB and core_dc at ss_cold 65.00 against 67.63 dB
+(records/rc_extraction.md). In the clean-clone CI run of 0d3485d the rejection bench and the model
+bench found only 27 outputs at tt that settled within their band, against the 32 that the rows fit,
+so both gave no figure and the run failed. The drawing went back to 33bab63's until the bench's
+settling on it is understood.
 
 ## Failures met while drawing
 
@@ -323,7 +307,6 @@ ss_cold (3.50 mV short against 1.26 mV). The loss stays open (signoff/pending).
 | 16 Magic errors met1.3b, 16 KLayout m1.3ab | a met1 drop wider than 3 um came 0.2 um from the via island, where 0.28 um is needed | the drop started 0.1 um higher (that drop has since gone) |
 | core_linearity 64.3 dB at ss_cold (core_dc) | a met1 feed tree under the dummy rows put 240 fF on samp, under the plate sheet | the feed moved to met4 beyond the arrays (156 fF, 66.5 dB), still open |
 | 16 KLayout capm.2b_a, 20 Magic capm.11 | the met4 bus's met3 landings came 1.15 um from the dummies' MIM | bus and spine moved out to 1.45 um from the MIM |
-| sfdr 9.7 dB lower at ss_hot with wire resistance (records/rc_extraction.md) | 35 ohm in Magic's input path, 22 ohm of it contacts to diffusion | the main switch got two rows of contacts a column (27.6 ohm, no change in the loss, taken back), and g moved to a band of 38.6 to 41.2 ohm (RC 69.6 dB against 76.8 dB, no change, taken back); the slotted feed of a817685 reads 5.4 dB lower, and the input path's contacts are still open |
+| sfdr 9.7 dB lower at ss_hot with wire resistance (records/rc_extraction.md) | 35 ohm in Magic's input path, 22 ohm of it contacts to diffusion | the main switch got two rows of contacts a column (27.6 ohm, no change in the loss, taken back), and g moved to a band of 38.6 to 41.2 ohm (RC 69.6 dB against 76.8 dB, no change, taken back); the input path's contacts are still open |
 | gp coupled 1.45 fF to samp_p | the met1 spine ended 0.55 um from the g trunk | the spine ended 1.35 um from it and the vss trunk ran up between g and samp (1.02 fF, 0.35 fF on met4) |
-| core_linearity 66.5 dB at ss_cold (core_dc) | 156 fF on samp, 60 fF of it in the met2 drops under the plate sheet | the sheet was slotted over each drop, the drops crossed on met3 in the slots and the plates became strips (127 fF, 67.6 dB), still open |
-| 16 Magic errors met3.3d, 16 KLayout m3.3cd | the met3 drop's foot came 0.32 um from the sheet beside the unit's island, where a sheet wider than 3 um needs 0.4 um | the slot reaches down to the steering switch's row |
+| core_linearity 66.5 dB at ss_cold (core_dc) | 156 fF on samp, 60 fF of it in the met2 drops under the plate sheet | slotted sheet and met3 drops (a817685, 127 fF, 67.6 dB), taken back because the rejection bench found only 27 settled outputs at tt; still open |

@@ -293,7 +293,7 @@ The phi_t fall that balances the steering switch's charge moves with it:
 A slower fall helps at ss_cold, but the earlier sweep showed ff_hot turning over below 1 um, so the
 pull-down stays at 1 um.
 
-The drawing of a817685 takes samp from 156 to 127 fF (Core layout note, Extraction). The plate sheet
+The drawing of a817685 (taken back in 0464eb3, see below) took samp from 156 to 127 fF (Core layout note, Extraction). The plate sheet
 is slotted over every drop, the drops cross the dummy rows on met3 in the middle of the slots, and
 the plate over each steering switch is two strips. Every tap path stays at 4.9 ohm. core_dc and the
 channel's sfdr read as follows on it (`signoff sim`, C-only extraction of a817685):
@@ -334,3 +334,8 @@ charge on the vin side, and the sample term did gain 0.3 dB, but the steering te
 The two edges would have to move together (phi_t's fall started later as well), which was not
 tried. The slot alone (7358a9c, 145 fF on samp) was not run through core_dc. core_linearity stands
 open in the pending list. Every sfdr run on the redrawn core still meets 60 dB.
+
+The slotted feed was taken back in 0464eb3. In the clean-clone CI run of 0d3485d, the rejection
+bench and the model bench at tt found only 27 outputs that settled within their band, against the
+32 that the rows fit, so neither gave a figure. The core is the drawing of 33bab63 again, and the
+sample term at the main switch's opening is still the open part of core_linearity.

@@ -83,7 +83,7 @@ The pair was recorded again on the drawing of commit a817685, where samp's feed 
 | ff_hot | 24.520 | 24.584 | -0.064 | -1.086 | -1.095 | 165.5 (pass tone alone 185.5) |
 | ss_cold | 24.782 | 24.699 | 0.083 | -0.813 | -0.815 | 170.9 |
 
-Both differences are over 0.05 dB, so by the rule above the rejection bench and the model bench's transistor side have to become two single-tone runs. That change has not been made yet, and the rows still run on one joint run (signoff/pending, rejection_pair). Both figures keep more than 2.5 dB above the 22 dB limit either way, and at ff_hot the joint figure is the lower one. The joint runs took 370 and 354 s of analysis and the single-tone deck 589 and 577 s for its two runs, four runs sharing the machine.
+Both differences are over 0.05 dB. The slotted feed was taken back (Core layout note), and the pair has not been recorded on the drawing of 33bab63 that the benches run. Until it is, the rows run on one joint run (signoff/pending, rejection_pair), and on a miss the rejection bench and the model bench's transistor side become two single-tone runs. Both figures keep more than 2.5 dB above the 22 dB limit either way, and at ff_hot the joint figure is the lower one. The joint runs took 370 and 354 s of analysis and the single-tone deck 589 and 577 s for its two runs, four runs sharing the machine.
 
 In none of these runs did an output after ready rise outside the band. At ss_cold the fits start at the first output with ready high (170.9 ns), the residual of every earlier output stayed within 0.7 mV of the sine fitted after it, and the single-tone figure did not move by more than 0.02 dB over starts from 171 to 331 ns. We found no settling after ready in these runs. A fit over fewer outputs, extrapolated back to the first ones, shows an apparent drift instead (up to 4.7 mV at the first output at tt with the fit over the last 20 outputs of the CI run of commit 1157044), which may be what an earlier count of outputs read as settling.
 
