@@ -116,15 +116,22 @@ def fit_error_pct(ideal, held):
 
 # spectra and fits
 
-def sfdr_db(samples):
-    """Spurious-free dynamic range of a coherent record: the fundamental against the largest
-    other bin, DC excluded. No window, so the tone must fall exactly on a bin."""
+def power_spectrum(samples):
+    """Power of each bin of a coherent record with the mean removed and DC zeroed, no window, and
+    the tone's bin."""
     samples = _vector(samples, "samples", least=8)
     spectrum = np.abs(np.fft.rfft(samples - samples.mean())) ** 2
     spectrum[0] = 0.0
     tone = int(np.argmax(spectrum))
     if spectrum[tone] <= 0:
         raise MeasureError("the record holds no tone")
+    return spectrum, tone
+
+
+def sfdr_db(samples):
+    """Spurious-free dynamic range of a coherent record: the fundamental against the largest
+    other bin, DC excluded. No window, so the tone must fall exactly on a bin."""
+    spectrum, tone = power_spectrum(samples)
     spurs = np.delete(spectrum[1:], tone - 1)
     worst = spurs.max() if spurs.size else 0.0
     if worst <= 0:

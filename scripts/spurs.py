@@ -22,14 +22,7 @@ NAMES = ("third harmonic", "image", "half rate")
 def spur_levels(samples):
     """The tone's bin and each bin's level below the tone in dB, taken as sfdr_db takes them: no
     window and the mean removed. DC, the tone and empty bins read infinite."""
-    samples = np.asarray(samples, dtype=float)
-    if samples.ndim != 1 or samples.size < 8 or not np.all(np.isfinite(samples)):
-        raise MeasureError(f"need a 1-D record of at least 8 finite values, got shape {samples.shape}")
-    power = np.abs(np.fft.rfft(samples - samples.mean())) ** 2
-    power[0] = 0.0
-    tone = int(np.argmax(power))
-    if power[tone] <= 0:
-        raise MeasureError("the record holds no tone")
+    power, tone = measure.power_spectrum(samples)
     levels = np.full(power.size, np.inf)
     spur = power > 0
     levels[spur] = 10 * np.log10(power[tone] / power[spur])
