@@ -10,7 +10,7 @@ SEQUENCER := build/sequencer/agas_sequencer.spice
 KIT_CELLS := build/kit_cells/sky130_fd_sc_hd_extracted.spice
 
 CROSSINGS := crossings/crossings.toml
-CROSSING_CORNERS := ss_cold_high_vdd ff_hot_low_vdd ss_hot_low_rc ff_cold_high_rc
+CROSSING_CORNERS := ss_cold_high_vdd ff_hot_low_vdd ff_cold_low_vdd ss_hot_low_rc ff_cold_high_rc
 # longest first, so that the two slots stay busy
 CROSSING_BENCHES := function wakeup phases core_dc sar tap_gain bootstrap kick follower_dc
 
