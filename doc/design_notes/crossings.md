@@ -8,8 +8,9 @@ The sign-off corners pair slow transistors with the lowest supply and fast ones 
 | ff_hot_low_vdd | ff | 125 | 1.62 | low |
 | ss_hot_low_rc | ss | 125 | 1.62 | low |
 | ff_cold_high_rc | ff | -40 | 1.98 | high |
+| ff_cold_low_vdd | ff | -40 | 1.62 | low |
 
-The last two put the passives against the transistors. We took them at the temperature and supply of ss_hot and ff_cold, because ss_hot is the hardest corner for the switches and the core's linearity, and ff_cold has the fastest edges.
+The fifth, fast and cold at the lowest supply, was added after the first four had run (see below). The passives against the transistors are the last two of the first four. We took them at the temperature and supply of ss_hot and ff_cold, because ss_hot is the hardest corner for the switches and the core's linearity, and ff_cold has the fastest edges.
 
 `make crossings` runs them all, two at a time, and copies each run's folder and printed figures to build/crossings/. Each run is one `signoff sim crossings/crossings.toml BENCH --corner CORNER` on the schematic, with the sequencer's kit cells extracted from the kit's layouts. The target fails when a run breaks or a row misses, and prints every row's verdict at the end.
 
@@ -38,7 +39,7 @@ All figures below are from one `make crossings` run on the schematic. signoff ju
 | wakeup | sar_glitch_v | wake_glitch_sar, at most 0.162 | 0.0074 | 0.0094 | 0.0116 | 0.0060 |
 | function | fir_error_pct | function, at most 1 | 0.096 | 0.199 | 0.174 | 0.197 |
 
-Every block works at every crossing, and every row is met except follower_linearity at ff_hot_low_vdd.
+Every block works at each of the first four crossings, and every row is met there except follower_linearity at ff_hot_low_vdd.
 
 - follower_linearity reads 66.6 dB at ff_hot_low_vdd, 0.4 dB below its 67.0 dB at ff_hot, against 75 dB. It is the same failure as at ff_hot (the follower's gain moves from 0.932 at the bottom of the range to 0.949 at the top) and the row is already open there, so the crossing adds no new case. The follower is not changed here.
 - kick_tau reads 0.88 and 0.90 ns at the two hot crossings. The row is set at ss_cold alone, where the follower's time constant is budgeted, so those two figures are not misses of the row. They sit between the 0.87 ns at ss_cold and the 1.04 ns at ss_hot that the output stage notes record, and the part of the kick error that matters for linearity (kick_nonlinear) stays below a third of its limit.
@@ -46,6 +47,21 @@ Every block works at every crossing, and every row is met except follower_linear
 - Passives against transistors move the core less than the plain corners do. core_linearity is 80.3 dB at ss_hot_low_rc against 76.6 dB at ss_hot, and the tap gain spread stays below 0.03 %.
 - The phase bench has no kit passives, so ss_hot_low_rc and ff_cold_high_rc repeat its ss_hot and ff_cold figures exactly.
 - The function bench runs at ngspice's default tolerance, whose integration error alone moves fir_error_pct by up to about 0.2 % (the same deck at ff_cold read 0.35 % at the default and 0.036 % at reltol 1e-4, see the sequencer and phase driver notes). Every crossing is still under a fifth of the 1 % limit.
+
+## Fast and cold at the lowest supply
+
+With fast transistors at 1.62 V and -40 C the core's third harmonic was at its worst, 59.3 dB on core_dc, against 74.6 dB at ff_cold with 1.98 V. The first four crossings had no cold, fast case at the low supply, and the sfdr bench was not among the crossing benches. The cause was in the phase driver, where each steering phase started to fall before the main switch's gate was down (sampler note). The keepers now let go on a delayed copy of phi_in, and the crossing is a row of its own in signoff/agas.toml (sfdr_low_vdd, the sfdr bench at ff_cold with vdd at 1.62 V), so CI runs it.
+
+The figures below come from `signoff sim signoff/agas.toml BENCH --corner ff_cold --at vdd=1.62`, which is the same corner as ff_cold_low_vdd, with the extracted core. Only these three benches ran there. `make crossings` now includes the corner, but it was not run in full.
+
+| Bench | Figure | Keepers on phi_in | Keepers on phi_in_late |
+|---|---|---|---|
+| core_dc | core_linearity_db | 59.27 | 80.23 |
+| function | fir_error_pct | 0.395 | not run |
+| function | sampling_edge_margin_ns | 0.128 | not run |
+| sfdr | sfdr_db | not run | 77.62 |
+
+The sfdr run took 3098 s of analysis beside seven other runs, and core_dc 1358 s nearly alone, about twice the time of the same benches at ff_cold.
 
 ## Cost
 

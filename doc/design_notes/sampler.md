@@ -339,3 +339,62 @@ The slotted feed was taken back in 0464eb3. In the clean-clone CI run of 0d3485d
 bench and the model bench at tt found only 27 outputs that settled within their band, against the
 32 that the rows fit, so neither gave a figure. The core is the drawing of 33bab63 again, and the
 sample term at the main switch's opening is still the open part of core_linearity.
+
+### Steering phase fell while the main switch's charge was still moving
+
+With fast transistors at 1.62 V and -40 C, a crossing of the specification's ranges that the five
+sign-off corners leave out, core_dc read 59.3 dB (`signoff sim signoff/agas.toml core_dc --corner
+ff_cold --at vdd=1.62`, extracted core), with the steering term at -64.3 dBc and the sample term at
+-67.8 dBc. A scratch copy of that deck, cut to the first
+92 ns with samp, the main gate, unit 0 and phi_t saved, showed the cause at the sampling edge of
+level 0 (0.6 V on the p side, 0.1 V on the n side).
+
+The steering keepers let go on phi_in itself, so phi_t0 started to fall about 0.3 ns after phi_in,
+when the main gate had come only about halfway down. While the gate falls, the main switch's channel charge
+flows onto samp, and the steering switch carries the unit's share of it with up to 15 mV across
+its channel. The falling phi_t weakened the steering switch before samp and the unit had
+equalised, so the share that reached the unit followed the steering switch's resistance, and with
+it the level. The unit ended 31.1 mV below its input on the p side and 38.4 mV on the n side, a
+differential error of 7.3 mV.
+
+The keepers now let go on phi_in_late, phi_in after four inverters in the phase driver, so phi_t
+starts to fall once the gate is down. The keepers' gates no longer load phi_in, so phi_in and
+the main gate also fall about 30 ps earlier. From the main gate at 1 V to phi_t0 at 1.5 V the gap
+grows from 30 to 120 ps at the crossing, and on the same edge the unit ends 34.9 and 37.8 mV below
+its input (2.9 mV differential). The delay was swept at the crossing in scratch copies of the phase driver, with
+nothing else changed:
+
+| Keeper release | core_linearity_db | sample_hd3_dbc | steering_hd3_dbc |
+|---|---|---|---|
+| phi_in | 59.27 | -67.8 | -64.3 |
+| phi_in after 2 inverters | 72.40 | -72.4 | -85.8 |
+| phi_in after 4 inverters (built) | 80.23 | -78.1 | -82.4 |
+| phi_in after 6 inverters | 88.07 | -86.0 | -84.7 |
+
+At the five corners the same runs gave the following (the first line is the clean-clone CI run of
+0464eb3, the others `signoff sim` on the scratch copies):
+
+| core_linearity_db | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| keepers on phi_in | 69.10 | 66.48 | 76.45 | 74.64 | 82.91 |
+| 4 inverters | 93.89 | 74.85 | 66.53 | 89.45 | 71.51 |
+| 6 inverters | 90.09 | 71.50 | 64.32 | 90.43 | 70.95 |
+
+The delay does not help everywhere. At ss_hot the unit is still 2.1 mV short of its input at the
+end of the track window (settle_error_mv), and the sample term reads -70.8 dBc once samp and the
+unit have equalised. At ff_hot the largest term is the followers' gate charge on g (sharing term
+-75.5 dBc). The earlier overlap had partly cancelled both, so ss_hot and ff_hot lose 9.9 and
+11.4 dB, while the worst of the six conditions rises from 59.3 to 66.5 dB. Four inverters keep
+the best worst case, and six were not kept because ss_hot falls further. A delay of two or three
+inverters was not run at the five corners.
+
+The channel follows the core. With four inverters the sfdr bench read 77.6 dB at the crossing,
+65.6 dB at ss_hot and 62.4 dB at ff_hot (scratch runs), against 76.6 and 67.4 dB at ss_hot and
+ff_hot in the CI run of 0464eb3. At ff_hot the follower's own third harmonic (follower_linearity,
+open at 68.7 dB) and the core's sharing term now add, so ff_hot keeps the least margin of the
+corners.
+
+Before the delay, slower phi_t falls were tried at the crossing with the keepers still on phi_in.
+Pull-downs of 1.3, 0.8 and 0.65 um read 59.4, 60.9 and 63.8 dB, because only the steering term
+moved, and 0.65 um had already turned over at ff_hot. With four inverters and a 0.65 um pull-down
+the crossing read 83.5 dB, which was not run at the other corners, so the pull-down stays at 1 um.
