@@ -61,7 +61,7 @@ The figures below come from `signoff sim signoff/agas.toml BENCH --corner ff_col
 | function | sampling_edge_margin_ns | 0.128 | not run |
 | sfdr | sfdr_db | not run | 77.62 |
 
-The sfdr run took 3098 s of analysis beside seven other runs, and core_dc 1358 s nearly alone, about twice the time of the same benches at ff_cold.
+With the keepers on phi_in_late the sfdr bench also read 65.75 dB at ff_hot_low_vdd (`--corner ff_hot --at vdd=1.62`), where it had not been run before. The sfdr run at ff_cold_low_vdd took 3098 s of analysis beside seven other runs, and core_dc 1358 s nearly alone, about twice the time of the same benches at ff_cold.
 
 ## Cost
 
