@@ -259,7 +259,7 @@ Once every locked row was met, the cells, decks, layout, model and flow were rea
      - Four mismatch samples run at ff_hot and ss_cold on the extracted core, and the sfdr bench prints the offset between banks A and B.
      - make sfdr-mismatch (records/sfdr_mismatch.toml), figures in the verification note.
    * - R39
-     - With fast transistors at 1.62 V and -40 C, a crossing that the five corners leave out, core_dc read 59.3 dB and the channel's SFDR sat at its 60 dB limit. Each steering phase started to fall while the main switch's gate was still coming down, so the share of the main switch's channel charge that reached the unit followed the level.
+     - With fast transistors at 1.62 V and -40 C, a crossing that the five corners leave out, core_dc read 59.3 dB, the worst core figure anywhere, and the sfdr bench had never run there. Each steering phase started to fall while the main switch's gate was still coming down, so the share of the main switch's channel charge that reached the unit followed the level.
      - high
-     - The steering keepers let go on phi_in after four inverters, so phi_t falls once the gate is down. core_dc at the crossing reads 80.2 dB and sfdr 77.6 dB. ss_hot and ff_hot lose 9.9 and 11.4 dB of core_linearity, which stays open.
-     - sfdr bench, row sfdr_low_vdd (ff_cold with vdd at 1.62 V); core_dc bench, row core_linearity (open); the crossing ff_cold_low_vdd in make crossings (crossings note).
+     - Not fixed yet. Letting the steering keepers go on phi_in after four inverters (2b9ef8b) read core_dc 80.2 dB and sfdr 77.6 dB at the crossing, but the rejection bench then lost its fit in four of the eight mismatch samples, so the change was taken back (sampler note).
+     - open (signoff/pending, sfdr_ff_cold_low_vdd); the crossing ff_cold_low_vdd in make crossings (crossings note); core_dc bench, row core_linearity (open).

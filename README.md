@@ -103,7 +103,7 @@ The flow and logic benches run no ngspice. In the same run the flow took 69 s of
 
 The drawn core is 377.9 by 87.6 um (33,101 um2), clean in Magic and KLayout DRC, and matches its schematic in netgen LVS (core layout note). Four planted faults are run by signoff's faults check, and in the same run each was caught: the steering switch on the wrong slot's phase read 7.02 % on function_typical, a unit at half area 20.07 dB on model_rejection (ff_cold, worst), an inverted Johnson feedback 1963 failures on logic_bench, and the missing top-plate via failed LVS.
 
-Under four mismatch samples at tt (`make sfdr-mismatch`, schematic core of commit 8d0ebfe, outside CI) sfdr read 80.0, 66.0, 78.5 and 69.2 dB against 77.9 dB without mismatch, the two low samples from a spur at 25 MHz of an offset between banks A and B. At ff_hot on the extracted core of commit 74e8791 the four samples read 68.2 to 68.8 dB, with a bank offset of 0.11 mV at most (records/sfdr_mismatch.md). At ss_cold on the drawing of commit 33bab63 they read 65.7 to 66.9 dB, each limited by the core's third harmonic, with a bank offset of 0.103 mV at most. The crossings of the specification's ranges are recorded in the crossings note, where every row but follower_linearity is met at the first four. The fifth, fast transistors at 1.62 V and -40 C, is also a CI row (sfdr_low_vdd, the sfdr bench at ff_cold with vdd at 1.62 V).
+Under four mismatch samples at tt (`make sfdr-mismatch`, schematic core of commit 8d0ebfe, outside CI) sfdr read 80.0, 66.0, 78.5 and 69.2 dB against 77.9 dB without mismatch, the two low samples from a spur at 25 MHz of an offset between banks A and B. At ff_hot on the extracted core of commit 74e8791 the four samples read 68.2 to 68.8 dB, with a bank offset of 0.11 mV at most (records/sfdr_mismatch.md). At ss_cold on the drawing of commit 33bab63 they read 65.7 to 66.9 dB, each limited by the core's third harmonic, with a bank offset of 0.103 mV at most. The crossings of the specification's ranges are recorded in the crossings note, where every row but follower_linearity is met at the first four. At the fifth, fast transistors at 1.62 V and -40 C, core_dc reads 59.3 dB against the 75 dB that the core's share of the SFDR budget allows, the sfdr bench has not run there on the current phase driver, and the crossing stands open in signoff/pending (sfdr_ff_cold_low_vdd).
 
 The benches simulate these spans:
 

@@ -44,7 +44,7 @@ ibias is taken by a diode-connected NMOS that stays connected in power-down, whi
 | Load on each output (SAR input) | | 2 | | pF |
 | Resistance of the SAR sampling switch | | | 100 | ohm |
 
-The corners of verification are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 125 C). The ss corners take high resistance and capacitance for the passives, the ff corners low. SFDR is also held at ff_cold with vdd at 1.62 V, fast transistors at the lowest supply and -40 C, where the core's third harmonic was worst before the steering keepers were delayed. Every testbench drives the inputs and vcm through 50 ohm, the clock through 50 ohm with 100 ps edges, and ibias from a kit PMOS on a bench supply. Each output is loaded by a model of the SAR front end, a bootstrapped NMOS switch of at most 100 ohm and 2 pF of cap_mim_m3_1, which acquires while sar_sample is high and is reset to vdd/2 while it is low.
+The corners of verification are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 125 C). The ss corners take high resistance and capacitance for the passives, the ff corners low. Every testbench drives the inputs and vcm through 50 ohm, the clock through 50 ohm with 100 ps edges, and ibias from a kit PMOS on a bench supply. Each output is loaded by a model of the SAR front end, a bootstrapped NMOS switch of at most 100 ohm and 2 pF of cap_mim_m3_1, which acquires while sar_sample is high and is reset to vdd/2 while it is low.
 
 ## Timing
 

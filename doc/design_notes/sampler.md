@@ -357,9 +357,9 @@ equalised, so the share that reached the unit followed the steering switch's res
 it the level. The unit ended 31.1 mV below its input on the p side and 38.4 mV on the n side, a
 differential error of 7.3 mV.
 
-The keepers now let go on phi_in_late, phi_in after four inverters in the phase driver, so phi_t
-starts to fall once the gate is down. The keepers' gates no longer load phi_in, so phi_in and
-the main gate also fall about 30 ps earlier. From the main gate at 1 V to phi_t0 at 1.5 V the gap
+Letting the keepers go on phi_in_late, phi_in after four inverters in the phase driver (2b9ef8b),
+makes phi_t start to fall once the gate is down. The keepers' gates then no longer load phi_in, so
+phi_in and the main gate also fall about 30 ps earlier. From the main gate at 1 V to phi_t0 at 1.5 V the gap
 grows from 30 to 120 ps at the crossing, and on the same edge the unit ends 34.9 and 37.8 mV below
 its input (2.9 mV differential). The delay was swept at the crossing in scratch copies of the phase driver, with
 nothing else changed:
@@ -368,7 +368,7 @@ nothing else changed:
 |---|---|---|---|
 | phi_in | 59.27 | -67.8 | -64.3 |
 | phi_in after 2 inverters | 72.40 | -72.4 | -85.8 |
-| phi_in after 4 inverters (built) | 80.23 | -78.1 | -82.4 |
+| phi_in after 4 inverters (2b9ef8b) | 80.23 | -78.1 | -82.4 |
 | phi_in after 6 inverters | 88.07 | -86.0 | -84.7 |
 
 At the five corners the same runs gave the following (the first line is the clean-clone CI run of
@@ -388,11 +388,21 @@ unit have equalised. At ff_hot the largest term is the followers' gate charge on
 the best worst case, and six were not kept because ss_hot falls further. A delay of two or three
 inverters was not run at the five corners.
 
-The channel follows the core. With four inverters the sfdr bench read 77.6 dB at the crossing,
-65.6 dB at ss_hot and 62.4 dB at ff_hot (scratch runs), against 76.6 and 67.4 dB at ss_hot and
-ff_hot in the CI run of 0464eb3. At ff_hot the follower's own third harmonic (follower_linearity,
-open at 68.7 dB) and the core's sharing term now add, so ff_hot keeps the least margin of the
-corners.
+The channel follows the core. With four inverters the sfdr bench read 77.6 dB at the crossing
+(scratch run), and in a clean-clone CI run of 2b9ef8b 83.5, 68.8, 65.6, 92.6 and 62.4 dB at tt,
+ss_cold, ss_hot, ff_cold and ff_hot, against 69.0, 66.7, 76.6, 75.5 and 67.4 dB in the CI run of
+0464eb3. At ff_hot the follower's own third harmonic (follower_linearity, open at 68.7 dB) and the
+core's sharing term then add, so ff_hot keeps the least margin.
+
+The change was taken back. In the same CI run the rejection bench found only 21 settled outputs of
+the 32 that its fit needs in four of the eight mismatch samples at tt (samples 1, 2, 4 and 6), so
+rejection_mismatch gave no figure, and the run was stopped there. In sample 1 outputs 9 to 12 sit
+1.8 to 3.3 mV off the fit over the last 32, while sample 3, which settled, stays within 0.6 mV. The
+bench runs at ngspice's default tolerance and keeps only two outputs in hand (34 for a fit of 32),
+so a disturbance of a few millivolts anywhere in the record voids it. Whether it is integration
+error or a real effect of the later phi_t fall under mismatch was not settled in this run. The
+keepers are on phi_in again, and the crossing stands open in signoff/pending
+(sfdr_ff_cold_low_vdd).
 
 Before the delay, slower phi_t falls were tried at the crossing with the keepers still on phi_in.
 Pull-downs of 1.3, 0.8 and 0.65 um read 59.4, 60.9 and 63.8 dB, because only the steering term

@@ -68,15 +68,13 @@ Twelve sequencer outputs are retimed by latches that are open while clk is high,
 | Phase | Built from | Interlock |
 |---|---|---|
 | phi_in | clk_g and "steering done" | rises only when the phi_t of the latched slot is high |
-| phi_t[k] | latched slot k, held by itself while phi_in_late is high | sets only when phi_t[k-1] and its bank's phi_r are low, falls only after phi_in_late is low |
+| phi_t[k] | latched slot k, held by itself while phi_in is high | sets only when phi_t[k-1] and its bank's phi_r are low, falls only after phi_in is low |
 | phi_ha | latched hold_a, ended by slot 7 and clk_g | rises only when phi_t3 and phi_rb are low |
 | phi_ra | latched slot 7 and clk_g | rises only when phi_ha is low |
 | sar_sample | latched sar_win and clk_g | |
 | ready | latched ready | rises only after sar_sample has fallen, then holds itself |
 
 Bank B is the same with slot 3, phi_t7 and phi_ra. Because phi_t[k] can only set once phi_t[k-1] is low, "the incoming phi_t is high" also means "the outgoing one is low", so phi_in needs only the first condition.
-
-phi_in_late is phi_in after four inverters. The keepers let go on it, so a steering switch starts to open only once the main switch's gate is down and samp and the unit have shared its channel charge. Released on phi_in itself, phi_t fell while that charge still flowed through the steering switch, and core_dc read 59.3 dB with fast transistors at 1.62 V and -40 C (sampler note, Steering phase fell while the main switch's charge was still moving). The delay moves every phi_t fall, and with it the next phi_t rise and "steering done", later by the same amount. The order margins of the phases bench below were measured before the change.
 
 ### Phases with an edge on each clock edge
 
