@@ -50,7 +50,7 @@ Every block works at each of the first four crossings, and every row is met ther
 
 ## Fast and cold at the lowest supply
 
-With fast transistors at 1.62 V and -40 C the core's third harmonic was at its worst, 59.3 dB on core_dc, against 74.6 dB at ff_cold with 1.98 V. The first four crossings had no cold, fast case at the low supply, and the sfdr bench was not among the crossing benches. The cause is in the phase driver, where each steering phase starts to fall before the main switch's gate is down (sampler note). Releasing the steering keepers on a delayed copy of phi_in (phi_in_late, 2b9ef8b) fixed the crossing, but it was taken back because the rejection bench then lost its fit in four of the eight mismatch samples at tt. The crossing stands open in signoff/pending (sfdr_ff_cold_low_vdd), and no CI row runs the sfdr bench there yet.
+With fast transistors at 1.62 V and -40 C the core's third harmonic is at its worst, 59.3 dB on core_dc, against 74.6 dB at ff_cold with 1.98 V. The first four crossings had no cold, fast case at the low supply, and the sfdr bench was not among the crossing benches. The cause is in the phase driver, where each steering phase starts to fall before the main switch's gate is down (sampler note). Releasing the steering keepers on a delayed copy of phi_in (phi_in_late, 2b9ef8b) fixed the crossing, but it was taken back because the rejection bench then lost its fit in four of the eight mismatch samples at tt. The crossing stands open in signoff/pending (sfdr_ff_cold_low_vdd), and no CI row runs the sfdr bench there yet.
 
 The figures below come from `signoff sim signoff/agas.toml BENCH --corner ff_cold --at vdd=1.62`, which is the same corner as ff_cold_low_vdd, with the extracted core. Only these three benches ran there. `make crossings` now includes the corner, but it was not run in full.
 
@@ -61,7 +61,7 @@ The figures below come from `signoff sim signoff/agas.toml BENCH --corner ff_col
 | function | sampling_edge_margin_ns | 0.128 | not run |
 | sfdr | sfdr_db | not run | 77.62 |
 
-With the keepers on phi_in_late (2b9ef8b) the sfdr bench also read 65.75 dB at ff_hot_low_vdd (`--corner ff_hot --at vdd=1.62`), where it had not been run before. The sfdr run at ff_cold_low_vdd took 3098 s of analysis beside seven other runs, and core_dc 1358 s nearly alone, about twice the time of the same benches at ff_cold.
+With the keepers on phi_in_late (2b9ef8b) the sfdr bench also read 65.75 dB at ff_hot_low_vdd (`--corner ff_hot --at vdd=1.62`), where it had not been run before. The sfdr run at ff_cold_low_vdd took 3098 s of analysis beside seven other runs, and core_dc 1358 s beside one. The same machine ran the phases bench at tt in 442 s, against 130 s in the CI run of 0464eb3, so these times compare poorly with the Cost table below.
 
 ## Cost
 
