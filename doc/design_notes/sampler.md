@@ -399,10 +399,13 @@ the 32 that its fit needs in four of the eight mismatch samples at tt (samples 1
 rejection_mismatch gave no figure, and the run was stopped there. In sample 1 outputs 9 to 12 sit
 1.8 to 3.3 mV off the fit over the last 32, while sample 3, which settled, stays within 0.6 mV. The
 bench runs at ngspice's default tolerance and keeps only two outputs in hand (34 for a fit of 32),
-so a disturbance of a few millivolts anywhere in the record voids it. Whether it is integration
-error or a real effect of the later phi_t fall under mismatch was not settled in this run. The
-keepers are on phi_in again, and the crossing stands open in signoff/pending
-(sfdr_ff_cold_low_vdd).
+so a disturbance of a few millivolts anywhere in the record voids it. A copy of the rejection deck
+at reltol 1e-4 with the same phase driver (`signoff sim signoff/agas.toml rejection --corner tt
+--samples 2`) settled from the first output in the nominal run and in samples 1 and 2, and read
+24.67, 24.69 and 24.69 dB, so the lost fits were integration error at the default tolerance. Each
+of those runs took about 1,600 s of analysis beside two others, about twice the default deck's
+time on the same machine. The keepers are on phi_in again until the rejection bench is tightened,
+and the crossing stands open in signoff/pending (sfdr_ff_cold_low_vdd).
 
 Before the delay, slower phi_t falls were tried at the crossing with the keepers still on phi_in.
 Pull-downs of 1.3, 0.8 and 0.65 um read 59.4, 60.9 and 63.8 dB, because only the steering term
