@@ -50,7 +50,7 @@ Every block works at each of the first four crossings, and every row is met ther
 
 ## Fast and cold at the lowest supply
 
-With fast transistors at 1.62 V and -40 C the core's third harmonic is at its worst, 59.3 dB on core_dc, against 74.6 dB at ff_cold with 1.98 V. The first four crossings had no cold, fast case at the low supply, and the sfdr bench was not among the crossing benches. The cause is in the phase driver, where each steering phase starts to fall before the main switch's gate is down (sampler note). Releasing the steering keepers on a delayed copy of phi_in (phi_in_late, 2b9ef8b) fixed the crossing, but it was taken back because the rejection bench then lost its fit in four of the eight mismatch samples at tt. The crossing stands open in signoff/pending (sfdr_ff_cold_low_vdd), and no CI row runs the sfdr bench there yet.
+With fast transistors at 1.62 V and -40 C the core's third harmonic is at its worst, 59.3 dB on core_dc, against 74.6 dB at ff_cold with 1.98 V. The first four crossings had no cold, fast case at the low supply, and the sfdr bench was not among the crossing benches. The cause is in the phase driver, where each steering phase starts to fall before the main switch's gate is down (sampler note). Releasing the steering keepers on a delayed copy of phi_in (phi_in_late, 2b9ef8b) fixed the crossing, but it was taken back because the rejection bench then lost its fit in four of the eight mismatch samples at tt, an integration error of its default tolerance (sampler note). The crossing stands open in signoff/pending (sfdr_ff_cold_low_vdd), and no CI row runs the sfdr bench there yet.
 
 The figures below come from `signoff sim signoff/agas.toml BENCH --corner ff_cold --at vdd=1.62`, which is the same corner as ff_cold_low_vdd, with the extracted core. Only these three benches ran there. `make crossings` now includes the corner, but it was not run in full.
 
