@@ -31,6 +31,8 @@ xfix clk vcm ibias voutp voutn capp capn sar_sample vbench 0 agas_fixture
 
 * The last of 34 outputs falls near 831 ns at ss_cold, so each run keeps two outputs in hand for
 * the settling measure in scripts/post.py.
+* the rejection bench's numerics
+.option reltol=1e-4
 .control
 set num_threads=1
 save v(clk) v(srcp) v(srcn) v(sar_sample) v(capp) v(capn) v(voutp) v(voutn) v(ready) v(xdut.phi_in)

@@ -20,17 +20,22 @@ rpd pd_source pd 50
 xdut vinp vinn voutp voutn vcm ibias clk pd sar_sample ready vdd 0 agas_channel
 xfix clk vcm ibias voutp voutn capp capn sar_sample vbench 0 agas_fixture
 
-* The harmonics are 0.1 mV on 0.5 V. At the default reltol of 1e-3 the held outputs carry
-* integration error that read 50.6 dB at tt where 1e-4 reads 77.3 dB, so this deck is tighter.
-.option reltol=1e-4
+* Numerics. The harmonics are 0.1 mV on 0.5 V. At the default reltol of 1e-3 the held outputs
+* carry integration error that read 50.6 dB at tt where 1e-4 reads 77.3 dB, so this deck is tighter.
+* A row that must decide a figure near its limit sets both tighter through its conditions.
+.param sfdr_reltol=1e-4
+.param sfdr_step=100p
+.csparam sfdr_reltol={sfdr_reltol}
+.csparam sfdr_step={sfdr_step}
 
 .control
 set num_threads=1
+option reltol=$&sfdr_reltol
 save v(clk) v(srcp) v(srcn) v(sar_sample) v(capp) v(capn) v(voutp) v(voutn) v(ready) v(xdut.phi_in) i(vdd)
 save v(xdut.gp) v(xdut.gn)
 * the SAR switch gates and the banks' hold phases, for the hold margin at the SAR instant
 save v(xfix.xsarp.gate) v(xfix.xsarn.gate) v(xdut.phi_ha) v(xdut.phi_hb)
-tran 100p 1560n
+tran $&sfdr_step 1560n
 
 * mean vdd current over 200 clock periods while running
 meas tran supply avg i(vdd) from=500n to=1500n

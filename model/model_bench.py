@@ -56,6 +56,9 @@ rpd pd_source pd 50
 xdut vinp vinn voutp voutn vcm ibias clk pd sar_sample ready vdd 0 agas_channel
 xfix clk vcm ibias voutp voutn capp capn sar_sample vbench 0 agas_fixture
 
+* the rejection bench's numerics
+.option reltol=1e-4
+
 .control
 set num_threads=1
 save v(clk) v(srcp) v(srcn) v(sar_sample) v(capp) v(capn) v(voutp) v(voutn) v(ready) v(xdut.phi_in)
