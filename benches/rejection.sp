@@ -31,7 +31,7 @@ xfix clk vcm ibias voutp voutn capp capn sar_sample vbench 0 agas_fixture
 
 * The last of 34 outputs falls near 831 ns at ss_cold, so the run keeps two outputs in hand for the
 * settling measure in scripts/post.py.
-* At the default reltol single held outputs carried up to 3 mV of integration error, beyond the 1 mV
+* At the default reltol single held outputs carried up to 1.5 mV of integration error, beyond the 1 mV
 * settling band, and the fit lost its settled outputs; at 1e-4 they scatter by about 0.02 mV.
 .option reltol=1e-4
 .control

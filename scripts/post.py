@@ -26,7 +26,7 @@ SETTLE_OUTPUTS = 2
 # The rejection fits take 32 outputs from the first settled one. An output is settled once it
 # stays within the wakeup row's 1 mV of the sine fitted over the run's last 32 outputs, or within four
 # times that fit's scatter where that is larger. The decks that fit run at reltol 1e-4, where the
-# scatter is about 0.02 mV; at the default reltol single outputs carried up to 3 mV.
+# scatter is about 0.02 mV; at the default reltol single outputs carried up to 1.5 mV.
 FIT_OUTPUTS = 32
 SETTLE_BAND_V = 1e-3
 SETTLE_SPREAD = 4

@@ -16,7 +16,7 @@ The fifth, fast and cold at the lowest supply, was added after the first four ha
 
 ## Results
 
-All figures below are from one `make crossings` run on the schematic. signoff judges every row of a bench at every corner given on the command line, so rows that the specification or the project limits to fewer corners are judged here too. The Row column names the row or budget that the bench serves.
+All figures below are from one `make crossings` run on the schematic, recorded in commit 9c39852, before the steering keepers moved to phi_in after two inverters. signoff judges every row of a bench at every corner given on the command line, so rows that the specification or the project limits to fewer corners are judged here too. The Row column names the row or budget that the bench serves.
 
 | Bench | Figure | Row | ss_cold_high_vdd | ff_hot_low_vdd | ss_hot_low_rc | ff_cold_high_rc |
 |---|---|---|---|---|---|---|
@@ -50,18 +50,20 @@ Every block works at each of the first four crossings, and every row is met ther
 
 ## Fast and cold at the lowest supply
 
-With fast transistors at 1.62 V and -40 C the core's third harmonic is at its worst, 59.3 dB on core_dc, against 74.6 dB at ff_cold with 1.98 V. The first four crossings had no cold, fast case at the low supply, and the sfdr bench was not among the crossing benches. The cause is in the phase driver, where each steering phase starts to fall before the main switch's gate is down (sampler note). Releasing the steering keepers on a delayed copy of phi_in (phi_in_late, 2b9ef8b) fixed the crossing, but it was taken back because the rejection bench then lost its fit in four of the eight mismatch samples at tt, an integration error of its default tolerance (sampler note). The crossing stands open in signoff/pending (sfdr_ff_cold_low_vdd), and no CI row runs the sfdr bench there yet.
+With fast transistors at 1.62 V and -40 C the core's third harmonic was at its worst, 59.3 dB on core_dc with the steering keepers letting go on phi_in, against 75 dB for the core's share of the SFDR budget. The first four crossings had no cold, fast case at the low supply, and the sfdr bench was not among the crossing benches. The cause was in the phase driver, where each steering phase started to fall before the main switch's gate was down; the keepers now let go on phi_in after two inverters (sampler note). The row sfdr_low_vdd in signoff/agas.toml runs the sfdr bench at this crossing in CI, with the 60 dB limit.
 
-The figures below come from `signoff sim signoff/agas.toml BENCH --corner ff_cold --at vdd=1.62`, which is the same corner as ff_cold_low_vdd, with the extracted core. Only these three benches ran there. `make crossings` now includes the corner, but it was not run in full.
+The figures below come from `signoff sim signoff/agas.toml BENCH --corner ff_cold --at vdd=1.62`, which is the same corner as ff_cold_low_vdd, with the extracted core and the phase driver as committed (scratch runs of bc3c475's circuit). The sfdr runs add `--at sfdr_reltol=... --at sfdr_step=...`.
 
-| Bench | Figure | Keepers on phi_in | Keepers on phi_in_late |
-|---|---|---|---|
-| core_dc | core_linearity_db | 59.27 | 80.23 |
-| function | fir_error_pct | 0.395 | not run |
-| function | sampling_edge_margin_ns | 0.128 | not run |
-| sfdr | sfdr_db | not run | 77.62 |
+| Bench | Figure | Numerics | ff, 1.62 V, -40 C | tt, 1.62 V, -40 C |
+|---|---|---|---|---|
+| core_dc | core_linearity_db | reltol 1e-5 | 72.40 | not run |
+| function | fir_error_pct | default | 0.306 | not run |
+| function | sampling_edge_margin_ns | default | 0.183 | not run |
+| sfdr | sfdr_db | reltol 1e-5, 50 ps steps | 79.25 | 79.63 |
+| sfdr | sfdr_db | default reltol, 25 ps steps (the row's) | 79.41 | not run |
+| sfdr | sfdr_g_open_db | reltol 1e-5, 50 ps steps | 74.33 | 77.33 |
 
-With the keepers on phi_in_late (2b9ef8b) the sfdr bench also read 65.75 dB at ff_hot_low_vdd (`--corner ff_hot --at vdd=1.62`), where it had not been run before. The sfdr run at ff_cold_low_vdd took 3098 s of analysis beside seven other runs, and core_dc 1358 s beside one. The same machine ran the phases bench at tt in 442 s, against 130 s in the CI run of 0464eb3, so these times compare poorly with the Cost table below.
+The two sfdr numerics read 0.16 dB apart at the crossing, so the row takes the default reltol with 25 ps steps, which took 1,123 s of analysis against 3,384 s for reltol 1e-5 with 50 ps steps (beside five to seven other runs). In the clean-clone CI run of bc3c475 the row read the same 79.41 dB in 1,234 s. Typical transistors at 1.62 V and -40 C, the next weakest crossing, read 79.63 dB (3,426 s).
 
 ## Cost
 

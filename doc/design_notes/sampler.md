@@ -343,71 +343,44 @@ sample term at the main switch's opening is still the open part of core_linearit
 ### Steering phase fell while the main switch's charge was still moving
 
 With fast transistors at 1.62 V and -40 C, a crossing of the specification's ranges that the five
-sign-off corners leave out, core_dc read 59.3 dB (`signoff sim signoff/agas.toml core_dc --corner
-ff_cold --at vdd=1.62`, extracted core), with the steering term at -64.3 dBc and the sample term at
--67.8 dBc. A scratch copy of that deck, cut to the first
-92 ns with samp, the main gate, unit 0 and phi_t saved, showed the cause at the sampling edge of
-level 0 (0.6 V on the p side, 0.1 V on the n side).
+sign-off corners leave out, core_dc read 59.3 dB with the steering keepers letting go on phi_in
+itself (`signoff sim signoff/agas.toml core_dc --corner ff_cold --at vdd=1.62`, extracted core),
+with the steering term at -64.3 dBc and the sample term at -67.8 dBc.
 
-The steering keepers let go on phi_in itself, so phi_t0 started to fall about 0.3 ns after phi_in,
-when the main gate had come only about halfway down. While the gate falls, the main switch's channel charge
-flows onto samp, and the steering switch carries the unit's share of it with up to 15 mV across
-its channel. The falling phi_t weakened the steering switch before samp and the unit had
-equalised, so the share that reached the unit followed the steering switch's resistance, and with
-it the level. The unit ended 31.1 mV below its input on the p side and 38.4 mV on the n side, a
-differential error of 7.3 mV.
+Cause. A scratch copy of that deck, cut to the first 92 ns with samp, the main gate, unit 0 and
+phi_t saved, showed it at the sampling edge of level 0 (0.6 V on the p side, 0.1 V on the n
+side). phi_t0 started to fall about 0.3 ns after phi_in, when the main gate had come only about
+halfway down. While the gate falls, the main switch's channel charge flows onto samp, and the
+steering switch carries the unit's share of it with up to 15 mV across its channel. The falling
+phi_t weakened the steering switch before samp and the unit had equalised, so the share that
+reached the unit followed the steering switch's resistance, and with it the level: the unit ended
+31.1 mV below its input on the p side and 38.4 mV on the n side, 7.3 mV of differential error.
 
-Letting the keepers go on phi_in_late, phi_in after four inverters in the phase driver (2b9ef8b),
-makes phi_t start to fall once the gate is down. The keepers' gates then no longer load phi_in, so
-phi_in and the main gate also fall about 30 ps earlier. From the main gate at 1 V to phi_t0 at 1.5 V the gap
-grows from 30 to 120 ps at the crossing, and on the same edge the unit ends 34.9 and 37.8 mV below
-its input (2.9 mV differential). The delay was swept at the crossing in scratch copies of the phase driver, with
-nothing else changed:
+Fix. The keepers let go on phi_in_late, phi_in after two inverters in the phase driver, so phi_t
+starts to fall once the gate is down. The delay was chosen from scratch copies of the phase driver
+with nothing else changed (core_dc, extracted core):
 
-| Keeper release | core_linearity_db | sample_hd3_dbc | steering_hd3_dbc |
-|---|---|---|---|
-| phi_in | 59.27 | -67.8 | -64.3 |
-| phi_in after 2 inverters | 72.40 | -72.4 | -85.8 |
-| phi_in after 4 inverters (2b9ef8b) | 80.23 | -78.1 | -82.4 |
-| phi_in after 6 inverters | 88.07 | -86.0 | -84.7 |
+| Keeper release | tt | ss_cold | ss_hot | ff_cold | ff_hot | ff, 1.62 V, -40 C |
+|---|---|---|---|---|---|---|
+| phi_in | 69.10 | 66.48 | 76.45 | 74.64 | 82.91 | 59.27 |
+| phi_in after 2 inverters | 81.57 | 78.94 | 68.76 | 88.28 | 74.15 | 72.40 |
+| phi_in after 4 inverters | 93.89 | 74.85 | 66.53 | 89.45 | 71.51 | 80.23 |
+| phi_in after 6 inverters | 90.09 | 71.50 | 64.32 | 90.43 | 70.95 | 88.07 |
 
-At the five corners the same runs gave the following (the first line is the clean-clone CI run of
-0464eb3, the others `signoff sim` on the scratch copies):
+The five corners of the first line are the clean-clone CI run of 0464eb3, those of the second line the
+clean-clone CI run of bc3c475, and the rest scratch runs. More delay helps the crossing
+but not ss_hot, where the unit is still 2.1 mV short of its input when phi_in falls
+(settle_error_mv, unit term -71.2 dBc with two inverters), nor ff_hot, where the followers' gate
+charge on g is the largest term (sharing term -77.4 dBc). The early fall had partly cancelled both.
+Two inverters keep the highest worst case of the six conditions, 68.8 dB at ss_hot against 59.3 dB
+before, and core_linearity stays open in the pending list.
 
-| core_linearity_db | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| keepers on phi_in | 69.10 | 66.48 | 76.45 | 74.64 | 82.91 |
-| 4 inverters | 93.89 | 74.85 | 66.53 | 89.45 | 71.51 |
-| 6 inverters | 90.09 | 71.50 | 64.32 | 90.43 | 70.95 |
+The channel follows the core. In the clean-clone CI run of bc3c475 the sfdr bench read 79.4 dB at
+the crossing (row sfdr_low_vdd), 71.9 dB at ss_cold, 68.8 dB at ss_hot and 62.9 dB at ff_hot, where
+the followers' own third harmonic (follower_linearity, open) now adds to the core's instead of
+partly cancelling it. Typical transistors at 1.62 V and -40 C read 79.6 dB (crossings note).
 
-The delay does not help everywhere. At ss_hot the unit is still 2.1 mV short of its input at the
-end of the track window (settle_error_mv), and the sample term reads -70.8 dBc once samp and the
-unit have equalised. At ff_hot the largest term is the followers' gate charge on g (sharing term
--75.5 dBc). The earlier overlap had partly cancelled both, so ss_hot and ff_hot lose 9.9 and
-11.4 dB, while the worst of the six conditions rises from 59.3 to 66.5 dB. Four inverters keep
-the best worst case, and six were not kept because ss_hot falls further. A delay of two or three
-inverters was not run at the five corners.
-
-The channel follows the core. With four inverters the sfdr bench read 77.6 dB at the crossing
-(scratch run), and in a clean-clone CI run of 2b9ef8b 83.5, 68.8, 65.6, 92.6 and 62.4 dB at tt,
-ss_cold, ss_hot, ff_cold and ff_hot, against 69.0, 66.7, 76.6, 75.5 and 67.4 dB in the CI run of
-0464eb3. At ff_hot the follower's own third harmonic (follower_linearity, open at 68.7 dB) and the
-core's sharing term then add, so ff_hot keeps the least margin.
-
-The change was taken back. In the same CI run the rejection bench found only 21 settled outputs of
-the 32 that its fit needs in four of the eight mismatch samples at tt (samples 1, 2, 4 and 6), so
-rejection_mismatch gave no figure, and the run was stopped there. In sample 1 outputs 9 to 12 sit
-1.8 to 3.3 mV off the fit over the last 32, while sample 3, which settled, stays within 0.6 mV. The
-bench runs at ngspice's default tolerance and keeps only two outputs in hand (34 for a fit of 32),
-so a disturbance of a few millivolts anywhere in the record voids it. A copy of the rejection deck
-at reltol 1e-4 with the same phase driver (`signoff sim signoff/agas.toml rejection --corner tt
---samples 2`) settled from the first output in the nominal run and in samples 1 and 2, and read
-24.67, 24.69 and 24.69 dB, so the lost fits were integration error at the default tolerance. Each
-of those runs took about 1,600 s of analysis beside two others, about twice the default deck's
-time on the same machine. The keepers are on phi_in again until the rejection bench is tightened,
-and the crossing stands open in signoff/pending (sfdr_ff_cold_low_vdd).
-
-Before the delay, slower phi_t falls were tried at the crossing with the keepers still on phi_in.
-Pull-downs of 1.3, 0.8 and 0.65 um read 59.4, 60.9 and 63.8 dB, because only the steering term
-moved, and 0.65 um had already turned over at ff_hot. With four inverters and a 0.65 um pull-down
-the crossing read 83.5 dB, which was not run at the other corners, so the pull-down stays at 1 um.
+With the delay the rejection bench at ngspice's default tolerance lost its fit at ff_cold and
+ff_hot: single held outputs carried up to 1.5 mV of integration error, against the 1 mV band within
+which an output counts as settled. The rejection deck and the model bench's channel run therefore
+take reltol 1e-4, where the residuals are about 0.02 mV.

@@ -68,7 +68,7 @@ Twelve sequencer outputs are retimed by latches that are open while clk is high,
 | Phase | Built from | Interlock |
 |---|---|---|
 | phi_in | clk_g and "steering done" | rises only when the phi_t of the latched slot is high |
-| phi_t[k] | latched slot k, held by itself while phi_in is high | sets only when phi_t[k-1] and its bank's phi_r are low, falls only after phi_in is low |
+| phi_t[k] | latched slot k, held by itself while phi_in_late (phi_in after two inverters) is high | sets only when phi_t[k-1] and its bank's phi_r are low, falls only after phi_in_late is low, so only once the main switch's gate is down (sampler note) |
 | phi_ha | latched hold_a, ended by slot 7 and clk_g | rises only when phi_t3 and phi_rb are low |
 | phi_ra | latched slot 7 and clk_g | rises only when phi_ha is low |
 | sar_sample | latched sar_win and clk_g | |
@@ -105,45 +105,45 @@ clk_g carries the sequencer's 8 flops (the routed block has no clock tree of its
 
 benches/phases.sp runs the channel's timing path as it is built: the bias block makes clk_g, vdd_sw and rst_n (ibias from the fixture's kit PMOS mirror, pd released at 5 ns through 50 ohm), the routed sequencer and the phase driver sit on vdd_sw, each behind its own current probe, and the driver drives the core with the followers and the fixture's SAR models on g and sar_sample. signoff substitutes the core's extraction (capacitance only), so each phase sees the drawn core's gates and wiring. The clock comes from the fixture, through 50 ohm with 100 ps edges. The deck finds the first frame from the first phi_t0 after the rst_n release, because the release moves by a clock between corners, and measures the frame after it.
 
-The table comes from `signoff sim signoff/agas.toml phases --corner CORNER` on commit e7c571c (routed sequencer, extracted core, the other blocks as schematics). Orderings are signed margins, positive when met, and each row gives the worst event of its kind in the measured frame. d is measured from the clk edge at the bias block's input to the 50 % point of the phase.
+The table comes from the phases runs of the clean-clone CI run of commit bc3c475 (routed sequencer, extracted core, the other blocks as schematics). Orderings are signed margins, positive when met, and each row gives the worst event of its kind in the measured frame. d is measured from the clk edge at the bias block's input to the 50 % point of the phase.
 
 | Figure | tt | ss_cold | ff_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| phi_t[k] falls after phi_in falls (ns) | 0.50 | 0.70 | 0.36 | 0.73 | 0.40 |
-| outgoing phi_t low before phi_in rises (ns) | 2.00 | 1.84 | 2.15 | 1.76 | 2.08 |
-| incoming phi_t high before phi_in rises (ns) | 1.70 | 1.34 | 1.93 | 1.36 | 1.86 |
-| phi_t[k] rises after phi_t[k-1] falls (ns) | 0.29 | 0.48 | 0.21 | 0.38 | 0.20 |
-| phi_t0, phi_t4 rise after their bank's phi_r falls (ns) | 0.40 | 0.62 | 0.28 | 0.57 | 0.30 |
+| phi_t[k] falls after phi_in falls (ns) | 0.54 | 0.74 | 0.39 | 0.79 | 0.45 |
+| outgoing phi_t low before phi_in rises (ns) | 1.96 | 1.79 | 2.12 | 1.70 | 2.03 |
+| incoming phi_t high before phi_in rises (ns) | 1.65 | 1.28 | 1.89 | 1.30 | 1.82 |
+| phi_t[k] rises after phi_t[k-1] falls (ns) | 0.29 | 0.49 | 0.21 | 0.38 | 0.20 |
+| phi_t0, phi_t4 rise after their bank's phi_r falls (ns) | 0.41 | 0.63 | 0.29 | 0.58 | 0.31 |
 | phi_h rises after the bank's last phi_t falls (ns) | 0.30 | 0.49 | 0.22 | 0.41 | 0.22 |
-| phi_h rises after the other bank's phi_r falls (ns) | 0.40 | 0.61 | 0.28 | 0.58 | 0.30 |
+| phi_h rises after the other bank's phi_r falls (ns) | 0.41 | 0.62 | 0.28 | 0.59 | 0.32 |
 | phi_r rises after its phi_h falls (ns) | 0.26 | 0.39 | 0.19 | 0.36 | 0.20 |
 | sar_sample falls before phi_h falls (ns) | 2.41 | 2.37 | 2.46 | 2.36 | 2.44 |
-| ord_min_ns | 0.260 | 0.391 | 0.191 | 0.362 | 0.202 |
-| d_max_ns (phi_t and phi_h rising) | 1.13 | 1.63 | 0.82 | 1.59 | 0.91 |
-| d of the sampling edge, phi_in fall (ns) | 0.31 | 0.40 | 0.23 | 0.43 | 0.27 |
+| ord_min_ns | 0.260 | 0.393 | 0.191 | 0.363 | 0.203 |
+| d_max_ns (phi_t and phi_h rising) | 1.13 | 1.64 | 0.83 | 1.60 | 0.92 |
+| d of the sampling edge, phi_in fall (ns) | 0.28 | 0.37 | 0.20 | 0.38 | 0.24 |
 | sar_sample rise after t_5 + 2.5 ns (ns) | 0.36 | 0.53 | 0.29 | 0.49 | 0.31 |
 | sar_sample fall after t_7 or t_3, later bank (sar_fall_ns) | 0.565 | 0.790 | 0.414 | 0.798 | 0.471 |
 | sar_sample width, both banks (ns) | 7.70 | 7.76 | 7.62 | 7.81 | 7.66 |
-| phi_h rise to sar_sample rise (ns) | 6.74 | 6.41 | 6.98 | 6.40 | 6.89 |
-| phi_r width (ns) | 2.48 | 2.45 | 2.47 | 2.48 | 2.49 |
-| phi_in track width (ns) | 2.48 | 2.43 | 2.47 | 2.48 | 2.50 |
+| phi_h rise to sar_sample rise (ns) | 6.73 | 6.40 | 6.97 | 6.39 | 6.88 |
+| phi_r width (ns) | 2.48 | 2.44 | 2.47 | 2.48 | 2.49 |
+| phi_in track width (ns) | 2.49 | 2.45 | 2.48 | 2.48 | 2.50 |
 | clk_g rise after the clk fall (ns) | 0.165 | 0.242 | 0.136 | 0.219 | 0.138 |
-| clk_g fall after the clk rise (ns) | 0.165 | 0.218 | 0.121 | 0.226 | 0.144 |
-| clk_g high time, shortest in the frame (ns) | 2.500 | 2.476 | 2.485 | 2.507 | 2.506 |
+| clk_g fall after the clk rise (ns) | 0.166 | 0.219 | 0.121 | 0.226 | 0.144 |
+| clk_g high time, shortest in the frame (ns) | 2.499 | 2.476 | 2.485 | 2.507 | 2.506 |
 | sequencer settle margin, seq_margin_ns | 1.74 | 1.14 | 1.97 | 1.29 | 1.96 |
 | ready rise after the first sar_sample fall (ns) | 0.21 | 0.33 | 0.16 | 0.29 | 0.16 |
 | rst_n release to the first phi_t0 (ns) | 88.4 | 92.3 | 88.9 | 87.6 | 88.6 |
 | first phi_t0 to ready (ns) | 35.2 | 35.3 | 35.2 | 35.3 | 35.2 |
 | sequencer vdd_sw current (mA) | 0.055 | 0.048 | 0.060 | 0.050 | 0.063 |
-| phase driver vdd_sw current (mA) | 0.171 | 0.146 | 0.188 | 0.156 | 0.226 |
+| phase driver vdd_sw current (mA) | 0.178 | 0.152 | 0.195 | 0.162 | 0.234 |
 | bias block's own vdd current (mA) | 0.065 | 0.057 | 0.071 | 0.059 | 0.076 |
-| analysis time (s) | 135 | 132 | 135 | 108 | 130 |
+| analysis time (s) | 217 | 206 | 169 | 153 | 156 |
 
 seq_margin_ns is the smallest time from a sequencer output edge (every slot edge, both holds and sar_win in the frame) to the clk_g fall that opens the latch taking it. It is the transistor-level counterpart of the flow's setup slack, with the routed netlist and the real clk_g. The bias block's figure is its vdd current less the vdd_sw current that its header passes (clock gate and buffers, the 10 uA leg, the rail-good detector).
 
 In the first frame phi_hb stays below 19 mV and sar_sample below 1.4 mV at every corner, so bank B's hold and SAR window are suppressed as intended, and phi_in stays below 2 mV through the idle laps. phi_hb's few millivolts are coupling from the core's switching, which the estimated capacitors of the earlier deck did not have. The interlock margins are one or two gate delays, as an interlock gives, and the worst, 0.19 ns at ff_cold, is phi_r rising after its phi_h falls.
 
-Against the earlier deck (stand-in kit nor2_8 for the clock gate, the unrouted mapping, 70 fF on each phi_t and 150 fF on each phi_h and phi_r) the phases that drive the core's gates are slower. d of phi_t and phi_h rising grew from 1.26 to 1.63 ns at ss_cold and from 0.87 to 1.13 ns at tt, so the architecture's range for d (0.2 to 1.3 ns) is exceeded by the rising steering and hold edges at both ss corners. Those edges only start tracking and sharing, and every order they take part in still holds with 0.2 ns or more. The sampling edge (phi_in falling) lags clk by 0.23 to 0.43 ns. The sar_sample width grew from 7.43 to 7.58 ns to 7.62 to 7.81 ns and the phi_r width from 2.10 to 2.37 ns to 2.45 to 2.49 ns, because the bias block's clk_g rises faster than the stand-in's hvt PMOS did. Each run took 108 to 135 s of analysis, against 72 to 94 s for the earlier deck.
+Against the earlier deck (stand-in kit nor2_8 for the clock gate, the unrouted mapping, 70 fF on each phi_t and 150 fF on each phi_h and phi_r) the phases that drive the core's gates are slower. d of phi_t and phi_h rising grew from 1.26 to 1.64 ns at ss_cold and from 0.87 to 1.13 ns at tt, so the architecture's range for d (0.2 to 1.3 ns) is exceeded by the rising steering and hold edges at both ss corners. Those edges only start tracking and sharing, and every order they take part in still holds with 0.2 ns or more. The sampling edge (phi_in falling) lags clk by 0.20 to 0.38 ns. The sar_sample width grew from 7.43 to 7.58 ns to 7.62 to 7.81 ns and the phi_r width from 2.10 to 2.37 ns to 2.44 to 2.49 ns, because the bias block's clk_g rises faster than the stand-in's hvt PMOS did. Each run took 153 to 217 s of analysis in that CI run, where each shared the machine with seven other runs, and the earlier deck 72 to 94 s.
 
 The channel benches were run on the routed sequencer from the same build with `signoff sim signoff/agas.toml BENCH --corner CORNER` (extracted core, the other blocks as schematics). The other benches and corners were not run on it here.
 
