@@ -68,6 +68,7 @@ Open parts listed in signoff/pending besides the rows:
 |---|---|
 | core_rc_loss | the core extracted with wire resistance reads sfdr 69.84 dB at ss_hot against 79.54 dB with capacitance only and core_linearity  |
 | rejection_pair | the pair recorded on the core of 74e8791 agreed within 0.05 dB |
+| active_current_ibias_high | with ibias at the top of its 2 % tolerance the active current at tt reads 1.6008 mA against the  |
 
 ngspice analysis seconds of each bench in the clean-clone CI run of commit bc3c475 (bash .ci/run, 8 cores, 4612 s of wall time), at tt and at its slowest corner.
 
@@ -106,7 +107,7 @@ The flow and logic benches run no ngspice. In the same run the flow took 69 s of
 
 The drawn core is 377.9 by 87.6 um (33,101 um2), clean in Magic and KLayout DRC, and matches its schematic in netgen LVS (core layout note). Four planted faults are run by signoff's faults check, and in the same run each was caught: the steering switch on the wrong slot's phase read 7.02 % on function_typical, a unit at half area 20.07 dB on model_rejection (ff_cold, worst), an inverted Johnson feedback 1963 failures on logic_bench, and the missing top-plate via failed LVS.
 
-Under four mismatch samples at tt (`make sfdr-mismatch`, schematic core of commit 8d0ebfe, outside CI) sfdr read 80.0, 66.0, 78.5 and 69.2 dB against 77.9 dB without mismatch, the two low samples from a spur at 25 MHz of an offset between banks A and B. At ff_hot on the extracted core of commit 74e8791 the four samples read 68.2 to 68.8 dB, with a bank offset of 0.11 mV at most (records/sfdr_mismatch.md). At ss_cold on the drawing of commit 33bab63 they read 65.7 to 66.9 dB, each limited by the core's third harmonic, with a bank offset of 0.103 mV at most. The crossings of the specification's ranges are recorded in the crossings note, where every row but follower_linearity is met at the first four. At the fifth, fast transistors at 1.62 V and -40 C, sfdr is met: the row sfdr_low_vdd reads 79.41 dB there in the CI run above, and typical transistors at 1.62 V and -40 C read 79.63 dB (crossings note).
+Under four mismatch samples at tt (`make sfdr-mismatch`, schematic core of commit 8d0ebfe, outside CI) sfdr read 80.0, 66.0, 78.5 and 69.2 dB against 77.9 dB without mismatch, the two low samples from a spur at 25 MHz of an offset between banks A and B. On the circuit of commit bc3c475 the four samples read 62.73 to 63.01 dB at ff_hot, limited by the follower's third harmonic, and 69.88 to 73.52 dB at ss_cold, limited by the core's, with a bank offset of 0.044 mV at most (records/sfdr_mismatch.md). With ibias at 10.2 uA the active current at tt reads 1.6008 mA, 0.8 uA over the 1.6 mA that the active_current row sets at 10 uA, and it stands in signoff/pending (records/ibias_ends.md). The crossings of the specification's ranges are recorded in the crossings note, where every row but follower_linearity is met at the first four. At the fifth, fast transistors at 1.62 V and -40 C, sfdr is met: the row sfdr_low_vdd reads 79.41 dB there in the CI run above, and typical transistors at 1.62 V and -40 C read 79.63 dB (crossings note).
 
 The benches simulate these spans:
 

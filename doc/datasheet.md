@@ -44,6 +44,8 @@ ibias is taken by a diode-connected NMOS that stays connected in power-down, whi
 | Load on each output (SAR input) | | 2 | | pF |
 | Resistance of the SAR sampling switch | | | 100 | ohm |
 
+At 10.2 uA into ibias the active current at tt reads 1.6008 mA, 0.8 uA over the 1.6 mA that the active_current row sets at 10 uA (records/ibias_ends.md); it stands open in signoff/pending.
+
 The corners of verification are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 125 C). The ss corners take high resistance and capacitance for the passives, the ff corners low. Every testbench drives the inputs and vcm through 50 ohm, the clock through 50 ohm with 100 ps edges, and ibias from a kit PMOS on a bench supply. Each output is loaded by a model of the SAR front end, a bootstrapped NMOS switch of at most 100 ohm and 2 pF of cap_mim_m3_1, which acquires while sar_sample is high and is reset to vdd/2 while it is low.
 
 ## Timing
@@ -99,7 +101,7 @@ The followers take 1.12 mA of the 1.567 mA that the macro draws at tt, and their
 
 ### Clock
 
-The input switch tracks while clk is low, so the track window is clk's low time less the driver delay, 2.27 ns at ss_hot with a 50 % duty cycle, and settling in that window is the core's tightest term at ss_hot. The benches drive clk through 50 ohm with 100 ps edges. `make clock-duty` runs the sfdr and function benches at ss_hot with a flat top of 2.15 ns (45/55 high/low) and 2.65 ns (55/45). Every row that these benches print held at both ends (records/clock_duty.md): sfdr read 71.6 dB at 45/55 and 69.6 dB at 55/45, the function figure 0.29 % and 0.32 %, and each steering switch still opened 0.22 ns inside its input switch's off time. The clock must therefore stay within 45 to 55 % high. A wider spread was not run.
+The input switch tracks while clk is low, so the track window is clk's low time less the driver delay, 2.27 ns at ss_hot with a 50 % duty cycle, and settling in that window is the core's tightest term at ss_hot. The benches drive clk through 50 ohm with 100 ps edges. `make clock-duty` runs the sfdr and function benches at ss_hot with a flat top of 2.15 ns (45/55 high/low) and 2.65 ns (55/45). Every row that these benches print held at both ends (records/clock_duty.md, circuit of commit bc3c475): sfdr read 75.9 dB at 45/55 and 62.8 dB at 55/45, where the shorter track window leaves the third harmonic on g, the function figure 0.27 % and 0.29 %, and each steering switch still opened 0.31 ns inside its input switch's off time. The clock must therefore stay within 45 to 55 % high. A wider spread was not run.
 
 The SAR instant is the sar_sample fall, a driver delay after a rising clk edge. The phases bench (bias block, routed sequencer, schematic phase driver and the extracted core) prints it as sar_fall_ns, in the clean-clone CI run of commit bc3c475:
 
@@ -117,10 +119,10 @@ vcm is the reset level of every unit and of the g nodes, and the benches move th
 
 | Corner | sfdr_db at 0.325 V | sfdr_db at 0.375 V | Run |
 |---|---|---|---|
-| ff_hot | 64.11 | 72.92 | 0.325 V at commit 29fff08 on the drawing of 74e8791, 0.375 V at commit bbf72ed on the drawing of 33bab63 |
-| ss_cold | 68.09 | 66.52 | commit bbf72ed on the drawing of 33bab63 |
+| ff_hot | 60.60 | 65.04 | circuit of commit bc3c475 on the drawing of 33bab63 |
+| ss_cold | 73.65 | 69.43 | circuit of commit bc3c475 on the drawing of 33bab63 |
 
-The largest spur is the third harmonic at every point. At ff_hot a lower common mode costs most, and at 0.325 V the harmonic comes from the follower (the held g node read 90 dB). At ss_cold it is already on the held g node, and it grows as the common mode rises because the steering and sharing switches are not bootstrapped. vcm and the input common mode may therefore be 0.325 to 0.375 V, and they should stay within a few millivolts of each other, because the benches never moved one without the other. The mismatch samples were run at 0.35 V alone.
+The largest spur is the third harmonic at every point. At ff_hot a lower common mode costs most, and at 0.325 V the harmonic comes from the follower (the held g node read 69.6 dB and the output before the SAR window 61.6 dB), so the low end holds the limit by only 0.6 dB. At ss_cold it is already on the held g node, and it grows as the common mode rises because the steering and sharing switches are not bootstrapped. vcm and the input common mode may therefore be 0.325 to 0.375 V, and they should stay within a few millivolts of each other, because the benches never moved one without the other. The mismatch samples were run at 0.35 V alone.
 
 ### Outputs
 
@@ -128,12 +130,12 @@ voutp and voutn are the follower outputs. They are valid for the SAR at the sar_
 
 | Corner | Output common mode (V) | Run |
 |---|---|---|
-| tt | 0.868 to 0.869 | sfdr, ibias 10.2 uA |
-| ss_hot | 0.801 to 0.805 | sfdr, clock at 45/55 and 55/45 |
-| ss_cold | 1.059 to 1.060 | sfdr, ibias 9.8 uA |
-| ff_hot | 0.623 to 0.636 | sfdr, four mismatch samples |
+| tt | 0.867 to 0.867 | sfdr, ibias 10.2 uA |
+| ss_hot | 0.798 to 0.802 | sfdr, clock at 45/55 and 55/45 |
+| ss_cold | 1.057 to 1.058 | sfdr, ibias 9.8 uA |
+| ff_hot | 0.623 to 0.637 | sfdr, four mismatch samples |
 
-The figures are the lowest and highest common mode at the 64 SAR instants of each run, with a 1 Vpp differential input about 0.35 V. The sfdr bench prints them at every corner as output_cm_v, output_cm_min_v and output_cm_max_v, so the next CI run gives them at 10 uA and ff_cold as well. Over the vcm range the output common mode ran from 0.605 V (ff_hot, 0.325 V) to 1.084 V (ss_cold, 0.375 V), so the SAR's input must accept 0.6 to 1.1 V of common mode.
+The figures are the lowest and highest common mode at the 64 SAR instants of each run, with a 1 Vpp differential input about 0.35 V. The sfdr bench prints them at every corner as output_cm_v, output_cm_min_v and output_cm_max_v, so the next CI run gives them at 10 uA and ff_cold as well. Over the vcm range the output common mode ran from 0.603 V (ff_hot, 0.325 V) to 1.084 V (ss_cold, 0.375 V), so the SAR's input must accept 0.6 to 1.1 V of common mode.
 
 In power-down the followers' sources are off and both outputs fall to vss (1.5 and 1.2 mV at tt in the idle-state run), while sar_sample and ready are held low (ready falls 0.5 ns after pd rises). A SAR sees no sampling instant until ready rises again after the wake-up, 126 ns after a 200 ns power-down in that run.
 
@@ -196,6 +198,7 @@ Open parts listed in signoff/pending besides the rows:
 |---|---|
 | core_rc_loss | the core extracted with wire resistance reads sfdr 69.84 dB at ss_hot against 79.54 dB with capacitance only and core_linearity  |
 | rejection_pair | the pair recorded on the core of 74e8791 agreed within 0.05 dB |
+| active_current_ibias_high | with ibias at the top of its 2 % tolerance the active current at tt reads 1.6008 mA against the  |
 
 ngspice analysis seconds of each bench in the clean-clone CI run of commit bc3c475 (bash .ci/run, 8 cores, 4612 s of wall time), at tt and at its slowest corner.
 

@@ -4,28 +4,28 @@
 
 ## ff_hot
 
-ff_hot was run at commit 29fff08 on the merged core of commit 74e8791, one run at a time (`signoff sim records/sfdr_mismatch.toml sfdr_samples --corner ff_hot -j 1`).
+ff_hot was run on the circuit of commit bc3c475 (the steering keepers on phi_in after two inverters) on the drawing of commit 33bab63, four runs at a time beside four to six other simulations (`signoff sim records/sfdr_mismatch.toml sfdr_samples --corner ff_hot --samples 4 -j 4 --out build/records/sfdr_mismatch_ff_hot`). The spur columns were printed by `python3 scripts/spurs.py` on each sample's run folder.
 
 | Sample | sfdr_db (SAR capacitor) | output at the SAR instant (dB) | g before the SAR window (dB) | third harmonic (dBc) | 21.09 MHz (dBc) | 25 MHz (dBc) | bank_offset_mv | bank_offset_g_mv | analysis (s) |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 68.30 | 69.98 | 69.87 | 68.3 | 70.0 | 78.2 | -0.054 | -0.055 | 966 |
-| 2 | 68.18 | 68.53 | 68.38 | 68.6 | 68.2 | | -0.019 | -0.021 | 877 |
-| 3 | 68.25 | 70.76 | 72.68 | 68.2 | 72.8 | 85.6 | 0.023 | 0.023 | 1488 |
-| 4 | 68.79 | 70.62 | 70.52 | 68.8 | 70.8 | 72.6 | 0.103 | 0.110 | 1048 |
+| 1 | 62.98 | 64.23 | 72.88 | 63.0 |  | 82.5 | 0.033 | 0.030 | 1633 |
+| 2 | 62.73 | 63.94 | 72.18 | 62.7 | 77.6 | 85.8 | 0.022 | 0.025 | 1623 |
+| 3 | 62.97 | 64.26 | 72.96 | 63.0 |  | 88.1 | -0.017 | -0.023 | 1607 |
+| 4 | 63.01 | 64.17 | 72.54 | 63.0 | 73.7 | 84.4 | 0.026 | 0.030 | 1579 |
 
-Every sample holds the 60 dB limit by 8.2 dB or more. The bank offset is no larger than 0.11 mV at ff_hot, where it puts the 25 MHz spur at 72.6 dBc in the worst sample, and it is already on g before the SAR window in every sample (the g and held offsets agree within 0.007 mV), so it comes from the core and not from the follower or the SAR model. The spur at 21.09 MHz, 25 MHz less the tone, is the tone's image from a gain difference between the banks, 0.06 to 0.08 % (twice the image over the tone), and it too is on g. The third harmonic is the same in every sample, so it is not a mismatch term.
+Every sample holds the 60 dB limit, by 2.7 dB in the worst one (sample 2), against 62.92 dB without mismatch in the clean-clone CI run of bc3c475. The largest spur is the third harmonic in every sample, and it is larger at the output before the SAR window than on g (64.1 against 72.5 dB), so it comes from the follower (follower_linearity, open at ff_hot) with the core's term added. The bank offset is no larger than 0.033 mV, and the g and held offsets agree within 0.007 mV, so it comes from the core; the 25 MHz spur it makes stays at least 82 dB below the tone. The third harmonic moves by 0.3 dB between samples, so it is not a mismatch term.
 
 ## ss_cold
 
-ss_cold was run at commit 4a76cf3, whose core drawing is that of commit 33bab63, one run at a time (`signoff sim records/sfdr_mismatch.toml sfdr_samples --corner ss_cold -j 1 --out build/records/sfdr_mismatch_ss_cold`). The spur columns were printed by `python3 scripts/spurs.py` on each sample's run folder.
+ss_cold was run on the circuit of commit bc3c475 on the drawing of commit 33bab63, four runs at a time beside six other simulations (`signoff sim records/sfdr_mismatch.toml sfdr_samples --corner ss_cold --samples 4 -j 4 --out build/records/sfdr_mismatch_ss_cold`). The spur columns were printed by `python3 scripts/spurs.py` on each sample's run folder.
 
 | Sample | sfdr_db (SAR capacitor) | output at the SAR instant (dB) | g before the SAR window (dB) | third harmonic (dBc) | 21.09 MHz (dBc) | 25 MHz (dBc) | bank_offset_mv | bank_offset_g_mv | analysis (s) |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 65.77 | 65.55 | 63.70 | 65.8 | 70.1 | 72.9 | -0.103 | -0.108 | 1477 |
-| 2 | 66.91 | 66.71 | 64.82 | 66.9 | 76.1 | 80.2 | 0.044 | 0.045 | 1797 |
-| 3 | 66.27 | 66.08 | 64.36 | 66.3 | 80.5 | 84.8 | 0.026 | 0.028 | 1740 |
-| 4 | 65.68 | 65.53 | 63.73 | 65.7 | 74.3 | | -0.007 | -0.011 | 1598 |
+| 1 | 69.88 | 70.30 | 74.05 | 69.9 |  | 88.1 | 0.018 | 0.018 | 1774 |
+| 2 | 69.93 | 70.07 | 73.73 | 69.9 | 79.2 | 85.0 | 0.025 | 0.030 | 1760 |
+| 3 | 73.52 | 73.91 | 77.62 | 73.5 | 94.8 | 82.5 | -0.034 | -0.030 | 1791 |
+| 4 | 73.11 | 73.45 | 77.11 | 73.1 | 77.6 | 80.4 | 0.043 | 0.044 | 1807 |
 
-Every sample holds the 60 dB limit, by 5.7 dB in the worst one (sample 4). The largest spur is the third harmonic in every sample, and it is larger on g before the SAR window than on the SAR capacitor, so it comes from the core ahead of the follower. On this drawing core_linearity reads 66.5 dB at ss_cold (core_dc), and the harmonic is of that size, so it is the core's nonlinearity and not a mismatch term. The bank offset is no larger than 0.103 mV (sample 1), where it puts the 25 MHz spur at 72.9 dBc, and the g and held offsets agree within 0.005 mV, so it again comes from the core. The 21.09 MHz image reads 70.1 to 80.5 dBc, a gain difference between the banks of 0.02 to 0.06 %.
+Every sample holds the 60 dB limit, by 9.9 dB in the worst one (sample 1), against 71.87 dB without mismatch in the clean-clone CI run of bc3c475. The largest spur is the third harmonic in every sample, and it is larger on g before the SAR window than on the SAR capacitor, so it comes from the core ahead of the follower; it moves by 3.6 dB between samples, so at ss_cold mismatch does move the core's third harmonic. The bank offset is no larger than 0.044 mV, and the 25 MHz spur it makes stays at least 80 dB below the tone.
 
-No sample at either corner misses 60 dB, and the bank offset takes no more than 0.11 mV, so the spur it makes stays at least 12 dB below the limit's level. The margin at ss_cold is set by the core's third harmonic and not by mismatch.
+No sample at either corner misses 60 dB. The margin is set by the third harmonic: the follower's at ff_hot (2.7 dB) and the core's at ss_cold (9.9 dB).
