@@ -22,7 +22,7 @@ xfix clk vcm ibias voutp voutn capp capn sar_sample vbench 0 agas_fixture
 
 * Numerics. The harmonics are 0.1 mV on 0.5 V. At the default reltol of 1e-3 the held outputs
 * carry integration error that read 50.6 dB at tt where 1e-4 reads 77.3 dB, so this deck is tighter.
-* A row that must decide a figure near its limit sets both tighter through its conditions.
+* A row may set either through its conditions: sfdr_low_vdd takes 25 ps steps at the default reltol.
 .param sfdr_reltol=1e-4
 .param sfdr_step=100p
 .csparam sfdr_reltol={sfdr_reltol}
